@@ -1,0 +1,30 @@
+* dockradar-lna noise figure
+.include ../spice/lna.spice
+.include supply.spice
+
+vsup vdds 0 {vdd}
+vin src 0 dc 0 ac 1
+* source resistor at 290 K and a silent load, as the noise figure defines them
+rsrc src rfin 50 temp=16.85
+rload rfout 0 50 noisy=0
+xlna rfin rfout vdd 0 iref1 iref2 lna
+
+* klu gives wrong noise spectra in this ngspice build
+.options sparse
+
+.control
+op
+let ic1 = i(l.xlna.xlc1.lcoil)
+let ic2 = i(l.xlna.xlc2.lcoil)
+if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
+  echo "error: operating point out of range"
+  quit 1
+end
+
+noise v(rfout) vin lin 1 8.7g 8.7g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata nf.dat inoise_spectrum
+.endc
+.end

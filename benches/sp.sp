@@ -1,0 +1,23 @@
+* dockradar-lna s-parameters
+.include ../spice/lna.spice
+.include supply.spice
+
+vsup vdds 0 {vdd}
+v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+xlna rfin rfout vdd 0 iref1 iref2 lna
+
+.control
+op
+let ic1 = i(l.xlna.xlc1.lcoil)
+let ic2 = i(l.xlna.xlc2.lcoil)
+if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
+  echo "error: operating point out of range"
+  quit 1
+end
+
+sp lin 400 0.1g 40g
+wrs2p lna.s2p
+.endc
+.end
