@@ -1,0 +1,91 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rfmeas.__main__ import main
+from rfmeas.sparam import measure_sp
+
+ROOT = Path(__file__).resolve().parents[1]
+GOOD = Path("tests/cases/rfmeas_lna.s2p")
+GARBLED = Path("tests/cases/rfmeas_garbled.s2p")
+FIGURE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
+
+
+def rfmeas(*args):
+    return subprocess.run([sys.executable, "-m", "rfmeas", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures_of(stdout):
+    lines = stdout.splitlines()
+    matches = [FIGURE.match(line) for line in lines]
+    assert all(matches), stdout
+    return {match[1]: float(match[2]) for match in matches}
+
+
+def test_sp_prints_five_figures():
+    result = rfmeas("sp", GOOD)
+    assert result.returncode == 0, result.stderr
+
+    figures = figures_of(result.stdout)
+    assert list(figures) == ["s21_db", "s11_db", "mu_min", "k_min", "s22_db"]
+    expected = measure_sp(ROOT / GOOD)
+    assert figures == pytest.approx(expected, abs=1e-6)
+
+
+def test_sp_on_garbled_file_prints_no_figure():
+    result = rfmeas("sp", GARBLED)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert str(GARBLED) in result.stderr and "line 24" in result.stderr
+
+
+def test_missing_file_prints_no_figure(capsys, tmp_path):
+    path = tmp_path / "absent.dat"
+    assert main(["nf", str(path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.strip() == f"rfmeas nf: {path}: no such file"
+
+
+def test_tempco_cli(capsys):
+    assert main(["tempco", str(ROOT / GOOD), str(ROOT / GOOD), "--freq", "8.7e9"]) == 0
+    assert figures_of(capsys.readouterr().out) == {"s21_drift_db": 0.0}
+
+
+def test_tone_cli_with_source_emf(capsys, write_wrdata):
+    time = np.linspace(0, 10e-9, 8001)
+    path = write_wrdata("tone.dat", {"time": time, "v(out)": 0.1 * np.sin(2 * np.pi * 8.7e9 * time)})
+
+    # 20 mV peak EMF into 50 ohm is 1 uW available; 0.1 V peak into 50 ohm is 100 uW
+    assert main(["tone", str(path), "--vs-peak", "0.02", "--from-ns", "1", "--to-ns", "9",
+                 "--out", "v(out)"]) == 0
+    assert figures_of(capsys.readouterr().out)["gain_db"] == pytest.approx(20.0, abs=1e-5)
+
+
+def test_p1db_cli(capsys, stepped_record):
+    powers = [-40, -30, -28, -26, -24, -22, -20, -18]
+    scale = 10 * 10 ** (np.array([0.0, 0.3, 0.6, 0.2, -0.6, -1.2, -0.5, -2.0]) / 20)
+    extra = {"v(c1,e1)": lambda time, index: 1.0 + 0.1 * index}
+    path = stepped_record("table.dat", powers, lambda x, i: scale[i] * x, extra=extra)
+
+    argv = ["p1db", str(path), "--freq", "8.7e9", "--step-ns", "3", "--settle-ns", "1",
+            "--powers", ",".join(map(str, powers)), "--vce", "v(c1,e1)"]
+    assert main(argv) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce_peak_v"]
+    assert figures["ip1db_dbm"] == pytest.approx(-22.6667, abs=0.01)
+    assert figures["vce_peak_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_p1db_cli_without_compression(capsys, stepped_record):
+    path = stepped_record("linear.dat", [-40, -30, -20], lambda x, i: 10 * x)
+    argv = ["p1db", str(path), "--step-ns", "3", "--settle-ns", "1", "--powers", "-40,-30,-20"]
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{path}: no 1 dB compression" in captured.err
