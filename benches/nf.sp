@@ -5,8 +5,9 @@
 vsup vdds 0 {vdd}
 vin src 0 dc 0 ac 1
 * source resistor at 290 K and a silent load, as the noise figure defines them
-rsrc src rfin 50 temp=16.85
+rsrc src rfin 50
 rload rfout 0 50 noisy=0
+btemp tsense 0 v=temper
 xlna rfin rfout vdd 0 iref1 iref2 lna
 
 * klu gives wrong noise spectra in this ngspice build
@@ -21,6 +22,9 @@ if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
   quit 1
 end
 
+* an instance temp= on the source resistor gives the wrong noise temperature in ngspice 45, so it is offset by dtemp
+let source_offset = 16.85 - v(tsense)
+alter rsrc dtemp = $&source_offset
 noise v(rfout) vin lin 1 8.7g 8.7g
 setplot noise1
 set wr_singlescale

@@ -1,19 +1,25 @@
 * dockradar-lna top level
 .include coil.spice
 
+* coils, outside the drawn core
+* noise and input match with C_in and C_pi
+.param l_b=0.5n
+* parallel resonance with 94 fF of C_mu at 8.7 GHz, series resonance with C_FB at 0.70 GHz
+.param l_fb=3.59n
+* stage-1 tank with the interstage load
+.param l_c1=1.3n
+* shunt arm of the output L-match with C_M
+.param l_c2=2.15n
+
 .subckt lna rfin rfout vdd gnd iref1 iref2
 
-* input stage coils
-* noise and input match with C_in and C_pi
-xlb rfin inb gnd coil l=0.5n
-* sets f_par to 8.7 GHz with 98 fF of C_mu, f_ser to 0.70 GHz with C_FB
-xlfb fb c1 gnd coil l=3.44n
-* stage-1 tank with the interstage load
-xlc1 vdd c1 gnd coil l=1.3n
+* input stage
+xlb rfin inb gnd coil l={l_b}
+xlfb fb c1 gnd coil l={l_fb}
+xlc1 vdd c1 gnd coil l={l_c1}
 
-* output stage coil
-* shunt arm of the output L-match with C_M
-xlc2 vdd c2 gnd coil l=2.15n
+* output stage
+xlc2 vdd c2 gnd coil l={l_c2}
 
 xcore vdd gnd iref1 iref2 inb fb c1 c2 rfout lna_core
 .ends lna
