@@ -12,6 +12,9 @@ xlna rfin rfout vdd 0 iref1 iref2 lna
 .control
 save v(rfout) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
 tran 1p 12n 0 2p
+* sentinels: a failed meas keeps the old value
+let ic1 = -1
+let ic2 = -1
 meas tran ic1 avg i(l.xlna.xlc1.lcoil) from=6n to=12n
 meas tran ic2 avg i(l.xlna.xlc2.lcoil) from=6n to=12n
 if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
