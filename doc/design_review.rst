@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and who worked concrete cases by hand from the kit's VBIC card. The table keeps each finding in the project's terms, with the case that showed it, its severity, the fix, and the test or run that now covers it. Figures in the last column are from the schematic, at the corner and point named, in the run named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and who worked concrete cases by hand from the kit's VBIC card. The table keeps each finding in the project's terms, with the case that showed it, its severity, the fix, and the test or run that now covers it. Figures in the last column are from the schematic, from one whole ``signoff run signoff/lna.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Ceiling on the input's real part: with C_pi of 349 fF, Re Z_in is at most 27 ohm plus coil loss, and S11 reaches only -10.1 dB at typ and -8.7 dB at slow.
      - costs S11 margin
      - Q1 of 50 emitters. C_P at rfin is not needed at this cut and is not fitted.
-     - row s11 at every point (worst -14.3 dB at slow, 125 C, 1.08 V, ``signoff sim signoff/lna.toml sp --corner slow``).
+     - row s11 at every point (worst -13.0 dB at slow, 125 C, 1.08 V).
    * - 4
      - IP1dB at fast and -40 C: by the v_pi rule, -25.9 dBm, because PTAT bias lowers V_T and I_C2 together at cold.
      - blocks ip1db
      - I_C2 is 6 mA with Q2 at 100 uA per emitter.
-     - row ip1db, and p1db prints op1db_dbm. Worst measured -20.70 dBm at slow, -40 C, 1.32 V. At fast, 125 C, 1.32 V the gain falls only 0.96 dB by -15 dBm, so that point is unmeasured and the row is pending.
+     - row ip1db at every point, and p1db prints op1db_dbm. Worst -21.19 dBm at typ, -40 C, 1.32 V. At fast, 125 C, 1.32 V compression falls at -15.06 dBm, 0.06 dB inside the sweep.
    * - 5
      - Breakdown under swing: open-base breakdown is 1.59 V at tt, 27 C and 1.38 V at bcs, 125 C, and a stage-1 voltage gain of 18 swings c1 to 1.75 V at 1.32 V and 125 C.
      - costs margin
      - R_B2 is 584 ohm. The sweep ends at -15 dBm. Peak V_CE is printed at the compression step.
-     - vce_peak_v from p1db and powerup at every point (1.54 V at typ, 1.69 V at fast, -40 C, 1.32 V). No row judges it against the card's breakdown with the real base resistance yet; it is listed as pending.
+     - vce_peak_v from p1db and powerup at every point. At the compression step it reaches 2.04 V at fast, 125 C, 1.32 V, above the open-base figure. No row judges it against the card's breakdown with the real base resistance yet, and it is listed in signoff/pending.
    * - 6
      - Supply tank rings at power-up: 20 to 200 pF of undamped decoupling behind 1 nH and 0.5 ohm peaks vdd at 1.71 to 2.07 V, and a ring judged only at rfout is attenuated.
      - costs margin
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Power read before the bias settles: over 90 to 100 ns it reads about 6 mW instead of 9.3 mW.
      - blocks the power rows
      - powerup runs 1 us, averages power over 0.9 to 1 us and ringing over 0.8 to 1 us.
-     - rows power and power_mismatch (10.46 mW at typ, 11.37 mW worst of 20 samples); ic1_ma and ic2_ma printed.
+     - rows power and power_mismatch (10.46 mW at typ, 11.47 mW worst of 20 samples); ic1_ma and ic2_ma printed.
    * - 8
      - Stage-2 gain at low density: at 25 uA per emitter Q2 needs 200 emitters with C_mu2 of 357 fF, and its maximum stable gain is about 5 dB.
      - blocks S21 at slow
      - Q2 is 60 emitters at 100 uA each.
-     - row s21 at every point (worst 17.26 dB at slow, 125 C, 1.08 V).
+     - row s21 at every point (worst 17.33 dB at slow, 125 C, 1.08 V).
    * - 9
      - Stepped-power run too long: 31 steps of 30 ns take 2.4 to 4 minutes each, twelve times.
      - costs CI time

@@ -38,6 +38,19 @@ def read_lines(path):
     return text.splitlines()
 
 
+def parse_fields(number, fields, width, shape):
+    if len(fields) != width:
+        raise MeasurementError(f"line {number}: {len(fields)} fields {shape}")
+    text = " ".join(fields)
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasurementError(f"line {number}: non-numeric field in '{text}'") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"line {number}: value that is not finite in '{text}'")
+    return values
+
+
 def ghz(frequency):
     return f"{frequency / 1e9:g} GHz"
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from .files import MeasurementError, about, read_lines
+from .files import MeasurementError, about, parse_fields, read_lines
 
 FIELDS_2PORT = 9
 OTHER_PARAMETERS = {"y", "z", "h", "g"}
@@ -22,16 +22,8 @@ def check_s2p_lines(lines):
             options.append(content)
             continue
 
-        fields = content.split()
-        if len(fields) != FIELDS_2PORT:
-            raise MeasurementError(
-                f"line {number}: {len(fields)} fields where a 2-port line has {FIELDS_2PORT}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"line {number}: non-numeric field in '{content}'") from None
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"line {number}: value that is not finite in '{content}'")
+        values = parse_fields(number, content.split(), FIELDS_2PORT,
+                              f"where a 2-port line has {FIELDS_2PORT}")
         if frequencies and values[0] <= frequencies[-1]:
             raise MeasurementError(f"line {number}: frequency does not increase")
         frequencies.append(values[0])

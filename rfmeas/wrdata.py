@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .files import MeasurementError, about, read_lines
+from .files import MeasurementError, about, parse_fields, read_lines
 
 
 def is_number(text):
@@ -18,14 +18,7 @@ def check_rows(lines, width):
         fields = line.split()
         if number == 1 or not fields:
             continue
-        if len(fields) != width:
-            raise MeasurementError(f"line {number}: {len(fields)} fields under a header of {width}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"line {number}: non-numeric field in '{' '.join(fields)}'") from None
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"line {number}: value that is not finite in '{' '.join(fields)}'")
+        parse_fields(number, fields, width, f"under a header of {width}")
 
 
 def read_wrdata(path):
