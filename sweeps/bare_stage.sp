@@ -3,11 +3,9 @@
 .include corner.spice
 .include build/xschem/lna_core.spice
 
-lbond vdds vddr 1n
-rbond vddr vdd 0.5
+.include benches/supply.spice
+
 vsup vdds 0 {vdd}
-bref1 vdd iref1 i=100u*(temper+273.15)/300.15
-bref2 vdd iref2 i=100u*(temper+273.15)/300.15
 bref1o vdd iref1o i=100u*(temper+273.15)/300.15
 bref2o vdd iref2o i=100u*(temper+273.15)/300.15
 * the core's damped decoupling

@@ -1,16 +1,9 @@
-"""Input-stage sweeps behind the PFSF values, at the typical, slow and fast corners.
-
-Writes the table that doc/pfsf.md quotes. Run it through `make pfsf`.
-"""
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from rfmeas.wrdata import column, read_wrdata, scale
 
@@ -111,7 +104,6 @@ def main():
     print(f"lowest negative band starts at {lowest / 1e9:.2f} GHz; f_ser is {F_SER / 1e9:.2f} GHz")
     print(f"from typical C_mu: L_FB = {l_fb * 1e9:.2f} nH, C_FB = {c_fb * 1e12:.1f} pF")
     for name, row in rows.items():
-        l_corner, _ = pfsf_values(row["c_mu"])
         f_par = 1 / (2 * math.pi * math.sqrt(l_fb * c_fb * row["c_mu"] / (c_fb + row["c_mu"])))
         print(f"{name}: f_par with these values {f_par / 1e9:.2f} GHz")
     if F_SER >= lowest:
