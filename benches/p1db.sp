@@ -16,7 +16,7 @@ rload rfout 0 50
 xlna rfin rfout vdd 0 iref1 iref2 lna
 
 .control
-save v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.xout.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
+save v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
 tran 1p 510n 0 4p
 * sentinels: a failed meas keeps the old value
 let ic1 = -1
@@ -28,7 +28,7 @@ if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
   quit 1
 end
 let vce1 = v(xlna.c1)
-let vce2 = v(xlna.c2) - v(xlna.xcore.xout.e2)
+let vce2 = v(xlna.c2) - v(xlna.xcore.e2)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat v(rfout) vce1 vce2

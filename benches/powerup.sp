@@ -14,11 +14,11 @@ rload rfout 0 50
 xlna rfin rfout vdd 0 iref1 iref2 lna
 
 .control
-save v(vdds) i(vsup) v(vdd) v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.xout.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
+save v(vdds) i(vsup) v(vdd) v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
 tran 10p 1u 0 50p
 let supply_power = -v(vdds)*i(vsup)
 let vce1 = v(xlna.c1)
-let vce2 = v(xlna.c2) - v(xlna.xcore.xout.e2)
+let vce2 = v(xlna.c2) - v(xlna.xcore.e2)
 
 * sentinels: a failed meas keeps the old value
 let power = -1

@@ -32,6 +32,8 @@ N 540 0 560 0 {lab=out}
 C {lab_pin.sym} 560 0 0 1 {name=l15 sig_type=std_logic lab=out}
 N 450 60 450 80 {lab=gnd}
 C {lab_pin.sym} 450 80 0 0 {name=l16 sig_type=std_logic lab=gnd}
+N 490 60 490 80 {lab=e2}
+C {lab_pin.sym} 490 80 0 1 {name=l27 sig_type=std_logic lab=e2}
 N 90 260 70 260 {lab=iref1}
 C {lab_pin.sym} 70 260 0 0 {name=l17 sig_type=std_logic lab=iref1}
 N 90 300 70 300 {lab=iref2}

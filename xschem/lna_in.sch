@@ -83,10 +83,10 @@ w=34e-6
 l=34e-6
 m=1
 spiceprefix=X}
-N 0 10 0 -10 {lab=inb}
-C {lab_pin.sym} 0 -10 0 0 {name=l26 sig_type=std_logic lab=inb}
-N 0 70 0 90 {lab=b1}
-C {lab_pin.sym} 0 90 0 0 {name=l27 sig_type=std_logic lab=b1}
+N 0 10 0 -10 {lab=b1}
+C {lab_pin.sym} 0 -10 0 0 {name=l26 sig_type=std_logic lab=b1}
+N 0 70 0 90 {lab=inb}
+C {lab_pin.sym} 0 90 0 0 {name=l27 sig_type=std_logic lab=inb}
 T {dc block and series arm
 of the input match with L_B} -60 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 300 40 0 0 {name=wb1 model=cparasitic C=10f spiceprefix=X}

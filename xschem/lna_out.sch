@@ -10,6 +10,7 @@ C {iopin.sym} -200 -230 0 0 {name=p2 lab=b2}
 C {iopin.sym} -200 -200 0 0 {name=p3 lab=c2}
 C {opin.sym} -200 -170 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -200 -110 0 0 {name=p6 lab=e2}
 C {sg13g2_pr/npn13G2.sym} 100 -200 0 0 {name=q2a
 model=npn13G2
 spiceprefix=X
