@@ -1,10 +1,12 @@
 CONFIG := signoff/lna.toml
 BENCHES := sp nf tempco tone p1db powerup
 CORNER ?= typ
+NETLIST ?= build/xschem/lna_core.spice
+JOBS ?= 2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: netlist typ corners pfsf test run clean
+.PHONY: netlist typ corners crossings pfsf test run clean
 
 netlist: build/xschem/lna_core.spice
 
@@ -15,9 +17,16 @@ build/xschem/lna_core.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/xschem
 	grep -q '^\.subckt lna_core ' $@
 	! grep -q 'IS MISSING' $@
 
-typ: CORNER = typ
-typ corners: netlist
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+# tt at 1.2 V and 27 C alone
+typ: netlist
+	signoff sim $(CONFIG) $(BENCHES) --corner typ --at vdd=1.2 --at temp=27 --samples 0 -j $(JOBS) --out build/typ
+
+# each row's supply and temperature ends and its mismatch samples, at one corner
+corners: netlist
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/corners/$(CORNER)
+
+crossings: $(NETLIST)
+	$(PYTHON) -m sweeps.crossings --netlist $(NETLIST)
 
 pfsf: netlist
 	$(PYTHON) -m sweeps.pfsf > build/pfsf-sweep.txt
