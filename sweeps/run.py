@@ -50,7 +50,7 @@ def run(text, folder, name="run", timeout=1800):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
+    (folder / ".spiceinit").write_text(init + "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
     (folder / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,

@@ -12,7 +12,7 @@ C {opin.sym} -300 -170 0 0 {name=p4 lab=b2}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rb1c
 w=0.5e-6
-l=97e-6
+l=26e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -40,7 +40,7 @@ C {lab_pin.sym} 180 250 0 0 {name=l8 sig_type=std_logic lab=gnd}
 N 180 120 180 170 {lab=r1c}
 C {lab_pin.sym} 180 145 0 0 {name=l9 sig_type=std_logic lab=r1c}
 C {sg13g2_pr/rppd.sym} 440 20 0 0 {name=rb1
-w=0.5e-6
+w=2e-6
 l=3.9e-6
 model=rppd
 body=gnd
@@ -70,8 +70,9 @@ T {25 x R_B1 in the base lead
 matches the ballast drop} -250 -20 0 0 0.25 0.25 {}
 T {10 ohm sets the ratio up by
 4 % for the base currents} 320 180 0 0 0.25 0.25 {}
-T {ballast R_B1 2.1 kohm from
-the decoupled reference node} 380 110 0 0 0.25 0.25 {}
+T {ballast R_B1 540 ohm from the decoupled
+reference node, low enough that Q1's base
+does not float up in avalanche near P1dB} 380 110 0 0 0.25 0.25 {}
 T {decouples the
 reference node} 660 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1150 0 0 0 {name=rb2c

@@ -134,3 +134,15 @@ T {sets f_ser to 0.70 GHz with L_FB,
 below the 0.77 GHz unstable band} 900 -40 0 0 0.25 0.25 {}
 T {62 ohm plus 16 ohm of L_FB damp f_ser,
 keep Re Z(b1) > 0 from 0.1 to 8 GHz} 740 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=pinb model=cparasitic C=13f spiceprefix=X}
+N 0 570 0 550 {lab=inb}
+C {lab_pin.sym} 0 550 0 0 {name=l39 sig_type=std_logic lab=inb}
+N 0 630 0 650 {lab=gnd}
+C {lab_pin.sym} 0 650 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=pfbm model=cparasitic C=94f spiceprefix=X}
+N 100 570 100 550 {lab=fbm}
+C {lab_pin.sym} 100 550 0 0 {name=l41 sig_type=std_logic lab=fbm}
+N 100 630 100 650 {lab=gnd}
+C {lab_pin.sym} 100 650 0 0 {name=l42 sig_type=std_logic lab=gnd}
+T {estimated MIM bottom plates, Metal5 to substrate:
+C_in 13 fF on inb, C_FB 4 x 24 fF on fbm} -60 690 0 0 0.25 0.25 {}

@@ -161,3 +161,20 @@ N 1000 30 1000 70 {lab=fm}
 C {lab_pin.sym} 1000 50 0 0 {name=l42 sig_type=std_logic lab=fm}
 T {200 ohm shunt feedback with dc block,
 flattens and stabilises stage 2} 940 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=pb2 model=cparasitic C=3f spiceprefix=X}
+N 0 570 0 550 {lab=b2}
+C {lab_pin.sym} 0 550 0 0 {name=l43 sig_type=std_logic lab=b2}
+N 0 630 0 650 {lab=gnd}
+C {lab_pin.sym} 0 650 0 0 {name=l44 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=pout model=cparasitic C=11f spiceprefix=X}
+N 100 570 100 550 {lab=out}
+C {lab_pin.sym} 100 550 0 0 {name=l45 sig_type=std_logic lab=out}
+N 100 630 100 650 {lab=gnd}
+C {lab_pin.sym} 100 650 0 0 {name=l46 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=pc2 model=cparasitic C=4f spiceprefix=X}
+N 200 570 200 550 {lab=c2}
+C {lab_pin.sym} 200 550 0 0 {name=l47 sig_type=std_logic lab=c2}
+N 200 630 200 650 {lab=gnd}
+C {lab_pin.sym} 200 650 0 0 {name=l48 sig_type=std_logic lab=gnd}
+T {estimated MIM bottom plates, Metal5 to substrate:
+C_12 on b2, C_M on out, C_F on c2} -60 690 0 0 0.25 0.25 {}
