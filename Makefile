@@ -43,3 +43,31 @@ run: netlist
 
 clean:
 	rm -rf build
+
+# drawn core
+MAGIC_IHP := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: core core-layout core-png
+
+core-layout:
+	mkdir -p build/layout
+	$(MAGIC_IHP) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1 || true
+	grep -q '^lna_core written$$' build/layout/lna_core.log || { tail -n 20 build/layout/lna_core.log; exit 1; }
+	grep '^lna_core:' build/layout/lna_core.log
+	klayout -b -r layout/extblock.py -rd gds=build/layout/lna_core.gds
+
+# the copy without wire loads goes once the schematic has lost them
+build/layout/lna_core.spice: build/xschem/lna_core.spice
+	mkdir -p build/layout
+	sed '/cparasitic/d' $< > $@
+
+core: core-layout build/layout/lna_core.spice
+	$(MAGIC_IHP) layout/drc.tcl < /dev/null > build/layout/drc.log 2>&1 || true
+	grep '^DRC' build/layout/drc.log
+	grep -q '^DRC clean' build/layout/drc.log
+	signoff extract signoff/lna_core.toml lna_core
+
+core-png: core-layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/lna_core.gds -rd png=build/layout/lna_core.png \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	mv build/layout/lna_core.png doc/lna_core.png

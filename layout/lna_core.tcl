@@ -1,0 +1,645 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
+# from the project's root; writes build/layout/lna_core.gds
+
+# stage and reference devices, npn13G2 Nx
+set q1_count 5
+set q2_count 6
+set q1_nx 10
+set q2_nx 10
+set qr1_nx 2
+set qr2_nx 1
+
+# MIM sides, um
+set cin_w 34
+set cfb_w 49
+set cfb_count 4
+set c12_w 14
+set cm_w 30
+set cf_w 17
+set cr1_w 30
+set cr2_w 30
+set cu_w 36
+set cd_w 58
+set cd_count 4
+
+# resistor widths and lengths, um
+set rfb_w 10
+set rfb_l 2.1
+set re_w 10
+set re_l 1
+set re_count 4
+set rf_w 1
+set rf_l 0.5
+set rb1_w 2
+set rb1_l 3.9
+set rb1c_w 0.5
+set rb1c_l 26
+set r1_w 2
+set r1_l 1.7
+set rb2_w 1
+set rb2_l 2
+set rb2c_w 0.5
+set rb2c_l 70
+set re2_w 1
+set re2_l 1.9
+set rd_w 30
+set rd_l 0.5
+
+# floorplan, um
+set tie_gap 2.0
+set strap_width 3.0
+set strap_space 0.6
+set cap_space 2.0
+set top_width 4.0
+set spine_width 3.0
+set rail_width 2.0
+set bus_width 4.0
+
+# kit devices
+file mkdir build/layout
+proc kit_cell {device name params} {
+    global kit
+    set tcl build/layout/$name.tcl
+    if {[file exists $tcl]} {
+        source $tcl
+    }
+    if {![info exists kit($name,params)] || $kit($name,params) ne $params
+            || [file mtime $tcl] < [file mtime layout/pcell.py] || ![file exists build/layout/$name.gds]} {
+        exec klayout -b -r layout/pcell.py -rd device=$device -rd name=$name -rd params=$params \
+            -rd gds=build/layout/$name.gds -rd tcl=$tcl >@ stdout
+        source $tcl
+    }
+}
+set kit_cells {}
+foreach nx [lsort -unique -integer [list $q1_nx $q2_nx $qr1_nx $qr2_nx]] {
+    kit_cell npn13G2 npn13G2_x$nx Nx=$nx
+    lappend kit_cells npn13G2_x$nx
+}
+lassign $kit(npn13G2_x$q1_nx,E) emitter_left - emitter_right -
+kit_cell ptap1 ptap1_tie [format "w=%.2fu,l=1u" [expr {$emitter_right - $emitter_left + 0.32}]]
+lappend kit_cells ptap1_tie
+
+cd build/layout
+locking disable
+drc off
+snap internal
+gds readonly true
+foreach cell $kit_cells {
+    gds read $cell.gds
+}
+cellname create lna_core
+load lna_core
+
+# geometry
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layers x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+# metals from level low to level high over one box, with the vias between
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.35 : $level == 6 ? 0.0 : 0.06}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc text {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+proc flattened {cell x y {orient 0}} {
+    select cell [place $cell $x $y $orient]
+    flatten -doinplace
+    select clear
+}
+
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set values [box values]
+    load lna_core
+    return $values
+}
+
+proc shifted {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc pin {nx name} {
+    global kit
+    return $kit(npn13G2_x$nx,$name)
+}
+
+# MIMs
+# Magic's cap_cmim stops at 30 um, over which its metal6 rules want slots, so a
+# larger MIM is drawn as plates in parallel, which LVS adds up by area. Magic
+# writes a MIM's w and l in whole microns, so plates have whole-micron sides
+# and the schematic's area to 0.3 %.
+proc mim_plate {width {count 1}} {
+    set area [expr {double($width) * $width * $count}]
+    for {set side [expr {int(ceil($width / 30.0 - 1e-9)) * int(round(sqrt($count)))}]} {$side < 20} {incr side} {
+        set best {}
+        for {set a 2} {$a <= 30} {incr a} {
+            set b [expr {int(round($area / ($side * $side * $a)))}]
+            if {$b < $a || $b > 30} {
+                continue
+            }
+            set error [expr {abs($side * $side * $a * $b / $area - 1.0)}]
+            if {$best eq {} || $error < [lindex $best 2] - 1e-9
+                    || ($error < [lindex $best 2] + 1e-9 && $b - $a < [lindex $best 1] - [lindex $best 0])} {
+                set best [list $a $b $error]
+            }
+        }
+        if {$best ne {} && [lindex $best 2] < 0.003} {
+            return [list $side {*}[lrange $best 0 1]]
+        }
+    }
+    error "no whole-micron plates for a MIM of side $width"
+}
+
+proc mim_size {width {count 1}} {
+    global cap_space
+    lassign [mim_plate $width $count] side plate_w plate_l
+    return [list [expr {$side * ($plate_w + 1.2 + $cap_space) - $cap_space}] [expr {$side * ($plate_l + 1.2 + $cap_space) - $cap_space}]]
+}
+
+# count MIMs of side width as one block centred at x y, bottom plates joined on
+# metal5; returns the block's box.
+# Magic's full rules flag any metal6 that crosses a MIM's edge in a parent cell,
+# the generator's own plate arrays too, so top plates are joined and reached
+# through TopVia2 on topmetal2.
+proc place_mim {width x y {count 1}} {
+    global cap_space top_width
+    lassign [mim_plate $width $count] side plate_w plate_l
+    lassign [mim_size $width $count] size_x size_y
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $plate_w l $plate_l wmax 30 lmax 30 guard 0 doports 0]
+    set pitch_x [expr {$plate_w + 1.2 + $cap_space}]
+    set pitch_y [expr {$plate_l + 1.2 + $cap_space}]
+    set left [expr {$x - $size_x / 2.0}]
+    set bottom [expr {$y - $size_y / 2.0}]
+    set via [expr {max(2.0, min(min($plate_w, $plate_l) / 2.0, 8.0)) / 2.0}]
+    set half [expr {$top_width / 2.0}]
+    for {set j 0} {$j < $side} {incr j} {
+        set row [expr {$bottom + ($j + 0.5) * $pitch_y - $cap_space / 2.0}]
+        for {set i 0} {$i < $side} {incr i} {
+            set column [expr {$left + ($i + 0.5) * $pitch_x - $cap_space / 2.0}]
+            flattened $cell $column $row
+            rect {via6 m7} [expr {$column - $via}] [expr {$row - $via}] [expr {$column + $via}] [expr {$row + $via}]
+        }
+        rect m7 [expr {$left + 0.8}] [expr {$row - $half}] [expr {$left + $size_x - 0.8}] [expr {$row + $half}]
+    }
+    rect m5 $left $bottom [expr {$left + $size_x}] [expr {$bottom + $size_y}]
+    rect m7 [expr {$x - $half}] [expr {$bottom + 0.8}] [expr {$x + $half}] [expr {$bottom + $size_y - 0.8}]
+    return [list $left $bottom [expr {$left + $size_x}] [expr {$bottom + $size_y}]]
+}
+
+# resistors
+proc resistor {kind width length} {
+    return [magic::gencell_makecell sg13g2::$kind w $width l $length bar 0 guard 0 vias 0 doports 0]
+}
+
+proc resistor_length {kind width length} {
+    lassign [cell_box [resistor $kind $width $length]] - bottom - top
+    return [expr {$top - $bottom}]
+}
+
+# a resistor centred at x y along y, or along x when turned; returns the metal1
+# boxes of its low and high heads (left and right when turned).
+# Flattened, since the heads of a narrow one are under Metal1's area rule until wired.
+proc place_resistor {kind width length x y {turned 0}} {
+    set cell [resistor $kind $width $length]
+    lassign [cell_box $cell] left bottom right top
+    flattened $cell $x $y [expr {$turned ? 90 : 0}]
+    set inset [expr {$width > 1.0 ? 0.1 : 0.02}]
+    set heads {}
+    foreach head [list [list $bottom 0.045 0.335] [list $top -0.335 -0.045]] {
+        lassign $head end near far
+        set y1 [expr {$end + $near}]
+        set y2 [expr {$end + $far}]
+        set x1 [expr {$left + $inset}]
+        set x2 [expr {$right - $inset}]
+        if {$turned} {
+            # the two heads are alike, so the turn's sense does not matter
+            lappend heads [list [expr {$x + $y1}] [expr {$y + $x1}] [expr {$x + $y2}] [expr {$y + $x2}]]
+        } else {
+            lappend heads [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        }
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 $heads]]
+}
+
+# a head widened away from the body into a metal1 pad
+proc head_pad {head side length {width 0}} {
+    lassign $head x1 y1 x2 y2
+    if {$width > $x2 - $x1} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$middle - $width / 2.0}]
+        set x2 [expr {$middle + $width / 2.0}]
+    }
+    switch $side {
+        up {set box [list $x1 $y1 $x2 [expr {$y2 + $length}]]}
+        down {set box [list $x1 [expr {$y1 - $length}] $x2 $y2]}
+        left {set box [list [expr {$x1 - $length}] $y1 $x2 $y2]}
+        right {set box [list $x1 $y1 [expr {$x2 + $length}] $y2]}
+    }
+    rect m1 {*}$box
+    return $box
+}
+
+# the outer part of a pad, clear of the head, for a via stack
+proc pad_end {pad side length} {
+    lassign $pad x1 y1 x2 y2
+    switch $side {
+        up {return [list $x1 [expr {$y2 - $length}] $x2 $y2]}
+        down {return [list $x1 $y1 $x2 [expr {$y1 + $length}]]}
+        left {return [list $x1 $y1 [expr {$x1 + $length}] $y2]}
+        right {return [list [expr {$x2 - $length}] $y1 $x2 $y2]}
+    }
+}
+
+# stage columns
+# A column of count npn13G2 centred on y = 0, the reference device on top, a
+# substrate tie in every gap, base and collector straps on either side, emitters
+# on metal3 stripes joined by a metal4 spine, and the ties on two metal5 ground
+# rails. The array col keeps its geometry.
+proc column {name x count nx ref_nx} {
+    upvar #0 $name col
+    global kit tie_gap strap_width strap_space spine_width rail_width
+    lassign $kit(npn13G2_x$nx,box) left bottom right top
+    lassign [pin $nx E] emitter_left - emitter_right -
+    lassign [pin $nx B] base_left base_bottom - base_top
+    lassign [pin $nx C] - collector_bottom collector_right collector_top
+    set pitch [expr {$top - $bottom + $tie_gap}]
+    set first [expr {-($top + $bottom) / 2.0 - ($count - 1) / 2.0 * $pitch}]
+    set col(x) $x
+    set col(origins) {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set y [expr {$first + $i * $pitch}]
+        place npn13G2_x[expr {$i < $count ? $nx : $ref_nx}] $x $y
+        lappend col(origins) $y
+    }
+
+    # ties
+    lassign $kit(ptap1_tie,sub) tie_left tie_bottom - tie_top
+    for {set i 0} {$i <= $count + 1} {incr i} {
+        set gap_bottom [expr {$first + $i * $pitch + $bottom - $tie_gap}]
+        set tie_y [expr {$gap_bottom + $tie_gap / 2.0 - ($tie_top + $tie_bottom) / 2.0}]
+        place ptap1_tie [expr {$x + $emitter_left - $tie_left}] $tie_y
+        set y1 [expr {$tie_y + $tie_bottom + 0.05}]
+        set y2 [expr {$tie_y + $tie_top - 0.05}]
+        stack 1 5 [expr {$x + $emitter_left + 0.1}] $y1 [expr {$x + $emitter_left + $rail_width - 0.1}] $y2
+        stack 1 5 [expr {$x + $emitter_right - $rail_width + 0.1}] $y1 [expr {$x + $emitter_right - 0.1}] $y2
+    }
+    set col(bottom) [expr {$first + $bottom - $tie_gap}]
+    set col(top) [expr {$first + ($count + 1) * $pitch + $bottom}]
+    set col(rails) [list [expr {$x + $emitter_left}] [expr {$x + $emitter_left + $rail_width}] \
+                        [expr {$x + $emitter_right - $rail_width}] [expr {$x + $emitter_right}]]
+    foreach {x1 x2} $col(rails) {
+        rect m5 $x1 $col(bottom) $x2 $col(top)
+    }
+
+    # straps
+    set strap_bottom [expr {$first + $bottom}]
+    set strap_top [expr {$first + ($count - 1) * $pitch + $top}]
+    set col(base) [list [expr {$x + $left - $strap_space - $strap_width}] $strap_bottom [expr {$x + $left - $strap_space}] $strap_top]
+    set col(collector) [list [expr {$x + $right + $strap_space}] $strap_bottom [expr {$x + $right + $strap_space + $strap_width}] $strap_top]
+    stack 1 3 {*}$col(base)
+    stack 1 3 {*}$col(collector)
+
+    # bars out to the straps, emitters up to the spine
+    set spine_x [expr {$x + ($emitter_left + $emitter_right) / 2.0}]
+    set col(spine) [list [expr {$spine_x - $spine_width / 2.0}] [expr {$spine_x + $spine_width / 2.0}]]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [lindex $col(origins) $i]
+        rect m1 [lindex $col(base) 2] [expr {$y + $base_bottom - 0.5}] [expr {$x + $base_left}] [expr {$y + $base_top}]
+        rect m1 [expr {$x + $base_left}] [expr {$y + $base_bottom}] [expr {$x + $base_left + 0.3}] [expr {$y + $base_top}]
+        rect m1 [expr {$x + $collector_right}] [expr {$y + $collector_bottom}] [lindex $col(collector) 0] [expr {$y + $collector_top + 0.5}]
+        rect m1 [expr {$x + $collector_right - 0.3}] [expr {$y + $collector_bottom}] [expr {$x + $collector_right}] [expr {$y + $collector_top}]
+        lassign [shifted [pin $nx E] $x $y] x1 y1 x2 y2
+        rect m3 $x1 $y1 $x2 $y2
+        rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+        rect {m3 via3 m4} [lindex $col(spine) 0] [expr {$y1 + 0.1}] [lindex $col(spine) 1] [expr {$y2 - 0.1}]
+    }
+    set first_e [lindex [shifted [pin $nx E] $x [lindex $col(origins) 0]] 1]
+    set last_e [lindex [shifted [pin $nx E] $x [lindex $col(origins) [expr {$count - 1}]]] 3]
+    rect m4 [lindex $col(spine) 0] $first_e [lindex $col(spine) 1] $last_e
+    set col(spine_bottom) $first_e
+}
+
+proc reference_pin {name nx pin_name} {
+    upvar #0 $name col
+    return [shifted [pin $nx $pin_name] $col(x) [lindex $col(origins) end]]
+}
+
+# The reference device's base goes up on metal4 to the head of its resistor, its
+# emitter through a resistor beside it to the right rail, and its collector out
+# to the right; returns where the collector can rise.
+proc reference {name nx base_x resistor_head kind width length} {
+    upvar #0 $name col
+    lassign [reference_pin $name $nx B] bx1 by1 bx2 by2
+    lassign [reference_pin $name $nx C] cx1 cy1 cx2 cy2
+    lassign [reference_pin $name $nx E] ex1 ey1 ex2 ey2
+    set y [lindex $col(origins) end]
+
+    rect m1 [expr {$base_x - 0.5}] [expr {$by1 - 0.5}] $bx1 $by2
+    rect m1 $bx1 $by1 [expr {$bx1 + 0.3}] $by2
+    stack 1 4 [expr {$base_x - 0.5}] [expr {$by1 - 1.0}] [expr {$base_x + 0.5}] $by2
+    set pad [head_pad $resistor_head right 1.2 1.0]
+    lassign [pad_end $pad right 1.0] px1 py1 px2 py2
+    stack 1 4 $px1 $py1 $px2 $py2
+    rect m4 [expr {$base_x - 0.5}] $by2 [expr {$base_x + 0.5}] $py2
+    rect m4 [expr {$base_x - 0.5}] $py1 $px2 $py2
+
+    set res_x [expr {[lindex $col(rails) 2] - 4.0}]
+    lassign [place_resistor $kind $width $length $res_x [expr {$y - 1.4}]] low high
+    set pad [head_pad $high up 0.8]
+    lassign [pad_end $pad up 0.5] px1 py1 px2 py2
+    stack 1 2 $px1 $py1 $px2 $py2
+    rect m2 $ex1 [expr {$ey1 + 0.15}] $px2 $py2
+    set pad [head_pad $low down 0.4]
+    lassign $pad px1 py1 px2 py2
+    rect m1 $px1 $py1 [lindex $col(rails) 3] [expr {$py1 + 0.6}]
+    stack 1 5 [expr {[lindex $col(rails) 2] + 0.1}] $py1 [expr {[lindex $col(rails) 3] - 0.1}] [expr {$py1 + 0.6}]
+
+    set rise [expr {$res_x + 2.0}]
+    rect m1 [expr {$cx2 - 0.3}] $cy1 [expr {$rise + 1.0}] [expr {$cy2 + 0.5}]
+    return [list $rise [expr {$cy2 + 0.5}]]
+}
+
+# floorplan, left to right on the feed line y = 0:
+# C_FB, C_in, Q1, C_12, Q2, then C_M with C_F above it
+lassign $kit(npn13G2_x$q1_nx,box) npn_left - - -
+set half [expr {$top_width / 2.0}]
+lassign [mim_size $cfb_w $cfb_count] cfb_size_x cfb_size_y
+lassign [mim_size $cin_w] cin_size -
+lassign [mim_size $c12_w] c12_size -
+lassign [mim_size $cm_w] cm_size -
+lassign [mim_size $cf_w] cf_size -
+
+set cfb_plate [place_mim $cfb_w [expr {$cfb_size_x / 2.0}] 0 $cfb_count]
+lassign $cfb_plate cfb_left cfb_bottom cfb_right cfb_top
+set cin_x [expr {$cfb_right + 6.0 + $cin_size / 2.0}]
+set cin_plate [place_mim $cin_w $cin_x 0]
+set q1_x [expr {[lindex $cin_plate 2] + 4.0 + $strap_width + $strap_space - $npn_left}]
+column q1 $q1_x $q1_count $q1_nx $qr1_nx
+set c12_x [expr {[lindex $q1(collector) 2] + 5.0 + $c12_size / 2.0}]
+set c12_plate [place_mim $c12_w $c12_x 0]
+set q2_x [expr {[lindex $c12_plate 2] + 5.0 + $strap_width + $strap_space - $npn_left}]
+column q2 $q2_x $q2_count $q2_nx $qr2_nx
+lassign $q2(collector) - - c2_right -
+set cm_x [expr {$c2_right + 5.0 + $cm_size / 2.0}]
+set cm_plate [place_mim $cm_w $cm_x 0]
+set cf_x [expr {$c2_right + 5.0 + $cf_size / 2.0}]
+set cf_y [expr {[lindex $cm_plate 3] + $cap_space + $cf_size / 2.0}]
+set cf_plate [place_mim $cf_w $cf_x $cf_y]
+
+# b1: strap up to a topmetal2 feed over the tops of C_in and C_FB
+lassign $q1(base) x1 - x2 -
+stack 3 7 $x1 -$half $x2 $half
+rect m7 [expr {($cfb_left + $cfb_right) / 2.0}] -$half $x2 $half
+
+# c1: strap up to the top plate of C_12
+lassign $q1(collector) x1 - x2 -
+stack 3 7 $x1 -$half $x2 $half
+rect m7 $x1 -$half $c12_x $half
+
+# b2: bottom plate of C_12 across to the strap
+lassign $q2(base) x1 - x2 -
+stack 3 5 $x1 -$half $x2 $half
+rect m5 [expr {[lindex $c12_plate 2] - 2.0}] -$half $x2 $half
+
+# c2: strap up to the top plate of C_M; the bottom plate of C_F comes down
+# beside the strap on metal5 to the same feed
+lassign $q2(collector) x1 - x2 -
+stack 3 7 $x1 -$half $x2 $half
+rect m7 $x1 -$half $cm_x $half
+set drop_x1 [expr {$x2 + 1.7}]
+set drop_x2 [expr {$x2 + 3.7}]
+stack 5 7 $drop_x1 -1.0 $drop_x2 1.0
+rect m5 $drop_x1 -1.0 $drop_x2 [expr {[lindex $cf_plate 1] + 3.0}]
+rect m5 $drop_x1 [expr {[lindex $cf_plate 1]}] [expr {[lindex $cf_plate 0] + 1.0}] [expr {[lindex $cf_plate 1] + 3.0}]
+
+# out: bottom plate of C_M
+lassign $cm_plate x1 y1 x2 y2
+rect m5 [expr {$x2 - 1.0}] -$half [expr {$x2 + 4.0}] $half
+set out_x [expr {$x2 + 2.0}]
+
+# R_F from the b2 feed up to fm, fm on topmetal2 over Q2 to the top plate of C_F
+set rf_x [expr {([lindex $c12_plate 2] + [lindex $q2(base) 0]) / 2.0}]
+set rf_y [expr {$half + 2.5 + [resistor_length rppd $rf_w $rf_l] / 2.0}]
+lassign [place_resistor rppd $rf_w $rf_l $rf_x $rf_y] low high
+set pad [head_pad $low down [expr {[lindex $low 1] - $half + 1.5}] 2.0]
+lassign [pad_end $pad down 2.0] x1 y1 x2 y2
+stack 1 5 $x1 $y1 $x2 $y2
+set pad [head_pad $high up 2.4 2.0]
+lassign [pad_end $pad up 2.0] x1 y1 x2 y2
+stack 1 7 $x1 $y1 $x2 $y2
+rect m7 $x1 $y1 $x2 [expr {$cf_y + $half}]
+rect m7 $x1 [expr {$cf_y - $half}] $cf_x [expr {$cf_y + $half}]
+
+# R_FB from fbm down to the fb pin
+set rfb_x [expr {$cfb_right - $rfb_w / 2.0 - 2.0}]
+set rfb_y [expr {$cfb_bottom - 6.0}]
+lassign [place_resistor rppd $rfb_w $rfb_l $rfb_x $rfb_y] low high
+set pad [head_pad $high up [expr {$cfb_bottom - 0.3 - [lindex $high 3]}]]
+lassign [pad_end $pad up 2.5] x1 y1 x2 y2
+stack 1 5 $x1 $y1 $x2 $y2
+rect m5 $x1 $y1 $x2 $cfb_bottom
+set fb_pin [head_pad $low down 2.0]
+
+# inb: bottom plate of C_in, out below it
+lassign $cin_plate x1 y1 x2 y2
+rect m5 [expr {$cin_x - $half}] [expr {$y1 - 4.0}] [expr {$cin_x + $half}] [expr {$y1 + 1.0}]
+set inb_y [expr {$y1 - 2.0}]
+
+# R_E: from the end of Q2's spine (e2) to ground, in parallel
+set re_pitch [expr {$re_w + 1.5}]
+set re_y [expr {$q2(bottom) - 3.0 - [resistor_length rppd $re_w $re_l] / 2.0}]
+set spine_x [expr {([lindex $q2(spine) 0] + [lindex $q2(spine) 1]) / 2.0}]
+set re_heads {}
+for {set i 0} {$i < $re_count} {incr i} {
+    set x [expr {$spine_x + ($i - ($re_count - 1) / 2.0) * $re_pitch}]
+    lappend re_heads [place_resistor rppd $re_w $re_l $x $re_y]
+}
+set first [lindex $re_heads 0]
+set last [lindex $re_heads end]
+set e2_low [lindex $first 1 1]
+rect m1 [lindex $first 1 0] $e2_low [lindex $last 1 2] [expr {$e2_low + 2.0}]
+stack 1 4 [lindex $q2(spine) 0] [expr {$e2_low + 0.5}] [lindex $q2(spine) 1] [expr {$e2_low + 2.0}]
+rect m4 [lindex $q2(spine) 0] [expr {$e2_low + 0.5}] [lindex $q2(spine) 1] $q2(spine_bottom)
+set gnd_top [expr {[lindex $first 0 1] - 0.3}]
+rect m1 [lindex $first 0 0] [expr {$gnd_top - 2.2}] [lindex $last 0 2] [lindex $first 0 3]
+
+# bottom ground bus on metal5, with Q1's spine and both columns' rails
+set bus_top [expr {min($gnd_top - 3.0, [lindex $fb_pin 1] - 3.0)}]
+set bus_bottom [expr {$bus_top - $bus_width}]
+foreach heads $re_heads {
+    lassign [lindex $heads 0] x1 - x2 -
+    stack 1 5 $x1 [expr {$gnd_top - 2.2}] $x2 $gnd_top
+    rect m5 $x1 $bus_bottom $x2 $gnd_top
+}
+foreach name {q1 q2} {
+    upvar #0 $name col
+    foreach {x1 x2} $col(rails) {
+        rect m5 $x1 $bus_bottom $x2 $col(bottom)
+    }
+}
+rect m4 [lindex $q1(spine) 0] $bus_bottom [lindex $q1(spine) 1] $q1(spine_bottom)
+stack 4 5 [lindex $q1(spine) 0] [expr {$bus_top - 2.0}] [lindex $q1(spine) 1] [expr {$bus_top + 1.0}]
+
+# supply decoupling: C_D with R_D to ground, and C_U hung from the bus
+lassign [mim_size $cd_w $cd_count] cd_size_x cd_size_y
+set cd_top [expr {$bus_bottom - 9.0}]
+set cd_y [expr {$cd_top - $cd_size_y / 2.0}]
+set cd_x [expr {$cfb_left + $cd_size_x / 2.0}]
+place_mim $cd_w $cd_x $cd_y $cd_count
+rect m5 $cfb_left $cd_top [expr {$cfb_left + $cd_size_x}] [expr {$cd_top + 3.0}]
+lassign [mim_size $cu_w] cu_size -
+set cu_x [expr {$cfb_left + $cd_size_x + 6.0 + $cu_size / 2.0}]
+set cu_y [expr {$bus_bottom + 0.5 - $cu_size / 2.0}]
+set cu_plate [place_mim $cu_w $cu_x $cu_y]
+rect m7 [expr {$cd_x - $half}] [expr {$cd_y - $half}] $cu_x [expr {$cd_y + $half}]
+rect m7 [expr {$cu_x - $half}] [expr {$cd_y - $half}] [expr {$cu_x + $half}] $cu_y
+set vdd_x [expr {$cfb_left + $cd_size_x + 3.0}]
+lassign [place_resistor rppd $rd_w $rd_l $cd_x [expr {$cd_top + 5.5}]] low high
+set pad [head_pad $low down 3.5]
+lassign [pad_end $pad down 1.5] x1 y1 x2 y2
+stack 1 5 $x1 $y1 $x2 $y2
+set pad [head_pad $high up [expr {$bus_bottom + 2.0 - [lindex $high 3]}]]
+lassign [pad_end $pad up 2.0] x1 y1 x2 y2
+stack 1 5 $x1 $y1 $x2 $y2
+set bus_left $cfb_left
+set bus_right [expr {max([lindex $cm_plate 2] + 4.0, [lindex $cu_plate 2])}]
+rect m5 $bus_left $bus_bottom $bus_right $bus_top
+
+# top ground bus, with the rails up to it
+set top_bus [expr {max($cfb_top, $q1(top), $q2(top)) + 6.0}]
+set iref1_y [expr {$top_bus - 2.0}]
+set iref2_y [expr {$top_bus - 4.0}]
+foreach name {q1 q2} {
+    upvar #0 $name col
+    foreach {x1 x2} $col(rails) {
+        rect m5 $x1 $col(top) $x2 [expr {$top_bus + $bus_width}]
+    }
+}
+
+# reference resistors in two rows over the top bus, each ending at its base
+set row1_y [expr {$top_bus + $bus_width + 2.5}]
+set row2_y [expr {$row1_y + 3.0}]
+set r1b_x [expr {[lindex $q1(base) 2] - 1.5}]
+set r2b_x [expr {[lindex $q2(base) 2] - 1.5}]
+set rb1c_length [resistor_length rppd $rb1c_w $rb1c_l]
+set rb2c_length [resistor_length rppd $rb2c_w $rb2c_l]
+lassign [place_resistor rppd $rb1c_w $rb1c_l [expr {$r1b_x + 1.0 - $rb1c_length / 2.0}] $row1_y 1] rb1c_left rb1c_right
+lassign [place_resistor rppd $rb2c_w $rb2c_l [expr {$r2b_x + 1.0 - $rb2c_length / 2.0}] $row2_y 1] rb2c_left rb2c_right
+lassign [reference q1 $qr1_nx $r1b_x $rb1c_right rsil $r1_w $r1_l] c1_rise c1_top
+lassign [reference q2 $qr2_nx $r2b_x $rb2c_right rppd $re2_w $re2_l] c2_rise c2_top
+
+# iref1 on metal2: C_R1, R_B1C, R_B1 and Qr1's collector
+lassign [mim_size $cr1_w] cr1_size -
+set cr_y [expr {$top_bus + $bus_width - 0.5 + $cr1_size / 2.0}]
+set cr1_x [expr {[lindex $rb1c_left 0] - 8.0 - $cr1_size / 2.0}]
+set cr1_plate [place_mim $cr1_w $cr1_x $cr_y]
+set tab_x [expr {[lindex $cr1_plate 2] + 1.0}]
+rect m7 $cr1_x [expr {$cr_y - 1.0}] [expr {$tab_x + 2.0}] [expr {$cr_y + 1.0}]
+stack 2 7 $tab_x [expr {$cr_y - 1.0}] [expr {$tab_x + 2.0}] [expr {$cr_y + 1.0}]
+rect m2 $tab_x [expr {$iref1_y - 0.5}] [expr {$tab_x + 1.0}] $cr_y
+set iref1_x [expr {$tab_x + 0.5}]
+
+set pad [head_pad $rb1c_left left 1.2 1.0]
+lassign [pad_end $pad left 1.0] x1 y1 x2 y2
+stack 1 2 $x1 $y1 $x2 $y2
+rect m2 $x1 [expr {$iref1_y - 0.5}] $x2 $y2
+
+set rb1_x [expr {[lindex $q1(base) 0] - 2.0}]
+set rb1_y [expr {[lindex $q1(base) 3] + 0.5 + [resistor_length rppd $rb1_w $rb1_l] / 2.0}]
+lassign [place_resistor rppd $rb1_w $rb1_l $rb1_x $rb1_y] low high
+set pad [head_pad $low down [expr {[lindex $low 1] - [lindex $q1(base) 3] + 1.0}]]
+rect m1 [lindex $pad 0] [lindex $pad 1] [lindex $q1(base) 0] [expr {[lindex $pad 1] + 0.6}]
+set pad [head_pad $high up 1.0]
+lassign [pad_end $pad up 0.6] x1 y1 x2 y2
+stack 1 2 $x1 $y1 $x2 $y2
+rect m2 $x1 $y1 $x2 [expr {$iref1_y + 0.5}]
+
+stack 1 2 $c1_rise [expr {$c1_top - 0.9}] [expr {$c1_rise + 1.0}] $c1_top
+rect m2 $c1_rise [expr {$c1_top - 0.9}] [expr {$c1_rise + 1.0}] [expr {$iref1_y + 0.5}]
+rect m2 $tab_x [expr {$iref1_y - 0.5}] [expr {$c1_rise + 1.0}] [expr {$iref1_y + 0.5}]
+
+# iref2 on metal3: C_R2, R_B2C, R_B2 and Qr2's collector
+set cr2_plate [place_mim $cr2_w $cm_x $cr_y]
+set tab_x [expr {[lindex $cr2_plate 0] - 3.0}]
+rect m7 $tab_x [expr {$cr_y - 1.0}] $cm_x [expr {$cr_y + 1.0}]
+stack 3 7 $tab_x [expr {$cr_y - 1.0}] [expr {$tab_x + 2.0}] [expr {$cr_y + 1.0}]
+rect m3 $tab_x [expr {$iref2_y - 0.5}] [expr {$tab_x + 1.0}] $cr_y
+set iref2_x [expr {$tab_x + 0.5}]
+set iref2_right [expr {$tab_x + 1.0}]
+
+set pad [head_pad $rb2c_left left 1.2 1.0]
+lassign [pad_end $pad left 1.0] x1 y1 x2 y2
+stack 1 3 $x1 $y1 $x2 $y2
+rect m3 $x1 [expr {$iref2_y - 0.5}] $x2 $y2
+set iref2_left $x1
+
+set rb2_y [expr {[lindex $q2(base) 3] + 0.5 + [resistor_length rppd $rb2_w $rb2_l] / 2.0}]
+lassign [place_resistor rppd $rb2_w $rb2_l $rf_x $rb2_y] low high
+set pad [head_pad $low down [expr {[lindex $low 1] - [lindex $q2(base) 3] + 1.0}]]
+rect m1 [lindex $pad 0] [lindex $pad 1] [lindex $q2(base) 0] [expr {[lindex $pad 1] + 0.6}]
+set pad [head_pad $high up 1.0]
+lassign [pad_end $pad up 0.6] x1 y1 x2 y2
+stack 1 3 $x1 $y1 $x2 $y2
+rect m3 $x1 $y1 $x2 [expr {$iref2_y + 0.5}]
+
+stack 1 3 $c2_rise [expr {$c2_top - 0.9}] [expr {$c2_rise + 1.0}] $c2_top
+rect m3 $c2_rise [expr {$c2_top - 0.9}] [expr {$c2_rise + 1.0}] [expr {$iref2_y + 0.5}]
+rect m3 $iref2_left [expr {$iref2_y - 0.5}] $iref2_right [expr {$iref2_y + 0.5}]
+
+rect m5 [expr {min([lindex $cr1_plate 0], $bus_left)}] $top_bus [expr {max([lindex $cr2_plate 2], $bus_right)}] [expr {$top_bus + $bus_width}]
+
+# pins, in the schematic's order, then the probed nets
+proc strap_pin {name col_name side} {
+    upvar #0 $col_name col
+    lassign $col($side) x1 y1 x2 y2
+    text $name m2 [expr {$x1 + 0.02}] [expr {($y1 + $y2) / 2.0 + 4.0}]
+}
+text vdd m7 $vdd_x $cd_y
+text gnd m5 [expr {$bus_left + 2.0}] [expr {$bus_bottom + 2.0}]
+text iref1 m2 $iref1_x [expr {$iref1_y - 0.48}]
+text iref2 m3 $iref2_x [expr {$iref2_y - 0.48}]
+text inb m5 $cin_x $inb_y
+text fb m1 [expr {([lindex $fb_pin 0] + [lindex $fb_pin 2]) / 2.0}] [expr {[lindex $fb_pin 1] + 0.5}]
+strap_pin c1 q1 collector
+strap_pin c2 q2 collector
+text out m5 $out_x 0
+strap_pin b1 q1 base
+strap_pin b2 q2 base
+text e2 m4 $spine_x [expr {$q2(bottom) + 1.0}]
+set order 1
+foreach name {vdd gnd iref1 iref2 inb fb c1 c2 out b1 b2 e2} {
+    findlabel $name
+    port make $order
+    incr order
+}
+
+select top cell
+lassign [box size] width height
+puts [format "lna_core: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+writeall force
+gds write lna_core.gds
+puts "lna_core written"
+quit -noprompt
