@@ -10,11 +10,11 @@ set qr1_nx 2
 set qr2_nx 1
 
 # MIM sides, um
-set cin_w 34
-set cfb_w 49
+set cin_w 41
+set cfb_w 30
 set cfb_count 4
-set c12_w 14
-set cm_w 30
+set c12_w 15
+set cm_w 38
 set cf_w 17
 set cr1_w 30
 set cr2_w 30
@@ -24,7 +24,7 @@ set cd_count 4
 
 # resistor widths and lengths, um
 set rfb_w 10
-set rfb_l 2.1
+set rfb_l 2.02
 set re_w 10
 set re_l 1
 set re_count 4

@@ -3,13 +3,13 @@
 
 * coils, outside the drawn core
 * noise and input match with C_in and C_pi
-.param l_b=0.5n
-* parallel resonance with 94 fF of C_mu at 8.7 GHz, series resonance with C_FB at 0.70 GHz
-.param l_fb=3.59n
+.param l_b=0.56n
+* parallel resonance with 90 fF of C_mu at 8.7 GHz, series resonance with C_FB at 1.1 GHz
+.param l_fb=3.78n
 * stage-1 tank with the interstage load
-.param l_c1=1.3n
+.param l_c1=1.33n
 * shunt arm of the output L-match with C_M
-.param l_c2=2.15n
+.param l_c2=1.62n
 
 .subckt lna rfin rfout vdd gnd iref1 iref2
 

@@ -1,7 +1,7 @@
 * input stage real parts, pfsf open or closed
 .include spice/lna.spice
 .include corner.spice
-.include build/xschem/lna_core.spice
+.include build/xschem/lna_core_loaded.spice
 
 .include benches/supply.spice
 

@@ -1,7 +1,7 @@
 * input stage small-signal values at bias
 .include spice/lna.spice
 .include corner.spice
-.include build/xschem/lna_core.spice
+.include build/xschem/lna_core_loaded.spice
 
 vsup vdd 0 {vdd}
 bref1 vdd iref1 i=100u*(temper+273.15)/300.15

@@ -82,10 +82,3 @@ N 1000 170 1000 210 {lab=dm}
 C {lab_pin.sym} 1000 190 0 0 {name=l26 sig_type=std_logic lab=dm}
 T {20 pF damped by 6.7 ohm,
 near sqrt(1 nH / 20 pF)} 940 330 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=pdm model=cparasitic C=126f spiceprefix=X}
-N 0 470 0 450 {lab=dm}
-C {lab_pin.sym} 0 450 0 0 {name=l28 sig_type=std_logic lab=dm}
-N 0 530 0 550 {lab=gnd}
-C {lab_pin.sym} 0 550 0 0 {name=l29 sig_type=std_logic lab=gnd}
-T {estimated bottom plates of the
-damped decoupling, on dm} -60 590 0 0 0.25 0.25 {}

@@ -79,8 +79,8 @@ T {50 emitters at 50 uA each (2.5 mA)
 keep C_pi near 150 fF} 60 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=cin
 model=cap_cmim
-w=34e-6
-l=34e-6
+w=41e-6
+l=41e-6
 m=1
 spiceprefix=X}
 N 0 10 0 -10 {lab=b1}
@@ -89,38 +89,17 @@ N 0 70 0 90 {lab=inb}
 C {lab_pin.sym} 0 90 0 0 {name=l27 sig_type=std_logic lab=inb}
 T {dc block and series arm
 of the input match with L_B} -60 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 300 40 0 0 {name=wb1 model=cparasitic C=10f spiceprefix=X}
-N 300 10 300 -10 {lab=b1}
-C {lab_pin.sym} 300 -10 0 0 {name=l28 sig_type=std_logic lab=b1}
-N 300 70 300 90 {lab=gnd}
-C {lab_pin.sym} 300 90 0 0 {name=l29 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 40 0 0 {name=wc1 model=cparasitic C=15f spiceprefix=X}
-N 400 10 400 -10 {lab=c1}
-C {lab_pin.sym} 400 -10 0 0 {name=l30 sig_type=std_logic lab=c1}
-N 400 70 400 90 {lab=gnd}
-C {lab_pin.sym} 400 90 0 0 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 500 40 0 0 {name=wfb model=cparasitic C=5f spiceprefix=X}
-N 500 10 500 -10 {lab=fb}
-C {lab_pin.sym} 500 -10 0 0 {name=l32 sig_type=std_logic lab=fb}
-N 500 70 500 90 {lab=gnd}
-C {lab_pin.sym} 500 90 0 0 {name=l33 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 40 0 0 {name=wbc model=cparasitic C=5f spiceprefix=X}
-N 600 10 600 -10 {lab=b1}
-C {lab_pin.sym} 600 -10 0 0 {name=l34 sig_type=std_logic lab=b1}
-N 600 70 600 90 {lab=c1}
-C {lab_pin.sym} 600 90 0 0 {name=l35 sig_type=std_logic lab=c1}
-T {estimated wire loads} 260 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=cfb
 model=cap_cmim
-w=49e-6
-l=49e-6
+w=30e-6
+l=30e-6
 m=4
 spiceprefix=X}
 N 800 -30 800 -50 {lab=b1}
 C {lab_pin.sym} 800 -50 0 0 {name=l36 sig_type=std_logic lab=b1}
 C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=rfb
 w=10e-6
-l=2.1e-6
+l=2.02e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -130,19 +109,7 @@ N 800 130 800 150 {lab=fb}
 C {lab_pin.sym} 800 150 0 0 {name=l37 sig_type=std_logic lab=fb}
 N 800 30 800 70 {lab=fbm}
 C {lab_pin.sym} 800 50 0 0 {name=l38 sig_type=std_logic lab=fbm}
-T {sets f_ser to 0.70 GHz with L_FB,
-below the 0.77 GHz unstable band} 900 -40 0 0 0.25 0.25 {}
-T {62 ohm plus 16 ohm of L_FB damp f_ser,
+T {sets f_ser to 1.1 GHz with L_FB,
+below the 2.1 GHz unstable band} 900 -40 0 0 0.25 0.25 {}
+T {60 ohm plus 17 ohm of L_FB damp f_ser,
 keep Re Z(b1) > 0 from 0.1 to 8 GHz} 740 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=pinb model=cparasitic C=13f spiceprefix=X}
-N 0 570 0 550 {lab=inb}
-C {lab_pin.sym} 0 550 0 0 {name=l39 sig_type=std_logic lab=inb}
-N 0 630 0 650 {lab=gnd}
-C {lab_pin.sym} 0 650 0 0 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=pfbm model=cparasitic C=94f spiceprefix=X}
-N 100 570 100 550 {lab=fbm}
-C {lab_pin.sym} 100 550 0 0 {name=l41 sig_type=std_logic lab=fbm}
-N 100 630 100 650 {lab=gnd}
-C {lab_pin.sym} 100 650 0 0 {name=l42 sig_type=std_logic lab=gnd}
-T {estimated MIM bottom plates, Metal5 to substrate:
-C_in 13 fF on inb, C_FB 4 x 24 fF on fbm} -60 690 0 0 0.25 0.25 {}

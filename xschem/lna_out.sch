@@ -106,8 +106,8 @@ T {8.2 ohm: gm R_E near 2 for
 linearity and mirror matching} 1140 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=c12
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=15e-6
+l=15e-6
 m=1
 spiceprefix=X}
 N 0 10 0 -10 {lab=c1}
@@ -118,8 +118,8 @@ T {interstage coupling, sets the
 stage-1 tank with L_C1} -60 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 300 40 0 0 {name=cm
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=38e-6
+l=38e-6
 m=1
 spiceprefix=X}
 N 300 10 300 -10 {lab=c2}
@@ -128,17 +128,6 @@ N 300 70 300 90 {lab=out}
 C {lab_pin.sym} 300 90 0 0 {name=l35 sig_type=std_logic lab=out}
 T {series arm of the output
 L-match with L_C2} 240 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 40 0 0 {name=wb2 model=cparasitic C=10f spiceprefix=X}
-N 600 10 600 -10 {lab=b2}
-C {lab_pin.sym} 600 -10 0 0 {name=l36 sig_type=std_logic lab=b2}
-N 600 70 600 90 {lab=gnd}
-C {lab_pin.sym} 600 90 0 0 {name=l37 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 700 40 0 0 {name=wc2 model=cparasitic C=15f spiceprefix=X}
-N 700 10 700 -10 {lab=c2}
-C {lab_pin.sym} 700 -10 0 0 {name=l38 sig_type=std_logic lab=c2}
-N 700 70 700 90 {lab=gnd}
-C {lab_pin.sym} 700 90 0 0 {name=l39 sig_type=std_logic lab=gnd}
-T {estimated wire loads} 560 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=rf
 w=1e-6
 l=0.5e-6
@@ -161,20 +150,3 @@ N 1000 30 1000 70 {lab=fm}
 C {lab_pin.sym} 1000 50 0 0 {name=l42 sig_type=std_logic lab=fm}
 T {200 ohm shunt feedback with dc block,
 flattens and stabilises stage 2} 940 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=pb2 model=cparasitic C=3f spiceprefix=X}
-N 0 570 0 550 {lab=b2}
-C {lab_pin.sym} 0 550 0 0 {name=l43 sig_type=std_logic lab=b2}
-N 0 630 0 650 {lab=gnd}
-C {lab_pin.sym} 0 650 0 0 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=pout model=cparasitic C=11f spiceprefix=X}
-N 100 570 100 550 {lab=out}
-C {lab_pin.sym} 100 550 0 0 {name=l45 sig_type=std_logic lab=out}
-N 100 630 100 650 {lab=gnd}
-C {lab_pin.sym} 100 650 0 0 {name=l46 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=pc2 model=cparasitic C=4f spiceprefix=X}
-N 200 570 200 550 {lab=c2}
-C {lab_pin.sym} 200 550 0 0 {name=l47 sig_type=std_logic lab=c2}
-N 200 630 200 650 {lab=gnd}
-C {lab_pin.sym} 200 650 0 0 {name=l48 sig_type=std_logic lab=gnd}
-T {estimated MIM bottom plates, Metal5 to substrate:
-C_12 on b2, C_M on out, C_F on c2} -60 690 0 0 0.25 0.25 {}
