@@ -71,3 +71,8 @@ core-png: core-layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/lna_core.gds -rd png=build/layout/lna_core.png \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 	mv build/layout/lna_core.png doc/lna_core.png
+
+# the p1db compression step against a 1 us hold at each of the 12 points
+.PHONY: settled
+settled: netlist
+	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled

@@ -1,15 +1,24 @@
-* dockradar-lna input compression
+* dockradar-lna input compression and stage breakdown
 .include ../spice/lna.spice
 .include supply.spice
 
 vsup vdds 0 {vdd}
 
-* source emf envelope: a -40 dBm reference step, then -30 to -15 dBm in 1 dB steps of 30 ns
-vamp amp 0 pwl(0n 6.325m 30n 6.325m 30.5n 20m 60n 20m 60.5n 22.44m 90n 22.44m 90.5n 25.18m
-+ 120n 25.18m 120.5n 28.25m 150n 28.25m 150.5n 31.7m 180n 31.7m 180.5n 35.57m 210n 35.57m
-+ 210.5n 39.91m 240n 39.91m 240.5n 44.77m 270n 44.77m 270.5n 50.24m 300n 50.24m 300.5n 56.37m
-+ 330n 56.37m 330.5n 63.25m 360n 63.25m 360.5n 70.96m 390n 70.96m 390.5n 79.62m 420n 79.62m
-+ 420.5n 89.34m 450n 89.34m 450.5n 100.2m 480n 100.2m 480.5n 112.5m 510n 112.5m)
+* source emf envelope: a -40 dBm reference step, then -30 to -10 dBm in 1 dB steps
+* near compression the bias settles with a time constant of 25 to 40 ns (fast, 125 C), so each step
+* lasts 60 ns and the post fits its last 30 ns; the post fails a step whose gain still moves
+.param step=60n
+.csparam step={step}
+vamp amp 0 pwl(0 6.325m {1*step} 6.325m {1*step+0.5n} 20m {2*step} 20m {2*step+0.5n} 22.44m
++ {3*step} 22.44m {3*step+0.5n} 25.18m {4*step} 25.18m {4*step+0.5n} 28.25m {5*step} 28.25m
++ {5*step+0.5n} 31.7m {6*step} 31.7m {6*step+0.5n} 35.57m {7*step} 35.57m {7*step+0.5n} 39.91m
++ {8*step} 39.91m {8*step+0.5n} 44.77m {9*step} 44.77m {9*step+0.5n} 50.24m {10*step} 50.24m
++ {10*step+0.5n} 56.37m {11*step} 56.37m {11*step+0.5n} 63.25m {12*step} 63.25m
++ {12*step+0.5n} 70.96m {13*step} 70.96m {13*step+0.5n} 79.62m {14*step} 79.62m
++ {14*step+0.5n} 89.34m {15*step} 89.34m {15*step+0.5n} 100.2m {16*step} 100.2m
++ {16*step+0.5n} 112.5m {17*step} 112.5m {17*step+0.5n} 126.2m {18*step} 126.2m
++ {18*step+0.5n} 141.6m {19*step} 141.6m {19*step+0.5n} 158.9m {20*step} 158.9m
++ {20*step+0.5n} 178.3m {21*step} 178.3m {21*step+0.5n} 200m {22*step} 200m)
 bsrc src 0 v=v(amp)*sin(2*3.14159265*8.7e9*time)
 rsrc src rfin 50
 rload rfout 0 50
@@ -17,7 +26,23 @@ xlna rfin rfout vdd 0 iref1 iref2 lna
 
 .control
 save v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
-tran 1p 510n 0 4p
++ v(iref1) v(xlna.xcore.b1) v(iref2) v(xlna.xcore.b2)
+
+* stage breakdown with the base networks as drawn: the supply sweep moves both collectors through
+* their coils while the references stay fixed; drive is the drop across each base feed, so it
+* takes the sign of the base current
+* the sweep stops at 2.2 V because beyond it the runaway current at the fast corner stalls the solver
+dc vsup 0.8 2.2 0.01
+let vce1 = v(xlna.c1)
+let vce2 = v(xlna.c2) - v(xlna.xcore.e2)
+let drive1 = v(iref1) - v(xlna.xcore.b1)
+let drive2 = v(iref2) - v(xlna.xcore.b2)
+set wr_singlescale
+set wr_vecnames
+wrdata p1db_bv.dat vce1 drive1 vce2 drive2
+
+let stop = 22 * step
+tran 1p $&stop 0 4p
 * sentinels: a failed meas keeps the old value
 let ic1 = -1
 let ic2 = -1
@@ -29,8 +54,6 @@ if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
 end
 let vce1 = v(xlna.c1)
 let vce2 = v(xlna.c2) - v(xlna.xcore.e2)
-set wr_singlescale
-set wr_vecnames
 wrdata p1db.dat v(rfout) vce1 vce2
 .endc
 .end

@@ -29,7 +29,7 @@ def run_tone(args):
 
 def run_p1db(args):
     return measure_p1db(args.file, args.freq, args.powers, args.step_ns, args.settle_ns,
-                        args.start_ns, args.rl, args.out, args.vce)
+                        args.start_ns, args.rl, args.out, args.vce, args.breakdown, args.max_drift_db)
 
 
 def run_tempco(args):
@@ -78,7 +78,12 @@ def build_parser():
     p1db.add_argument("--rl", type=float, default=50.0, help="load resistance, ohm (default 50)")
     p1db.add_argument("--out", default="v(rfout)", help="output column (default v(rfout))")
     p1db.add_argument("--vce", nargs="+", action="extend", default=[], metavar="COLUMN",
-                      help="columns whose peak over the compressed step is reported as vce_peak_v")
+                      help="V_CE column of each stage in order, reported as vceN_peak_v over the compressed step")
+    p1db.add_argument("--breakdown", metavar="FILE",
+                      help="wrdata file of a collector sweep with columns vceN and driveN for each stage;"
+                           " adds bvN_v and pmax_dbm")
+    p1db.add_argument("--max-drift-db", type=float,
+                      help="largest gain change allowed between the halves of a step's fit window, dB")
     p1db.set_defaults(run=run_p1db)
 
     tempco = commands.add_parser("tempco", help="spread of S21 over Touchstone files at several temperatures")

@@ -58,18 +58,34 @@ def measure_tone(path, freq, pin_dbm, from_ns, to_ns, rl=50.0, out="v(rfout)"):
 
 
 def step_gains(time, v, freq, powers, step, settle, start=0.0, rl=50.0):
-    gains = []
+    """gain over the settled end of each step, and its drift from the first half of that end to the second"""
+    gains, drifts = [], []
     for i, pin_dbm in enumerate(powers):
-        begin = start + i * step
+        begin = start + i * step + settle
+        end = start + (i + 1) * step
+        middle = (begin + end) / 2
         try:
-            inside = window(time, begin + settle, begin + step)
-            amplitude = tone_amplitude(time[inside], v[inside], freq)
+            amplitudes = []
+            for first, last in ((begin, end), (begin, middle), (middle, end)):
+                inside = window(time, first, last)
+                amplitudes.append(tone_amplitude(time[inside], v[inside], freq))
         except MeasurementError as error:
             raise MeasurementError(f"step {i} ({pin_dbm:g} dBm): {error.reason}") from None
-        if amplitude == 0:
+        if min(amplitudes) == 0:
             raise MeasurementError(f"step {i} ({pin_dbm:g} dBm): no output tone")
-        gains.append(load_power_dbm(amplitude, rl) - pin_dbm)
-    return np.array(gains)
+
+        whole, early, late = load_power_dbm(np.array(amplitudes), rl)
+        gains.append(whole - pin_dbm)
+        drifts.append(late - early)
+    return np.array(gains), np.array(drifts)
+
+
+def step_peaks(time, values, count, step, start=0.0):
+    peaks = []
+    for i in range(count):
+        inside = window(time, start + i * step, start + (i + 1) * step)
+        peaks.append(values[inside].max())
+    return np.array(peaks)
 
 
 def compression_point(powers, gains, drop=1.0):
@@ -86,9 +102,44 @@ def compression_point(powers, gains, drop=1.0):
     return powers[i - 1] + fraction * (powers[i] - powers[i - 1]), i
 
 
+def breakdown_voltage(vce, drive):
+    """V_CE where the base drive (the drop across the base feed, positive into the base) first reverses"""
+    if len(vce) < 2:
+        raise MeasurementError(f"only {len(vce)} points in the breakdown sweep")
+    if drive[0] <= 0:
+        raise MeasurementError(f"base current is not forward at the start of the sweep, {vce[0]:g} V")
+    reversed_ = np.flatnonzero(drive <= 0)
+    if not reversed_.size:
+        raise MeasurementError(f"base current does not reverse up to {vce[-1]:g} V")
+
+    i = reversed_[0]
+    fraction = drive[i - 1] / (drive[i - 1] - drive[i])
+    return vce[i - 1] + fraction * (vce[i] - vce[i - 1])
+
+
+def largest_safe_power(powers, peaks, limits):
+    """the last step before the first whose peak V_CE reaches breakdown in any stage"""
+    over = np.any(np.asarray(peaks) >= np.asarray(limits)[:, None], axis=0)
+    if over[0]:
+        raise MeasurementError(f"peak V_CE reaches breakdown already in the first step ({powers[0]:g} dBm)")
+    first = np.flatnonzero(over)
+    return powers[first[0] - 1] if first.size else powers[-1]
+
+
+def read_breakdown(path, stages):
+    table = read_wrdata(path)
+    with about(path):
+        return [breakdown_voltage(column(table, f"vce{n}"), column(table, f"drive{n}"))
+                for n in range(1, stages + 1)]
+
+
 def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
-                 out="v(rfout)", vce=()):
+                 out="v(rfout)", vce=(), breakdown=None, max_drift_db=None):
     powers = np.asarray(powers, dtype=float)
+    if breakdown is not None and not vce:
+        raise MeasurementError("a breakdown sweep needs the V_CE columns of the stages")
+    limits = read_breakdown(breakdown, len(vce)) if breakdown is not None else None
+
     table = read_wrdata(path)
     with about(path):
         if len(powers) < 2 or np.any(np.diff(powers) <= 0):
@@ -98,11 +149,23 @@ def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
 
         time = scale(table, "time")
         step, start = step_ns * NS, start_ns * NS
-        gains = step_gains(time, column(table, out), freq, powers, step, settle_ns * NS, start, rl)
+        gains, drifts = step_gains(time, column(table, out), freq, powers, step, settle_ns * NS, start, rl)
         ip1db, i = compression_point(powers, gains)
+
+        # only the steps up to compression decide the figure
+        if max_drift_db is not None:
+            for k in range(i + 1):
+                if abs(drifts[k]) > max_drift_db:
+                    raise MeasurementError(
+                        f"step {k} ({powers[k]:g} dBm): gain moves {drifts[k]:+.3f} dB within its fit window,"
+                        f" more than {max_drift_db:g} dB, so the bias has not settled")
         figures = {"ip1db_dbm": ip1db, "op1db_dbm": ip1db + gains[0] - 1}
 
-        if vce:
-            inside = window(time, start + i * step, start + (i + 1) * step)
-            figures["vce_peak_v"] = max(column(table, name)[inside].max() for name in vce)
+        peaks = [step_peaks(time, column(table, name), len(powers), step, start) for name in vce]
+        for n, peak in enumerate(peaks, 1):
+            figures[f"vce{n}_peak_v"] = peak[i]
+        if limits is not None:
+            for n, limit in enumerate(limits, 1):
+                figures[f"bv{n}_v"] = limit
+            figures["pmax_dbm"] = largest_safe_power(powers, peaks, limits)
         return check_finite(figures)

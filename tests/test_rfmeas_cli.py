@@ -67,19 +67,40 @@ def test_tone_cli_with_source_emf(capsys, write_wrdata):
     assert figures_of(capsys.readouterr().out)["gain_db"] == pytest.approx(20.0, abs=1e-5)
 
 
-def test_p1db_cli(capsys, stepped_record):
+def test_p1db_cli(capsys, stepped_record, write_wrdata):
     powers = [-40, -30, -28, -26, -24, -22, -20, -18]
     scale = 10 * 10 ** (np.array([0.0, 0.3, 0.6, 0.2, -0.6, -1.2, -0.5, -2.0]) / 20)
-    extra = {"v(c1,e1)": lambda time, index: 1.0 + 0.1 * index}
+    extra = {"vce1": lambda time, index: 1.0 + 0.1 * index, "vce2": lambda time, index: 1.2 + 0.05 * index}
     path = stepped_record("table.dat", powers, lambda x, i: scale[i] * x, extra=extra)
+    sweep = np.linspace(0.8, 2.2, 141)
+    breakdown = write_wrdata("bv.dat", {"v-sweep": sweep, "vce1": sweep, "drive1": 1.45 - sweep,
+                                        "vce2": sweep, "drive2": 1.6 - sweep})
 
     argv = ["p1db", str(path), "--freq", "8.7e9", "--step-ns", "3", "--settle-ns", "1",
-            "--powers", ",".join(map(str, powers)), "--vce", "v(c1,e1)"]
+            "--powers", ",".join(map(str, powers)), "--vce", "vce1", "vce2", "--breakdown", str(breakdown),
+            "--max-drift-db", "0.01"]
     assert main(argv) == 0
     figures = figures_of(capsys.readouterr().out)
-    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce_peak_v"]
+    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "pmax_dbm"]
     assert figures["ip1db_dbm"] == pytest.approx(-22.6667, abs=0.01)
-    assert figures["vce_peak_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["vce1_peak_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["vce2_peak_v"] == pytest.approx(1.45, abs=1e-6)
+    assert figures["bv1_v"] == pytest.approx(1.45, abs=1e-6)
+    assert figures["bv2_v"] == pytest.approx(1.6, abs=1e-6)
+    # stage 1 reaches 1.5 V in the sixth step (-22 dBm); stage 2 stays under 1.6 V
+    assert figures["pmax_dbm"] == -24
+
+
+def test_p1db_cli_with_missing_breakdown_sweep(capsys, stepped_record, tmp_path):
+    path = stepped_record("table.dat", [-40, -30, -20], lambda x, i: 10 * x - 2500 * x ** 3,
+                          extra={"vce1": lambda time, index: 1.0 + 0 * time})
+    absent = tmp_path / "bv.dat"
+    argv = ["p1db", str(path), "--step-ns", "3", "--settle-ns", "1", "--powers", "-40,-30,-20",
+            "--vce", "vce1", "--breakdown", str(absent)]
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.strip() == f"rfmeas p1db: {absent}: no such file"
 
 
 def test_p1db_cli_without_compression(capsys, stepped_record):

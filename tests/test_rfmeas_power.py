@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from rfmeas import MeasurementError
-from rfmeas.power import available_power_dbm, load_power_dbm, measure_p1db, measure_tone
+from rfmeas.power import (available_power_dbm, breakdown_voltage, largest_safe_power, load_power_dbm,
+                          measure_p1db, measure_tone)
 
 FREQ = 8.7e9
 POWERS = [-40] + list(range(-30, -14))
@@ -64,7 +65,7 @@ def test_p1db_of_cubic(stepped_record):
     ip1db = available_power_dbm(2 * x_1db)
     assert figures["ip1db_dbm"] == pytest.approx(ip1db, abs=0.2)
     assert figures["op1db_dbm"] == pytest.approx(ip1db + 20 - 1, abs=0.2)
-    assert "vce_peak_v" not in figures
+    assert list(figures) == ["ip1db_dbm", "op1db_dbm"]
 
 
 def test_p1db_after_expansion(stepped_record):
@@ -116,10 +117,14 @@ def test_p1db_takes_first_crossing(gain_table_record):
     assert figures["op1db_dbm"] == pytest.approx(figures["ip1db_dbm"] + 20 - 1, abs=0.01)
 
 
-@pytest.mark.parametrize("columns", [["v(c1,e1)", "v(c2,e2)"], ["v(c2,e2)", "v(c1,e1)"]])
-def test_vce_peak_over_compressed_step_either_order(gain_table_record, columns):
+@pytest.mark.parametrize("columns, peaks", [
+    (["v(c1,e1)", "v(c2,e2)"], (2.4, 2.7)),
+    (["v(c2,e2)", "v(c1,e1)"], (2.7, 2.4)),
+])
+def test_vce_peaks_over_compressed_step(gain_table_record, columns, peaks):
     figures = p1db(gain_table_record, GAIN_POWERS, vce=columns)
-    assert figures["vce_peak_v"] == pytest.approx(2.7, abs=1e-9)
+    assert (figures["vce1_peak_v"], figures["vce2_peak_v"]) == pytest.approx(peaks, abs=1e-9)
+    assert "pmax_dbm" not in figures
 
 
 def test_p1db_with_late_start(stepped_record):
@@ -146,3 +151,113 @@ def test_p1db_bad_request_fails(stepped_record, powers, reason):
     with pytest.raises(MeasurementError) as caught:
         p1db(path, powers)
     assert str(caught.value).startswith(f"{path}: {reason}")
+
+
+def breakdown_sweep(write_wrdata, name="bv.dat", reversals=(1.62, 1.48), start=0.8):
+    # the drop across each base feed falls as a parabola through zero at its reversal on the swept
+    # source; stage 2 has an emitter drop of 20 mV
+    sweep = np.linspace(start, 2.2, 141)
+    columns = {"v-sweep": sweep}
+    for n, reversal in enumerate(reversals, 1):
+        columns[f"vce{n}"] = sweep - 0.02 * (n - 1)
+        columns[f"drive{n}"] = 4e-3 * (1 - (sweep / reversal) ** 2)
+    return write_wrdata(name, columns)
+
+
+def test_breakdown_at_reversal():
+    vce = np.linspace(0.8, 2.2, 141)
+    assert breakdown_voltage(vce, 1.5 - vce) == pytest.approx(1.5, abs=1e-12)
+    assert breakdown_voltage(vce, np.exp(-vce) - np.exp(-1.537)) == pytest.approx(1.537, abs=1e-3)
+
+
+@pytest.mark.parametrize("drive, reversal", [
+    # a shallow first reversal before a deep one, and a steep first reversal before a recovery
+    (lambda vce: np.where(vce < 1.5, 1.2 - vce, vce - 1.8), 1.2),
+    (lambda vce: np.where(vce < 1.6, 5 * (1.3 - vce), 0.1 * (vce - 1.6)), 1.3),
+])
+def test_breakdown_takes_first_reversal(drive, reversal):
+    vce = np.linspace(0.8, 2.2, 141)
+    assert breakdown_voltage(vce, drive(vce)) == pytest.approx(reversal, abs=1e-12)
+
+
+@pytest.mark.parametrize("drive, reason", [
+    (lambda vce: vce - 1.5, "base current is not forward at the start of the sweep, 0.8 V"),
+    (lambda vce: 3.0 - vce, "base current does not reverse up to 2.2 V"),
+])
+def test_breakdown_without_reversal_fails(drive, reason):
+    vce = np.linspace(0.8, 2.2, 141)
+    with pytest.raises(MeasurementError) as caught:
+        breakdown_voltage(vce, drive(vce))
+    assert str(caught.value) == reason
+
+
+@pytest.mark.parametrize("peaks, answer", [
+    # stage 1 reaches 1.5 V first at -22 dBm, or stage 2 reaches 1.6 V first at -26 dBm
+    (([1.0, 1.2, 1.3, 1.4, 1.5, 1.7], [1.0, 1.1, 1.2, 1.3, 1.4, 1.5]), -24),
+    (([1.0, 1.1, 1.2, 1.3, 1.4, 1.4], [1.0, 1.5, 1.6, 1.5, 1.7, 1.8]), -28),
+])
+def test_largest_safe_power_takes_first_stage_over(peaks, answer):
+    powers = [-40, -28, -26, -24, -22, -20]
+    assert largest_safe_power(powers, peaks, [1.5, 1.6]) == answer
+    swapped = largest_safe_power(powers, peaks[::-1], [1.6, 1.5])
+    assert swapped == answer
+
+
+def test_largest_safe_power_is_last_step_when_none_over():
+    assert largest_safe_power([-40, -30, -20], [[1.0, 1.1, 1.2]], [1.5]) == -20
+
+
+def test_largest_safe_power_fails_over_at_first_step():
+    with pytest.raises(MeasurementError, match=r"already in the first step \(-40 dBm\)"):
+        largest_safe_power([-40, -30, -20], [[1.6, 1.7, 1.8]], [1.5])
+
+
+def test_p1db_with_breakdown(gain_table_record, write_wrdata):
+    path = breakdown_sweep(write_wrdata)
+    figures = p1db(gain_table_record, GAIN_POWERS, vce=["v(c1,e1)", "v(c2,e2)"], breakdown=path)
+
+    assert figures["bv1_v"] == pytest.approx(1.62, abs=2e-4)
+    assert figures["bv2_v"] == pytest.approx(1.46, abs=2e-4)
+    # c2 peaks at 3.1 V in the third step (-28 dBm), over 1.46 V
+    assert figures["pmax_dbm"] == -30
+    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "pmax_dbm"]
+
+
+@pytest.mark.parametrize("columns, reason", [
+    ({"v-sweep": [0.8, 0.9], "vce1": [0.8, 0.9]}, "no column 'drive1'"),
+    ({"v-sweep": [0.8, 0.9], "vce1": [0.8, 0.9], "drive1": [-1e-3, -2e-3]}, "base current is not forward"),
+])
+def test_p1db_bad_breakdown_sweep_fails(gain_table_record, write_wrdata, columns, reason):
+    path = write_wrdata("bad_bv.dat", columns)
+    with pytest.raises(MeasurementError) as caught:
+        p1db(gain_table_record, GAIN_POWERS, vce=["v(c1,e1)"], breakdown=path)
+    assert str(caught.value).startswith(f"{path}: {reason}")
+
+
+def test_p1db_breakdown_needs_vce(gain_table_record, write_wrdata):
+    with pytest.raises(MeasurementError, match="needs the V_CE columns"):
+        p1db(gain_table_record, GAIN_POWERS, breakdown=breakdown_sweep(write_wrdata))
+
+
+def drifting_record(write_wrdata, drift_db, tau_ns):
+    # each step's gain rises to its final value from drift_db below, with time constant tau_ns
+    step = STEP_NS * 1e-9
+    powers = np.array(GAIN_POWERS, dtype=float)
+    time = np.linspace(0, len(powers) * step, len(powers) * 2000 + 1)
+    index = np.minimum((time / step).astype(int), len(powers) - 1)
+    since = time - index * step
+    gain_db = 20 + np.array(GAIN_STEPS_DB)[index] - drift_db * np.exp(-since / (tau_ns * 1e-9))
+    x = np.sqrt(8 * 50 * 1e-3 * 10 ** (powers[index] / 10)) / 2
+    v = x * 10 ** (gain_db / 20) * np.cos(2 * np.pi * FREQ * time)
+    return write_wrdata("drift.dat", {"time": time, "v(rfout)": v})
+
+
+def test_p1db_settled_steps_pass_drift_check(write_wrdata):
+    figures = p1db(drifting_record(write_wrdata, 0.5, tau_ns=0.05), GAIN_POWERS, max_drift_db=0.01)
+    assert figures["ip1db_dbm"] == pytest.approx(-24 + 2 * 0.4 / 0.6, abs=0.01)
+
+
+def test_p1db_drifting_step_fails(write_wrdata):
+    # over 1 to 2 ns and 2 to 3 ns the mean deficit is 0.239 and 0.145 dB, so the gain moves up by 0.094 dB
+    with pytest.raises(MeasurementError, match=r"step 0 \(-40 dBm\): gain moves \+0\.09[345] dB"):
+        p1db(drifting_record(write_wrdata, 0.5, tau_ns=2.0), GAIN_POWERS, max_drift_db=0.05)
