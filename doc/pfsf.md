@@ -4,32 +4,32 @@ The input stage is a common-emitter array of five npn13G2 (Nx = 10) at 2.5 mA. A
 
 ## Device values at bias
 
-`make pfsf` runs the sweeps of the input stage at the typical, slow and fast corners and writes doc/pfsf-sweep.txt. The values below are read from that file, from the schematic netlist.
+`make pfsf` runs the sweeps of the input stage at the typical, slow and fast corners and writes doc/pfsf-sweep.txt. The values below are read from that file. The sweeps run on the schematic netlist with the wire and bottom-plate loads of the first extraction (sweeps/wire_loads.txt).
 
 | corner | C_mu | g_m | r_pi |
 |---|---|---|---|
-| typ (tt, 1.2 V, 27 C) | 93.9 fF | 88.0 mS | 9.5 kohm |
-| slow (wcs, 1.08 V, -40 C) | 102.6 fF | 86.4 mS | 10.0 kohm |
-| fast (bcs, 1.32 V, 125 C) | 85.7 fF | 93.8 mS | 11.6 kohm |
+| typ (tt, 1.2 V, 27 C) | 89.9 fF | 89.3 mS | 9.3 kohm |
+| slow (wcs, 1.08 V, -40 C) | 98.2 fF | 87.8 mS | 9.9 kohm |
+| fast (bcs, 1.32 V, 125 C) | 82.0 fF | 92.2 mS | 11.9 kohm |
 
-C_mu is taken from -Im(Y12)/w of the biased array at 1 GHz, so it holds CJC, CJEP and CBCO of the five devices and the 5 fF wire load estimated between b1 and c1. g_m is Re(Y21) at 1 GHz and r_pi is 1/Re(Y11) at 0.1 GHz. The mirror biases the array through chokes, so R_B1 does not load the measurement.
+C_mu is taken from -Im(Y12)/w of the biased array at 1 GHz, so it holds CJC, CJEP and CBCO of the five devices and the 1 fF of wiring between b1 and c1. g_m is Re(Y21) at 1 GHz and r_pi is 1/Re(Y11) at 0.1 GHz. The mirror biases the array through chokes, so R_B1 does not load the measurement.
 
 ## Unstable band of the bare stage
 
-With the PFSF branch open and the coils in place, the real part at b1 is negative from 0.83 to 11.5 GHz at typ, 0.77 to 11.0 GHz at slow and 0.87 to 12.1 GHz at fast. The input view loads c1 with L_C1 alone. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 0.77 GHz at slow, sets f_ser.
+With the PFSF branch open and the coils and the 540 ohm ballast in place, the real part at b1 is negative from 2.30 to 11.0 GHz at typ, 2.12 to 10.5 GHz at slow and 2.43 to 11.5 GHz at fast. The input view loads c1 with L_C1 alone. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.12 GHz at slow, bounds f_ser.
 
 ## Values
 
 | part | value | reason |
 |---|---|---|
-| f_ser | 0.70 GHz | below 0.77 GHz, where the bare stage first turns negative |
+| f_ser | 1.1 GHz | a factor of 1.9 below 2.12 GHz, where the bare stage first turns negative |
 | f_par | 8.7 GHz | the band centre, where C_mu is neutralised |
-| L_FB | 3.59 nH coil, 16.4 ohm series | 1/(C_mu (w_par^2 - w_ser^2)) with C_mu = 93.9 fF at typ |
-| C_FB | 14.4 pF, four cap_cmim of 49 um x 49 um | 1/(w_ser^2 L_FB) |
-| R_FB | 61.5 ohm, rppd 10 um x 2.1 um | with the coil's own 16.4 ohm, damps f_ser and sets the input's real part |
+| L_FB | 3.78 nH coil, 17.2 ohm series | 1/(C_mu (w_par^2 - w_ser^2)) with C_mu = 89.9 fF at typ |
+| C_FB | 5.4 pF, four cap_cmim of 30 um x 30 um | 1/(w_ser^2 L_FB) is 5.5 pF; 30 um is the largest plate that Magic's generator draws without slotted top metal |
+| R_FB | 59.5 ohm, rppd 10 um x 2.02 um | with the coil's own 17.2 ohm, damps f_ser and sets the input's real part |
 
-R_FB and the coils of the whole amplifier were chosen together in a numerical search over the S-parameters of the three corners (mu, S21, S11 and S22). The search itself is not kept in the project. Its result is checked by the sp bench at every point of the specification and by `make pfsf`, whose closed-loop sweep shows the real part at b1 positive from 0.1 to 8 GHz, at least 19.0 ohm at typ, 11.5 ohm at slow and 27.6 ohm at fast.
+R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search of 120 evaluations from the first circuit's values over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C and 1.08 V. It maximises the least margin to S21 of 16.5 dB, a gain cap of 23 dB (more gain costs IP1dB), S11 of -10 dB, NF of 4 dB and mu of 1.05 above 1 GHz. Its record is doc/tune.txt, and the schematic takes its values rounded to whole microns and 10 pH. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 13.9 ohm at typ, 8.8 ohm at slow and 20.3 ohm at fast.
 
-At f_par the branch presents Z_par = L_FB C_FB / (R_FB C_mu (C_FB + C_mu)), about 0.49 kohm with R_FB = 77.9 ohm, across the intrinsic feedback path. With the same L_FB and C_FB, f_par moves to 8.33 GHz at slow and 9.11 GHz at fast, because C_mu changes by -9 to +9 %.
+At f_par the branch presents Z_par = L_FB C_FB / (R_FB C_mu (C_FB + C_mu)), about 0.54 kohm at typ with R_FB = 76.7 ohm including the coil, across the intrinsic feedback path. With the same L_FB and C_FB, f_par moves to 8.33 GHz at slow and 9.10 GHz at fast, because C_mu changes by -9 to +9 %.
 
-Note that the placement of f_ser below the band is not what keeps the amplifier stable at these values. With C_FB cut to one plate (3.6 pF, f_ser near 1.4 GHz) the hand-run S-parameters still showed mu above 1 at all three corners, because R_FB is large. A C_FB a decade too small (f_ser near 7 GHz) drives mu below zero near 3.5 GHz, which is the planted fault.
+The 540 ohm ballast also damps the input below the band, so the amplifier is stable with 50 ohm terminations even with R_FB ten times too large, in a hand run on the schematic; the PFSF branch then sets gain and match (S21 falls by about 6 dB without it). A C_FB a decade too small puts f_ser near 11 GHz, inside the band, and drives mu to -1.5 at every point of that hand run, which is the planted fault.
