@@ -6,7 +6,7 @@ JOBS ?= 2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: netlist typ corners crossings pfsf test run clean
+.PHONY: netlist typ corners crossings tune pfsf test run clean
 
 netlist: build/xschem/lna_core.spice
 
@@ -28,17 +28,26 @@ corners: netlist
 crossings: $(NETLIST)
 	$(PYTHON) -m sweeps.crossings --netlist $(NETLIST)
 
+# the search behind R_FB, C_in, C_12, C_M and the coils; rewrites doc/tune.txt
+tune: netlist
+	$(PYTHON) -m sweeps.tune > build/tune.txt
+	mv build/tune.txt doc/tune.txt
+	cat doc/tune.txt
+
 pfsf: netlist
 	$(PYTHON) -m sweeps.pfsf > build/pfsf-sweep.txt
 	mv build/pfsf-sweep.txt doc/pfsf-sweep.txt
 	cat doc/pfsf-sweep.txt
 
-test: netlist
+# pytest, then the whole sign-off of the drawn core and of the LNA
+test: core
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) | tee build/signoff-run.log
-	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	signoff run signoff/lna_core.toml | tee build/signoff-lna_core.log
+	signoff run $(CONFIG) | tee build/signoff-lna.log
+	tail -n 1 build/signoff-lna_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	tail -n 1 build/signoff-lna.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-run: netlist
+run: core
 	signoff run $(CONFIG)
 
 clean:
@@ -56,12 +65,7 @@ core-layout:
 	grep '^lna_core:' build/layout/lna_core.log
 	klayout -b -r layout/extblock.py -rd gds=build/layout/lna_core.gds
 
-# the copy without wire loads goes once the schematic has lost them
-build/layout/lna_core.spice: build/xschem/lna_core.spice
-	mkdir -p build/layout
-	sed '/cparasitic/d' $< > $@
-
-core: core-layout build/layout/lna_core.spice
+core: netlist core-layout
 	$(MAGIC_IHP) layout/drc.tcl < /dev/null > build/layout/drc.log 2>&1 || true
 	grep '^DRC' build/layout/drc.log
 	grep -q '^DRC clean' build/layout/drc.log
