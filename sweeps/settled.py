@@ -102,7 +102,7 @@ def table(rows, netlist, digest):
         diff = row["step"] - row["hold"]
         result = "ok" if abs(diff) <= TOLERANCE_DB else "MISS"
         lines.append(f"{head}{row['ip1db']:9.2f}{row['power']:8.0f}{row['step']:11.3f}{row['hold']:11.3f}"
-                     f"{diff:8.3f}{round(row['drift'], 3) + 0.0:8.3f}  {result}")
+                     f"{round(diff, 3) + 0.0:8.3f}{round(row['drift'], 3) + 0.0:8.3f}  {result}")
     return "\n".join(lines) + "\n"
 
 
