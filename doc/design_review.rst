@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and who worked concrete cases by hand from the kit's VBIC card. The table keeps each finding in the project's terms, with the case that showed it, its severity, the fix, and the test or run that now covers it. Figures in the last column are from the schematic, from one whole ``signoff run signoff/lna.toml`` unless another run is named.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and who worked concrete cases by hand from the kit's VBIC card. The table keeps each finding in the project's terms, with the case that showed it, its severity, the fix, and the test or run that now covers it. Figures in the last column are from the extracted core, from one whole ``signoff run signoff/lna.toml`` after the repairs of the second review, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +15,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 1
      - C_mu without CJEP: twelve Nx = 10 devices have CJC 44 + CBCO 71 + CJEP 101 = 216 fF, so an L_FB and C_FB sized for 120 fF resonate at 6.75 GHz, not 8.7 GHz.
      - blocks S21 and S11
-     - Q1 is 50 emitters. C_mu is taken from the biased array's Y12, so it holds CJC, CJEP, CBCO and the b1 to c1 wire load (93.9 fF at typ), and L_FB and C_FB are computed from it.
-     - ``make pfsf`` (doc/pfsf-sweep.txt: C_mu at each corner, f_par 8.70 GHz at typ); rows s21 and s11; the planted C_FB fault, caught by the mu row.
+     - Q1 is 50 emitters. C_mu is taken from the biased array's Y12, so it holds CJC, CJEP, CBCO and the b1 to c1 wire load (89.9 fF at typ), and L_FB and C_FB are computed from it.
+     - ``make pfsf`` (doc/pfsf-sweep.txt: C_mu at each corner, f_par 8.70 GHz at typ); rows s21 and s11; the planted C_FB fault, caught by the mu row on the extracted core.
    * - 2
      - f_ser inside the unstable band: with f_ser at 2.5 GHz and R_FB of 10 ohm, Z_in = -0.4 - j289 ohm at 0.65 GHz and mu < 1.
      - blocks mu
-     - The bare stage's negative band is found by simulation at each corner (from 0.77 GHz at slow), f_ser is 0.70 GHz, and R_FB (61.5 ohm plus 16.4 ohm of L_FB) keeps Re Z(b1) positive from 0.1 to 8 GHz.
-     - ``make pfsf`` (bare-stage sweep open and closed, least Re Z(b1) 11.5 ohm at slow); row mu at every point.
+     - The bare stage's negative band is found by simulation at each corner (from 2.12 GHz at slow behind the 540 ohm ballast), f_ser is 1.1 GHz, and R_FB (59.5 ohm plus 17.2 ohm of L_FB) keeps Re Z(b1) positive from 0.1 to 8 GHz.
+     - ``make pfsf`` (bare-stage sweep open and closed, least Re Z(b1) 8.8 ohm at slow); row mu at every point (least 1.0011, and 1.13 above 1 GHz in doc/tune.txt).
    * - 3
      - Ceiling on the input's real part: with C_pi of 349 fF, Re Z_in is at most 27 ohm plus coil loss, and S11 reaches only -10.1 dB at typ and -8.7 dB at slow.
      - costs S11 margin
      - Q1 of 50 emitters. C_P at rfin is not needed at this cut and is not fitted.
-     - row s11 at every point (worst -13.0 dB at slow, 125 C, 1.08 V).
+     - row s11 at every point (worst -11.43 dB at slow, 125 C, 1.08 V).
    * - 4
      - IP1dB at fast and -40 C: by the v_pi rule, -25.9 dBm, because PTAT bias lowers V_T and I_C2 together at cold.
      - blocks ip1db
      - I_C2 is 6 mA with Q2 at 100 uA per emitter.
-     - row ip1db at every point, and p1db prints op1db_dbm. Worst -21.19 dBm at typ, -40 C, 1.32 V. At fast, 125 C, 1.32 V compression falls at -15.06 dBm, 0.06 dB inside the sweep.
+     - row ip1db at every point, and p1db prints op1db_dbm. Worst -22.05 dBm at fast, -40 C, 1.32 V.
    * - 5
      - Breakdown under swing: open-base breakdown is 1.59 V at tt, 27 C and 1.38 V at bcs, 125 C, and a stage-1 voltage gain of 18 swings c1 to 1.75 V at 1.32 V and 125 C.
      - costs margin
-     - R_B2 is 584 ohm. The sweep ends at -15 dBm. Peak V_CE is printed at the compression step.
-     - vce_peak_v from p1db and powerup at every point. At the compression step it reaches 2.04 V at fast, 125 C, 1.32 V, above the open-base figure. No row judges it against the card's breakdown with the real base resistance yet, and it is listed in signoff/pending.
+     - R_B2 is 584 ohm. Peak V_CE is judged against each stage's breakdown with its real base network (finding 13).
+     - vce1_peak_v, vce2_peak_v, bv1_v, bv2_v and pmax_dbm from p1db at every point (finding 13).
    * - 6
      - Supply tank rings at power-up: 20 to 200 pF of undamped decoupling behind 1 nH and 0.5 ohm peaks vdd at 1.71 to 2.07 V, and a ring judged only at rfout is attenuated.
      - costs margin
@@ -46,21 +46,77 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Power read before the bias settles: over 90 to 100 ns it reads about 6 mW instead of 9.3 mW.
      - blocks the power rows
      - powerup runs 1 us, averages power over 0.9 to 1 us and ringing over 0.8 to 1 us.
-     - rows power and power_mismatch (10.46 mW at typ, 11.47 mW worst of 20 samples); ic1_ma and ic2_ma printed.
+     - rows power and power_mismatch (10.51 mW at typ, 11.67 mW worst of 20 samples); ic1_ma and ic2_ma printed.
    * - 8
      - Stage-2 gain at low density: at 25 uA per emitter Q2 needs 200 emitters with C_mu2 of 357 fF, and its maximum stable gain is about 5 dB.
      - blocks S21 at slow
      - Q2 is 60 emitters at 100 uA each.
-     - row s21 at every point (worst 17.33 dB at slow, 125 C, 1.08 V).
+     - row s21 at every point (worst 17.34 dB at slow, 125 C, 1.08 V).
    * - 9
      - Stepped-power run too long: 31 steps of 30 ns take 2.4 to 4 minutes each, twelve times.
      - costs CI time
-     - A -40 dBm reference step, then -30 to -15 dBm in 1 dB steps, 510 ns in all with a 4 ps step limit.
-     - One typical p1db run took 15 s (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 3.
+     - A -40 dBm reference step, then -30 to -10 dBm in 1 dB steps of 60 ns (finding 11), 1.32 us in all with a 4 ps step limit.
+     - One typical p1db run took 2 min 34 s on the extracted core (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 10. The whole ``signoff run signoff/lna.toml`` took 9 min 26 s on 8 cores.
    * - 10
      - Mirror ratio depends on beta: both base currents come from iref, so I_C is low by 3.8 % in stage 1 and 6.1 % in stage 2.
      - cosmetic
      - 10.4 ohm in the mirror-1 reference emitter and 558 ohm (60 times R_E, raised) in the mirror-2 reference emitter set the ratios up.
-     - ic1_ma and ic2_ma from powerup: 2.50 mA and 6.02 mA at typ, against 2.5 mA and 6.0 mA planned.
+     - ic1_ma and ic2_ma from powerup: 2.54 mA and 6.02 mA at typ, against 2.5 mA and 6.0 mA planned.
 
 The reviews also found the following sound, and nothing here has changed them: DC headroom at slow, 1.08 V and -40 C; mismatch power; NF by hand; coil self-resonance; the CPU budget of CI.
+
+Review of the first circuit, before drawing and modelling
+----------------------------------------------------------
+
+The first circuit was reviewed again before the core was drawn. Unless another run is named, the figures below come from one whole ``signoff run signoff/lna.toml`` on the extracted core, after the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 34
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 11
+     - Stepped compression read an unsettled bias: at fast, 125 C, 1.32 V a -15 dBm tone raised the gain from 19.1 dB in the first 10 ns to 20.45 dB at 900 ns, because Q1 avalanched and its base current reversed behind the 2.1 kohm ballast, so b1 floated up.
+     - costs the ip1db figure's meaning
+     - R_B1 cut to 540 ohm (reference base resistor 13.5 kohm), so that b1 stays below the reference node at -15 dBm and the gain settles within 100 ns. Each p1db step lasts 60 ns and is fitted over its last 30 ns, and the post fails a step whose gain still drifts by more than 0.05 dB. The ballast costs about 0.35 dB of NF.
+     - ``make settled`` (doc/settled-compression.txt): the compression step against a 1 us hold at all 12 points; doc/notes/q1-avalanche-base-float.md.
+   * - 12
+     - The sweep ended 0.06 dB after the fast, 125 C, 1.32 V point compressed.
+     - blocks ip1db at one point
+     - The sweep runs from -30 to -10 dBm. Every point now compresses between -22.0 and -16.7 dBm, at least 6.7 dB inside its end.
+     - row ip1db at every point (worst -22.05 dBm at fast, -40 C, 1.32 V).
+   * - 13
+     - Breakdown was listed, not judged: peak V_CE reached 2.04 V at the compression step at fast, 125 C, 1.32 V, against an open-base figure of 1.38 V.
+     - costs margin
+     - The p1db bench sweeps the collectors with the base networks as drawn and prints each stage's breakdown where its base current reverses (bv1_v, bv2_v: 1.48 to 1.74 V and 1.51 to 1.76 V), the peak V_CE of each stage at the compression step, and pmax_dbm, the largest input power below both. At 4 of the 12 points the compression step lies above Q1's breakdown (worst at fast, 125 C, 1.32 V: 1.85 V against 1.48 V, pmax -27 dBm). An inductively loaded stage at 1.32 V has 0.16 V of swing under that figure, so this is listed in signoff/pending as a limit of the topology for the datasheet's maximum ratings, not mended.
+     - vce1_peak_v, vce2_peak_v, bv1_v, bv2_v and pmax_dbm printed by p1db at every point; doc/notes/stage-breakdown-criterion.md.
+   * - 14
+     - The drawn core would have run no DRC or LVS, because kind models holds no drc, lvs or pex, and a ballast slip moves no row.
+     - blocks DRC, LVS and the layout fault
+     - signoff/lna_core.toml, kind analog, includes its own locked limits with the row function_core. The layout fault draws R_B1 with its width and length swapped.
+     - drc, lvs and pex of ``signoff run signoff/lna_core.toml`` (SIGNOFF PASS, 67603 um2); the fault tests/cases/rb1_swapped.patch, caught by lvs.
+   * - 15
+     - MIM bottom plates add about 100 fF at the input, and S11 at slow, 125 C, 1.08 V could reach -8.6 dB.
+     - costs S11 margin
+     - Each MIM is turned so that its bottom plate sits where it does least harm (C_in's on inb, C_FB's on fbm). f_ser moved up to 1.1 GHz, which cut C_FB to 5.4 pF and its plate load to about 40 fF. With the plate and wire loads of the first extraction, S11 there fell to -8.3 dB on the schematic, and ``make tune`` retuned R_FB, C_in, C_12, C_M and the coils. C_P was not needed.
+     - row s11 at every point on the extracted core (worst -11.43 dB at slow, 125 C, 1.08 V); doc/tune.txt; doc/notes/wire-loads-low.md.
+   * - 16
+     - Arrays tiled from one-emitter cells would pass LVS but raise CJCP by the card's (Nx/4)^0.8 scaling.
+     - costs margin
+     - Both arrays are drawn from the kit's npn13G2 PCell at Nx = 10, as in the schematic.
+     - lvs, which compares each device's Nx; rows s21 and mu on the extracted core.
+   * - 17
+     - Inner probes vanish in the flat extracted netlist (xout.e2 becomes xout_e2) and under a layout fault.
+     - blocks the layout fault's reruns and the model
+     - e2 became a net of the core's top cell, and the benches probe only ports and the labelled nets b1, b2 and e2.
+     - every bench of ``signoff run signoff/lna.toml`` on the extracted core, and the C_FB fault, which rebuilds the layout.
+   * - 18
+     - The model would leave out the supply network: vdd behind the bond wire is 4.4 - j3.2 ohm at 8.7 GHz, shared by both coils.
+     - blocks model_s21
+     - A firmer RF ground was tried (undamped MIM from 2 to 10.8 pF), which gained 0.05 dB of S21 and was not taken (doc/notes/vdd-rf-ground.md). The model must carry the bond wire, both decoupling branches and the shared vdd.
+     - the model's network test, not built yet (listed in signoff/pending).
+
