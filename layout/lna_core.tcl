@@ -551,6 +551,25 @@ lassign [place_resistor rppd $rb2c_w $rb2c_l [expr {$r2b_x + 1.0 - $rb2c_length 
 lassign [reference q1 $qr1_nx $r1b_x $rb1c_right rsil $r1_w $r1_l] c1_rise c1_top
 lassign [reference q2 $qr2_nx $r2b_x $rb2c_right rppd $re2_w $re2_l] c2_rise c2_top
 
+# ballast above an array's base strap, joined to the strap on metal1 and raised to
+# the reference rail on metal level
+proc ballast {base width length x level rail_y} {
+    set y [expr {[lindex $base 3] + 0.5 + [resistor_length rppd $width $length] / 2.0}]
+    lassign [place_resistor rppd $width $length $x $y] low high
+    set pad [head_pad $low down [expr {[lindex $low 1] - [lindex $base 3] + 1.0}]]
+    rect m1 [lindex $pad 0] [lindex $pad 1] [lindex $base 0] [expr {[lindex $pad 1] + 0.6}]
+    set pad [head_pad $high up 1.0]
+    lassign [pad_end $pad up 0.6] x1 y1 x2 y2
+    stack 1 $level $x1 $y1 $x2 $y2
+    rect m$level $x1 $y1 $x2 [expr {$rail_y + 0.5}]
+}
+
+# reference collector raised to its rail
+proc riser {x top level rail_y} {
+    stack 1 $level $x [expr {$top - 0.9}] [expr {$x + 1.0}] $top
+    rect m$level $x [expr {$top - 0.9}] [expr {$x + 1.0}] [expr {$rail_y + 0.5}]
+}
+
 # iref1 on metal2: C_R1, R_B1C, R_B1 and Qr1's collector
 lassign [mim_size $cr1_w] cr1_size -
 set cr_y [expr {$top_bus + $bus_width - 0.5 + $cr1_size / 2.0}]
@@ -567,18 +586,8 @@ lassign [pad_end $pad left 1.0] x1 y1 x2 y2
 stack 1 2 $x1 $y1 $x2 $y2
 rect m2 $x1 [expr {$iref1_y - 0.5}] $x2 $y2
 
-set rb1_x [expr {[lindex $q1(base) 0] - 2.0}]
-set rb1_y [expr {[lindex $q1(base) 3] + 0.5 + [resistor_length rppd $rb1_w $rb1_l] / 2.0}]
-lassign [place_resistor rppd $rb1_w $rb1_l $rb1_x $rb1_y] low high
-set pad [head_pad $low down [expr {[lindex $low 1] - [lindex $q1(base) 3] + 1.0}]]
-rect m1 [lindex $pad 0] [lindex $pad 1] [lindex $q1(base) 0] [expr {[lindex $pad 1] + 0.6}]
-set pad [head_pad $high up 1.0]
-lassign [pad_end $pad up 0.6] x1 y1 x2 y2
-stack 1 2 $x1 $y1 $x2 $y2
-rect m2 $x1 $y1 $x2 [expr {$iref1_y + 0.5}]
-
-stack 1 2 $c1_rise [expr {$c1_top - 0.9}] [expr {$c1_rise + 1.0}] $c1_top
-rect m2 $c1_rise [expr {$c1_top - 0.9}] [expr {$c1_rise + 1.0}] [expr {$iref1_y + 0.5}]
+ballast $q1(base) $rb1_w $rb1_l [expr {[lindex $q1(base) 0] - 2.0}] 2 $iref1_y
+riser $c1_rise $c1_top 2 $iref1_y
 rect m2 $tab_x [expr {$iref1_y - 0.5}] [expr {$c1_rise + 1.0}] [expr {$iref1_y + 0.5}]
 
 # iref2 on metal3: C_R2, R_B2C, R_B2 and Qr2's collector
@@ -596,17 +605,8 @@ stack 1 3 $x1 $y1 $x2 $y2
 rect m3 $x1 [expr {$iref2_y - 0.5}] $x2 $y2
 set iref2_left $x1
 
-set rb2_y [expr {[lindex $q2(base) 3] + 0.5 + [resistor_length rppd $rb2_w $rb2_l] / 2.0}]
-lassign [place_resistor rppd $rb2_w $rb2_l $rf_x $rb2_y] low high
-set pad [head_pad $low down [expr {[lindex $low 1] - [lindex $q2(base) 3] + 1.0}]]
-rect m1 [lindex $pad 0] [lindex $pad 1] [lindex $q2(base) 0] [expr {[lindex $pad 1] + 0.6}]
-set pad [head_pad $high up 1.0]
-lassign [pad_end $pad up 0.6] x1 y1 x2 y2
-stack 1 3 $x1 $y1 $x2 $y2
-rect m3 $x1 $y1 $x2 [expr {$iref2_y + 0.5}]
-
-stack 1 3 $c2_rise [expr {$c2_top - 0.9}] [expr {$c2_rise + 1.0}] $c2_top
-rect m3 $c2_rise [expr {$c2_top - 0.9}] [expr {$c2_rise + 1.0}] [expr {$iref2_y + 0.5}]
+ballast $q2(base) $rb2_w $rb2_l $rf_x 3 $iref2_y
+riser $c2_rise $c2_top 3 $iref2_y
 rect m3 $iref2_left [expr {$iref2_y - 0.5}] $iref2_right [expr {$iref2_y + 0.5}]
 
 rect m5 [expr {min([lindex $cr1_plate 0], $bus_left)}] $top_bus [expr {max([lindex $cr2_plate 2], $bus_right)}] [expr {$top_bus + $bus_width}]
