@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 2
      - f_ser inside the unstable band: with f_ser at 2.5 GHz and R_FB of 10 ohm, Z_in = -0.4 - j289 ohm at 0.65 GHz and mu < 1.
      - blocks mu
-     - The bare stage's negative band is found by simulation at each corner (from 2.12 GHz at slow behind the 540 ohm ballast), f_ser is 1.1 GHz, and R_FB (59.5 ohm plus 17.2 ohm of L_FB) keeps Re Z(b1) positive from 0.1 to 8 GHz.
+     - The bare stage's negative band is found by simulation at each corner (from 2.09 GHz at slow behind the 540 ohm ballast), f_ser is 1.1 GHz, and R_FB (59.5 ohm plus 17.2 ohm of L_FB) keeps Re Z(b1) positive from 0.1 to 8 GHz.
      - ``make pfsf`` (bare-stage sweep open and closed, least Re Z(b1) 8.8 ohm at slow); row mu at every point (least 1.0011, and 1.13 above 1 GHz in doc/tune.txt).
    * - 3
      - Ceiling on the input's real part: with C_pi of 349 fF, Re Z_in is at most 27 ohm plus coil loss, and S11 reaches only -10.1 dB at typ and -8.7 dB at slow.

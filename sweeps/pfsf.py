@@ -6,28 +6,15 @@ import sys
 from pathlib import Path
 
 from rfmeas.wrdata import column, read_wrdata, scale
-from sweeps.run import loaded_schematic
+from sweeps.run import CORNERS, KIT, ROOT, header, loaded_schematic
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-CORNERS = {
-    "typ": dict(devices="typ", vdd=1.2, temp=27),
-    "slow": dict(devices="wcs", vdd=1.08, temp=-40),
-    "fast": dict(devices="bcs", vdd=1.32, temp=125),
-}
 F_PAR = 8.7e9
 F_SER = 1.1e9
 BAND_TOP = 8e9
 
 
 def run_deck(deck, folder, pfsf=0):
-    corner = CORNERS[folder.name]
-    lines = [f".lib cornerHBT.lib hbt_{corner['devices']}",
-             f".lib cornerRES.lib res_{corner['devices']}",
-             f".lib cornerCAP.lib cap_{corner['devices']}",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']} pfsf={pfsf}"]
-    (folder / "corner.spice").write_text("\n".join(lines) + "\n")
+    (folder / "corner.spice").write_text(header(**CORNERS[folder.name], pfsf=pfsf))
     result = subprocess.run(["ngspice", "-b", str(ROOT / "sweeps" / deck)], cwd=folder,
                             capture_output=True, text=True, timeout=600,
                             env=dict(os.environ, PDK="ihp-sg13g2"))

@@ -16,19 +16,19 @@ C_mu is taken from -Im(Y12)/w of the biased array at 1 GHz, so it holds CJC, CJE
 
 ## Unstable band of the bare stage
 
-With the PFSF branch open and the coils and the 540 ohm ballast in place, the real part at b1 is negative from 2.30 to 11.0 GHz at typ, 2.12 to 10.5 GHz at slow and 2.43 to 11.5 GHz at fast. The input view loads c1 with L_C1 alone. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.12 GHz at slow, bounds f_ser.
+With the PFSF branch open and the coils and the 540 ohm ballast in place, the real part at b1 is negative from 2.24 to 10.9 GHz at typ, 2.09 to 10.4 GHz at slow and 2.40 to 11.4 GHz at fast. The input view loads c1 with L_C1 alone. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.09 GHz at slow, bounds f_ser.
 
 ## Values
 
 | part | value | reason |
 |---|---|---|
-| f_ser | 1.1 GHz | a factor of 1.9 below 2.12 GHz, where the bare stage first turns negative |
+| f_ser | 1.1 GHz | a factor of 1.9 below 2.09 GHz, where the bare stage first turns negative |
 | f_par | 8.7 GHz | the band centre, where C_mu is neutralised |
 | L_FB | 3.78 nH coil, 17.2 ohm series | 1/(C_mu (w_par^2 - w_ser^2)) with C_mu = 89.9 fF at typ |
 | C_FB | 5.4 pF, four cap_cmim of 30 um x 30 um | 1/(w_ser^2 L_FB) is 5.5 pF; 30 um is the largest plate that Magic's generator draws without slotted top metal |
 | R_FB | 59.5 ohm, rppd 10 um x 2.02 um | with the coil's own 17.2 ohm, damps f_ser and sets the input's real part |
 
-R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search of 120 evaluations from the first circuit's values over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C and 1.08 V. It maximises the least margin to S21 of 16.5 dB, a gain cap of 23 dB (more gain costs IP1dB), S11 of -10 dB, NF of 4 dB and mu of 1.05 above 1 GHz. Its record is doc/tune.txt, and the schematic takes its values rounded to whole microns and 10 pH. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 13.9 ohm at typ, 8.8 ohm at slow and 20.3 ohm at fast.
+R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search of 120 evaluations from the first circuit's values over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C and 1.08 V. It maximises the least margin to S21 of 16.5 dB, a gain cap of 23 dB (more gain costs IP1dB), S11 of -10 dB, NF of 4 dB and mu of 1.05 above 1 GHz. Its record is doc/tune.txt, and the schematic takes its values rounded to whole microns and 10 pH. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 14.0 ohm at typ, 8.8 ohm at slow and 20.4 ohm at fast.
 
 At f_par the branch presents Z_par = L_FB C_FB / (R_FB C_mu (C_FB + C_mu)), about 0.54 kohm at typ with R_FB = 76.7 ohm including the coil, across the intrinsic feedback path. With the same L_FB and C_FB, f_par moves to 8.33 GHz at slow and 9.10 GHz at fast, because C_mu changes by -9 to +9 %.
 
