@@ -1,7 +1,8 @@
 CONFIG := signoff/lna.toml
 BENCHES := sp nf tempco tone p1db powerup
 CORNER ?= typ
-NETLIST ?= build/xschem/lna_core.spice
+# the drawn core as extracted; NETLIST=build/xschem/lna_core.spice runs the schematic
+NETLIST ?= build/extracted/lna_core.spice
 JOBS ?= 2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 PYTHON ?= python3
@@ -25,7 +26,7 @@ typ: netlist
 corners: netlist
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/corners/$(CORNER)
 
-crossings: $(NETLIST)
+crossings: core
 	$(PYTHON) -m sweeps.crossings --netlist $(NETLIST)
 
 # the search behind R_FB, C_in, C_12, C_M and the coils; rewrites doc/tune.txt
@@ -78,5 +79,5 @@ core-png: core-layout
 
 # the p1db compression step against a 1 us hold at each of the 12 points
 .PHONY: settled
-settled: netlist
+settled: core
 	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled

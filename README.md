@@ -52,10 +52,10 @@ The test command, as CI runs it: the netlist and the core from source, the unit 
 | make core-png | the picture of the drawn core, doc/lna_core.png |
 | make typ | every bench at tt, 1.2 V and 27 C |
 | make corners CORNER=slow | every bench at one corner's supply and temperature ends, with its 20 mismatch samples (typ, slow or fast) |
-| make crossings NETLIST=... | the sp bench at the device, supply and temperature crossings; record in doc/crossings.txt |
+| make crossings | the sp bench at the device, supply and temperature crossings, on the extracted core unless NETLIST names another netlist; record in doc/crossings.txt |
 | make pfsf | the input-stage sweeps behind the PFSF values; record in doc/pfsf-sweep.txt |
 | make tune | the search behind R_FB, C_in, C_12, C_M and the coils; record in doc/tune.txt |
-| make settled NETLIST=... | the compression step against a 1 us hold at all 12 points; record in doc/settled-compression.txt |
+| make settled | the compression step against a 1 us hold at all 12 points, on the extracted core unless NETLIST names another netlist; record in doc/settled-compression.txt |
 
 ## Sign-off
 
