@@ -33,7 +33,7 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml` on
 | model S21 error | at most 0.7 dB | not built | | |
 | IIP3 at typical (stretch) | at least -12 dBm | not built | | |
 
-The drawn core measures 257.5 um x 262.5 um (67,603 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 32 devices and 9 ports, and the tone gain through the whole LNA with the core extracted at 17.91 dB or more over its three corners. The planted faults (C_FB a decade small, R_B1 drawn with width and length swapped) are both caught.
+The drawn core measures 257.5 um x 262.5 um (67,603 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 32 devices and 9 ports, and the tone gain through the whole LNA with the core extracted at 18.76 dB or more over its three corners. The planted faults (C_FB a decade small, R_B1 drawn with width and length swapped) are both caught.
 
 ![drawn core](doc/lna_core.png)
 
