@@ -1,15 +1,15 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 
-from rfmeas.sparam import mu
+from rfmeas.files import MeasurementError
+from rfmeas.noise import measure_nf
+from rfmeas.sparam import measure_sp, mu
 from rfmeas.touchstone import read_s2p
 from sweeps.run import CORNERS, LOADED, ROOT, SCHEMATIC, RunError, deck, loaded_schematic, run
 
@@ -83,14 +83,6 @@ def bench_deck(bench, netlist, point, values):
     return text.replace(".control", params + ".control", 1)
 
 
-def measure(command, path):
-    result = subprocess.run([sys.executable, "-m", "rfmeas", command, str(path)],
-                            capture_output=True, text=True, cwd=ROOT)
-    if result.returncode:
-        raise RunError(result.stderr.strip())
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", result.stdout, re.M)}
-
-
 def figures(values, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "lna_core.spice"
@@ -99,10 +91,13 @@ def figures(values, folder):
     def one(point):
         where = folder / point
         run(bench_deck("sp.sp", netlist, point, values), where, "sp")
-        row = measure("sp", where / "lna.s2p")
-        row["mu_high"] = mu_above(where / "lna.s2p", MU_FROM)
         run(bench_deck("nf.sp", netlist, point, values), where, "nf")
-        row.update(measure("nf", where / "nf.dat"))
+        try:
+            row = measure_sp(where / "lna.s2p")
+            row["mu_high"] = mu_above(where / "lna.s2p", MU_FROM)
+            row.update(measure_nf(where / "nf.dat"))
+        except MeasurementError as error:
+            raise RunError(str(error)) from None
         return point, row
 
     with ThreadPoolExecutor(len(POINTS)) as pool:
