@@ -169,3 +169,37 @@ def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
                 figures[f"bv{n}_v"] = limit
             figures["pmax_dbm"] = largest_safe_power(powers, peaks, limits)
         return check_finite(figures)
+
+
+def tone_amplitudes(time, v, freqs):
+    """Peak amplitude of each tone by a joint least-squares fit over the record."""
+    span = time[-1] - time[0]
+    spacing = min(abs(a - b) for k, a in enumerate(freqs) for b in freqs[k + 1:])
+    if span * spacing < 1 - 1e-6:
+        raise MeasurementError(f"a {span / NS:g} ns window does not resolve tones {spacing / 1e6:g} MHz apart")
+    gap = np.diff(time).max()
+    if gap > 0.5 / max(freqs):
+        raise MeasurementError(f"time step of {gap * 1e12:.1f} ps is over half a period of {max(freqs) / 1e9:g} GHz")
+    phases = [2 * np.pi * freq * (time - time[0]) for freq in freqs]
+    basis = np.column_stack([f(phase) for phase in phases for f in (np.cos, np.sin)] + [np.ones_like(time)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("fit window does not resolve the tones")
+    return np.hypot(coefficients[0:-1:2], coefficients[1:-1:2])
+
+
+def two_tone_iip3(time, v, f1, f2, pin_dbm):
+    """Input IP3 from equal tones at f1 and f2 and their products at 2 f1 - f2 and 2 f2 - f1,
+    each pair's powers averaged."""
+    amplitudes = tone_amplitudes(time, v, [f1, f2, 2 * f1 - f2, 2 * f2 - f1])
+    fundamental = load_power_dbm(np.sqrt(np.mean(amplitudes[:2] ** 2)))
+    product = load_power_dbm(np.sqrt(np.mean(amplitudes[2:] ** 2)))
+    return pin_dbm + (fundamental - product) / 2
+
+
+def measure_iip3(path, f1, f2, pin_dbm, from_ns, to_ns, out="v(rfout)"):
+    table = read_wrdata(path)
+    with about(path):
+        time = scale(table, "time")
+        inside = window(time, from_ns * NS, to_ns * NS)
+        return check_finite({"iip3_dbm": two_tone_iip3(time[inside], column(table, out)[inside], f1, f2, pin_dbm)})

@@ -1,0 +1,102 @@
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import extract, lna
+from model.extract import ModelError
+
+
+def evaluate(header, netlist, folder, temp_c, nf_sweep=None):
+    """Block simulations and the whole amplifier on the transistors, then the model beside them."""
+    folder = Path(folder)
+    core = extract.read_core(netlist)
+    top, supply = extract.read_top(), extract.read_supply()
+    voltages = extract.operating_point(header, netlist, folder)
+    blocks = extract.blocks(header, core, voltages, folder)
+    transfers = {base: extract.transfer(header, core, voltages, base, folder / base) for base in ("b1", "b2")}
+    transistors = extract.transistors(header, netlist, folder, nf_sweep)
+    iip3_transistor = extract.two_tones(header, netlist, folder)
+    values = lna.corner_values(core, top, supply, blocks, transfers, voltages, temp_c)
+
+    start = time.perf_counter()
+    s_model = lna.s_parameters(values, transistors["f"])
+    nf_model, stages, dropped = lna.noise_figure(values, lna.FREQUENCY)
+    iip3, iip3_stages = lna.iip3_dbm(values)
+    model_seconds = time.perf_counter() - start
+
+    at = np.argmin(abs(transistors["f"] - lna.FREQUENCY))
+    if abs(transistors["f"][at] - lna.FREQUENCY) > 1e3:
+        raise ModelError(f"the sp bench has no point at {lna.FREQUENCY:g} Hz")
+    nf_at = np.argmin(abs(transistors["nf_f"] - lna.FREQUENCY))
+    s21_model = 20 * np.log10(abs(s_model[at, 1, 0]))
+    s21_transistor = 20 * np.log10(abs(transistors["s"][at, 1, 0]))
+    return {
+        "values": values, "transistors": transistors, "s_model": s_model, "stages": stages, "dropped": dropped,
+        "iip3_stages": iip3_stages,
+        "figures": {
+            "s21_model_db": s21_model,
+            "s21_transistor_db": s21_transistor,
+            "s21_error_db": abs(s21_model - s21_transistor),
+            "nf_model_db": nf_model,
+            "nf_transistor_db": transistors["nf_db"][nf_at],
+            "iip3_dbm": iip3,
+            "iip3_transistor_dbm": iip3_transistor,
+            "model_seconds": model_seconds,
+            "ac_seconds": transistors["seconds"],
+            "time_ratio": model_seconds / transistors["seconds"],
+        },
+    }
+
+
+def stage_table(values):
+    """Hybrid-pi values of the two stage arrays, in the units of the datasheet."""
+    table = {}
+    for array in values["arrays"]:
+        if array["base"] in ("b1", "b2"):
+            p, k = array["params"], array["base"][1]
+            table.update({f"g_m{k}_ms": p["g_m"] * 1e3, f"r_pi{k}_ohm": p["r_pi_low"], f"c_pi{k}_ff": p["c_pi"] * 1e15,
+                          f"c_mu{k}_ff": p["c_mu"] * 1e15, f"c_cs{k}_ff": p["c_cs"] * 1e15, f"r_b{k}_ohm": p["r_b"],
+                          f"r_o{k}_ohm": p["r_o"], f"ic{k}_ma": array["i_c"] * 1e3})
+    return table
+
+
+def save(result, path):
+    values = result["values"]
+    record = {"figures": result["figures"], "stages": stage_table(values),
+              "passives": [{k: v for k, v in part.items()} for part in values["passives"]],
+              "third": values["third"]}
+    Path(path).write_text(json.dumps(record, indent=1, default=float) + "\n")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set: run the model through signoff, or give --header, --netlist and --dir")
+    return value
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--dir")
+    parser.add_argument("--temp", type=float)
+    args = parser.parse_args(argv)
+    try:
+        header = args.header or environment("SIGNOFF_HEADER")
+        netlist = args.netlist or environment("SIGNOFF_NETLIST")
+        folder = Path(args.dir or environment("SIGNOFF_DIR"))
+        temp = args.temp if args.temp is not None else float(environment("SIGNOFF_TEMP"))
+        result = evaluate(header, netlist, folder, temp)
+        save(result, folder / "model.json")
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in {**result["figures"], **stage_table(result["values"])}.items():
+        print(f"{name} = {value:.6g}")
+    return 0
