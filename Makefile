@@ -7,7 +7,7 @@ JOBS ?= 2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: netlist typ corners crossings tune pfsf test run clean
+.PHONY: netlist typ corners crossings tune pfsf test run clean model record datasheet
 
 netlist: build/xschem/lna_core.spice
 
@@ -81,3 +81,16 @@ core-png: core-layout
 .PHONY: settled
 settled: core
 	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled
+
+# the model bench at typical: block simulations, the model and the transistors side by side
+model: netlist core-layout
+	signoff sim $(CONFIG) model --corner typ --out build/model
+	$(PYTHON) -m model.report build/model/spec/model/typ/model.json
+
+# S21 and NF over frequency at each corner, IIP3 at the 12 points, PFSF values and the compression curve
+record: core
+	$(PYTHON) -m model.record --netlist $(NETLIST) --out doc/record --build build/record
+
+# from the last signoff run of the LNA and the record
+datasheet:
+	$(PYTHON) -m datasheet

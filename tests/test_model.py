@@ -204,3 +204,17 @@ def test_core_without_transistors_fails(tmp_path):
 def test_no_operating_point_voltage_fails():
     with pytest.raises(ModelError, match="net b9"):
         extract.node("b9", {"b1": 0.8})
+
+
+def test_passive_values_of_a_known_capacitor_and_resistor():
+    z_cap = 0.055 + 1 / (1j * OMEGA * 1.3e-12)
+    y_cap = np.array([[1 / z_cap, -1 / z_cap], [-1 / z_cap, 1 / z_cap]])
+    values = lna.passive_values({"model": "cap_cmim", "y": y_cap}, OMEGA)
+    assert values["c"] == pytest.approx(1.3e-12)
+    assert values["r"] == pytest.approx(0.055)
+    end = 1j * OMEGA * 2e-15
+    y_res = np.array([[1 / 540 + end, -1 / 540], [-1 / 540, 1 / 540 + end]])
+    values = lna.passive_values({"model": "rppd", "y": y_res}, OMEGA)
+    assert values["r"] == pytest.approx(540)
+    assert values["c_a"] == pytest.approx(2e-15)
+    assert values["l"] == pytest.approx(0, abs=1e-18)

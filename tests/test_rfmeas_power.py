@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rfmeas import MeasurementError
-from rfmeas.power import (available_power_dbm, breakdown_voltage, largest_safe_power, load_power_dbm,
+from rfmeas.power import (available_power_dbm, measure_iip3, breakdown_voltage, largest_safe_power, load_power_dbm,
                           measure_p1db, measure_tone)
 
 FREQ = 8.7e9
@@ -261,3 +261,28 @@ def test_p1db_drifting_step_fails(write_wrdata):
     # over 1 to 2 ns and 2 to 3 ns the mean deficit is 0.239 and 0.145 dB, so the gain moves up by 0.094 dB
     with pytest.raises(MeasurementError, match=r"step 0 \(-40 dBm\): gain moves \+0\.09[345] dB"):
         p1db(drifting_record(write_wrdata, 0.5, tau_ns=2.0), GAIN_POWERS, max_drift_db=0.05)
+
+
+def two_tone_record(write_wrdata, a1, a3, pin_dbm, f1=8.6e9, f2=8.8e9, stop=25e-9):
+    # y = a1 x + a3 x^3 for x the voltage at a matched input, half the source EMF
+    from tests.conftest import time_grid
+    time = time_grid(stop)
+    amplitude = 0.5 * math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    x = amplitude * (np.cos(2 * np.pi * f1 * time + 0.2) + np.cos(2 * np.pi * f2 * time + 1.1))
+    return write_wrdata("twotone.dat", {"time": time, "v(rfout)": a1 * x + a3 * x ** 3})
+
+
+@pytest.mark.parametrize("a3", [-40.0, 40.0])
+def test_two_tone_iip3_of_a_cubic(write_wrdata, a3):
+    # input IP3 where (3/4) |a3| A^3 = a1 A at the matched input, A = EMF / 2
+    a1, pin = 10.0, -35.0
+    emf = 2 * math.sqrt(4 / 3 * a1 / abs(a3))
+    expected = 10 * math.log10(emf ** 2 / (8 * 50) / 1e-3)
+    path = two_tone_record(write_wrdata, a1, a3, pin)
+    assert measure_iip3(path, 8.6e9, 8.8e9, pin, 15, 25)["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+
+
+def test_two_tone_window_too_short_fails(write_wrdata):
+    path = two_tone_record(write_wrdata, 10.0, -40.0, -35.0)
+    with pytest.raises(MeasurementError, match="does not resolve tones"):
+        measure_iip3(path, 8.6e9, 8.8e9, -35.0, 20, 22)

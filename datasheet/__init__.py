@@ -1,0 +1,2 @@
+from .document import build
+from .inputs import DatasheetError

@@ -1,0 +1,494 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import plots
+from .inputs import CORNERS, ENDS, SUPPLIES, read_inputs
+from .pfsf import BARE_STAGE_EDGE, F_PAR, F_SER, pfsf_values
+
+SIGNOFF = "signoff run signoff/lna.toml, extracted core"
+SIGNOFF_CORE = "signoff run signoff/lna_core.toml, extracted core"
+SIGNOFF_MODEL = "signoff run signoff/lna.toml, model"
+RECORD = "make record, extracted core"
+MODEL = "make record, model"
+CITATION = ('Gerlich, "Fully Monolithically Integrated X-Band Amplifiers with Frequency Selective Feedback", '
+            "doctoral thesis, 2016, section 3.3")
+COIL_Q = 12
+COIL_END_FF_PER_NH = 5
+BOND_WIRE = (1e-9, 0.5)
+
+
+def point_text(corner, temp, vdd):
+    return f"{corner}, {temp:g} C, {vdd:g} V"
+
+
+def where_text(where):
+    match = re.fullmatch(r"(\w+)(?: temp=(\S+))?(?: vdd=(\S+))?", where)
+    if not match or not (match.group(2) or match.group(3)):
+        return where
+    corner, temp, vdd = match.groups()
+    return ", ".join([corner] + ([f"{temp} C"] if temp else []) + ([f"{vdd} V"] if vdd else []))
+
+
+def value_text(value, digits=2):
+    if value is None:
+        return "not measured"
+    if isinstance(value, str):
+        return value
+    return f"{value:.{digits}f}"
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def least(values):
+    return None if values is None else min(values.values())
+
+
+def greatest(values):
+    return None if values is None else max(values.values())
+
+
+def at_frequency(table, column, freq):
+    return float(np.interp(freq, table["f_ghz"], table[column]))
+
+
+def band_worst(table, column, lo=8.4, hi=9.0):
+    f = table["f_ghz"]
+    grid = np.concatenate([[lo], f[(f > lo) & (f < hi)], [hi]])
+    return float(np.max(np.interp(grid, f, table[column])))
+
+
+def ptat(current, temp):
+    return current * (temp + 273.15) / 300.15
+
+
+# sections
+
+def description(data):
+    rows = data["rows"]
+    return [
+        "dockradar-lna is a two-stage low-noise amplifier for 8.7 GHz in IHP SG13G2, made for the receive "
+        "channel of an X-band radar sensor. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C and "
+        f"draws {value_text(rows['power']['typ'] if rows['power'] else None)} mW at typical. Over process, "
+        f"supply and temperature it gives at least {value_text(least(rows['s21']))} dB of gain and at most "
+        f"{value_text(greatest(rows['nf']))} dB of noise figure at 8.7 GHz between 50 ohm ports. Both stages are "
+        "single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the "
+        "device's breakdown near 1.6 V at this supply. The input stage is stabilised and neutralised by passive "
+        "frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose "
+        "parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT "
+        "reference. The four coils are placed outside the drawn core.",
+    ]
+
+
+def block_diagram(data, out):
+    image = Path(os.path.relpath(data["core_png"], out)).as_posix()
+    return [
+        "```",
+        data["diagram"],
+        "```",
+        "",
+        f"![drawn core]({image})",
+        "",
+        "The drawn core (lna_core) contains both HBT stages, the PFSF and shunt parts, the bias mirrors and the "
+        "damped supply decoupling. Its picture is made from the drawn layout by `make core-png`.",
+    ]
+
+
+def pins():
+    lna = [
+        ("rfin", "input", "RF input, 50 ohm, through L_B to inb. It carries no DC, because C_in blocks it."),
+        ("rfout", "output", "RF output, 50 ohm, behind the series C_M of the output L-match."),
+        ("vdd", "supply", "1.2 V rail (1.08 to 1.32 V)."),
+        ("gnd", "ground", "Ground of every emitter and the substrate."),
+        ("iref1", "input", "Reference current of the stage-1 mirror, 100 uA PTAT."),
+        ("iref2", "input", "Reference current of the stage-2 mirror, 100 uA PTAT."),
+    ]
+    core = [
+        ("inb", "L_B from rfin. C_in leads on to the stage-1 base (b1)."),
+        ("fb", "L_FB to c1. The PFSF branch reaches it from b1 through C_FB and R_FB."),
+        ("c1", "Stage-1 collector. L_C1 to vdd and L_FB to fb."),
+        ("c2", "Stage-2 collector. L_C2 to vdd."),
+        ("out", "Output side of C_M, tied to rfout."),
+    ]
+    lines = ["### Pins of the LNA", ""]
+    lines += markdown_table(["pin", "type", "description"], lna)
+    lines += ["", "### Coil ports of the core", "",
+              "The core (lna_core) has vdd, gnd, iref1 and iref2 as above, and the following ports for the coils "
+              "that are placed outside it.", ""]
+    lines += markdown_table(["port", "connection"], core)
+    return lines
+
+
+def operating_conditions():
+    rows = [
+        ("supply voltage (vdd)", "1.08", "1.2", "1.32", "V", ""),
+        ("temperature", "-40", "27", "125", "C", ""),
+        ("reference current (iref1, iref2)", f"{ptat(100, -40):.1f}", "100", f"{ptat(100, 125):.1f}", "uA",
+         "PTAT, 100 uA at 27 C, each"),
+        ("source and load impedance", "", "50", "", "ohm", "rfin and rfout"),
+        ("frequency", "8.4", "8.7", "9.0", "GHz", "band of the S11 figure"),
+    ]
+    lines = markdown_table(["parameter", "min", "typ", "max", "unit", "condition"], rows)
+    lines += ["", "The corners are typ (tt, 1.2 V, 27 C), slow (ss with wcs resistors, capacitors and HBT, 1.08 V, "
+              "-40 C) and fast (ff with bcs resistors, capacitors and HBT, 1.32 V, 125 C). These are the nominal "
+              "points of the record. The sign-off runs each corner at both supply ends and both temperature ends, "
+              "which gives its 12 points."]
+    return lines
+
+
+def characteristics(data):
+    rows = data["rows"]
+    records = data["records"]
+    sweep = records["sweep"]
+    compression = records["compression"]
+    p1db = data["p1db"]
+    core = data["core_rows"]["function_core"]
+    from_record = f"{SIGNOFF} (typ: {RECORD})"
+
+    op1db = [figures["op1db_dbm"] for figures in p1db.values()]
+    s22 = {corner: band_worst(sweep[corner], "s22_db") for corner in CORNERS}
+    iip3 = [point["iip3_dbm"] for point in records["iip3"].values()]
+
+    def mean(values):
+        return None if values is None else float(np.mean(list(values.values())))
+
+    def single(values, where):
+        return None if values is None else values[where]
+
+    table = [
+        ("S21", least(rows["s21"]), at_frequency(sweep["typ"], "s21_db", 8.7), greatest(rows["s21"]), 2, "dB",
+         "8.7 GHz", from_record),
+        ("NF", least(rows["nf"]), single(rows["nf_typ"], "typ"), greatest(rows["nf"]), 2, "dB",
+         "8.7 GHz, from .noise", SIGNOFF),
+        ("S11", least(rows["s11"]), band_worst(sweep["typ"], "s11_db"), greatest(rows["s11"]), 2, "dB",
+         "worst from 8.4 to 9.0 GHz", from_record),
+        ("S22", min(s22.values()), s22["typ"], max(s22.values()), 2, "dB",
+         "worst from 8.4 to 9.0 GHz, three nominal corners", RECORD),
+        ("Rollett mu", least(rows["mu"]), float(np.min(sweep["typ"]["mu"])), greatest(rows["mu"]), 4, "",
+         "least from 0.1 to 40 GHz", from_record),
+        ("S21 change, -40 to 125 C", least(rows["s21_drift"]), single(rows["s21_drift"], "typ vdd=1.2"),
+         greatest(rows["s21_drift"]), 2, "dB", "8.7 GHz, 1.2 V, at each corner", SIGNOFF),
+        ("input P1dB", least(rows["ip1db"]), compression["ip1db_dbm"], greatest(rows["ip1db"]), 2, "dBm",
+         "8.7 GHz, steps held until the bias settles", from_record),
+        ("output P1dB", min(op1db), float(np.interp(compression["ip1db_dbm"], compression["pin_dbm"],
+                                                    compression["pout_dbm"])),
+         max(op1db), 2, "dBm", "8.7 GHz, at the input P1dB", from_record),
+        ("IIP3", min(iip3), single(rows["iip3"], "typ"), max(iip3), 2, "dBm", "8.7 GHz",
+         f"{MODEL} (typ: {SIGNOFF_MODEL})"),
+        ("tone gain", least(rows["function"]), single(rows["function_typ"], "typ"), greatest(rows["function"]),
+         2, "dB", "8.7 GHz tone at -40 dBm, transient", SIGNOFF),
+        ("tone gain, core's own sign-off", least(core), single(core, "typ"), greatest(core), 2, "dB",
+         "as above, three nominal corners", SIGNOFF_CORE),
+        ("supply power", "-", single(rows["power"], "typ"), "-", 2, "mW",
+         "typ only, both references included, 0.9 to 1 us after power-up", SIGNOFF),
+        ("ringing after power-up", least(rows["stability"]), "-", greatest(rows["stability"]), None, "mV",
+         "largest peak-to-peak of rfout, on-chip vdd and c1, 0.8 to 1 us after a 1 ns supply ramp, no input",
+         SIGNOFF),
+        ("S21, mismatch", least(rows["s21_mismatch"]), mean(rows["s21_mismatch"]), greatest(rows["s21_mismatch"]),
+         2, "dB", "8.7 GHz, 20 samples at typ, typ is their mean", SIGNOFF),
+        ("supply power, mismatch", least(rows["power_mismatch"]), mean(rows["power_mismatch"]),
+         greatest(rows["power_mismatch"]), 2, "mW", "20 samples at typ, typ is their mean", SIGNOFF),
+        ("model S21 error", least(rows["model_s21"]), single(rows["model_s21"], "typ"), greatest(rows["model_s21"]),
+         2, "dB", "8.7 GHz, model against the extracted core, three nominal corners", SIGNOFF_MODEL),
+    ]
+
+    def cell(value, digits):
+        if digits is None and isinstance(value, float):
+            return f"{value:.2g}"
+        return value_text(value, digits)
+
+    lines = [
+        "Min and max are the least and greatest values over the 12 points of the sign-off unless the condition "
+        "names other points. The sign-off judges only the supply and temperature ends, so the typ values of S21, "
+        "S11, mu, input P1dB and output P1dB are read from the record at typ, 1.2 V and 27 C. For S21 that is the "
+        "sweep's 8.7 GHz value, interpolated between its points. A dash marks a figure that is not defined for "
+        "the row. The mismatch rows vary the bias mirrors over 20 fixed-seed samples.",
+        "",
+    ]
+    lines += markdown_table(["parameter", "min", "typ", "max", "unit", "condition", "source"],
+                            [(name, cell(low, digits), cell(typ, digits), cell(high, digits), unit, condition, source)
+                             for name, low, typ, high, digits, unit, condition, source in table])
+    return lines
+
+
+def status_tables(data):
+    lines = ["Every row of the specification as the sign-off judged it. A stretch row gates nothing.", ""]
+    for title, rows in (("signoff run signoff/lna.toml", data["status"]),
+                        ("signoff run signoff/lna_core.toml", data["core_status"])):
+        lines += [f"{title}:", ""]
+        lines += markdown_table(["row", "limit", "worst", "unit", "where", "status"],
+                                [(row["Row"], row["Limit"], row["Worst"] or "-", row["Unit"] or "-",
+                                  where_text(row["Where"]) or "-", row["Status"]) for row in rows])
+        lines.append("")
+    return lines[:-1]
+
+
+def maximum_ratings(data):
+    p1db = data["p1db"]
+    rows = data["rows"]
+    lowest = min(ENDS, key=lambda end: p1db[end]["pmax_dbm"])
+    breakdown = min(((p1db[end][f"bv{stage}_v"], stage, end) for end in ENDS for stage in (1, 2)))
+    above = [end for end in ENDS
+             if p1db[end]["vce1_peak_v"] > p1db[end]["bv1_v"] or p1db[end]["vce2_peak_v"] > p1db[end]["bv2_v"]]
+    below_ip1db = [end for end in ENDS if p1db[end]["pmax_dbm"] < p1db[end]["ip1db_dbm"]]
+
+    corner, temp, _ = breakdown[2]
+    ratings = [
+        ("supply voltage (vdd)", f"{max(SUPPLIES):g}", "V",
+         f"highest supply of the sign-off. Stage breakdown with the base networks as drawn is "
+         f"{breakdown[0]:.3f} V at its lowest (Q{breakdown[1]}, {corner}, {temp:g} C).", SIGNOFF),
+        ("input power at rfin", f"{p1db[lowest]['pmax_dbm']:g}", "dBm",
+         f"both stages below breakdown at all 12 points, set by {point_text(*lowest)}", SIGNOFF),
+    ]
+    lines = markdown_table(["parameter", "max", "unit", "condition", "source"], ratings)
+    lines += [
+        "",
+        "The input power rating is the least pmax_dbm of the p1db testbench over the 12 points. At each point, "
+        "pmax_dbm is the last 1 dB step of the stepped-power transient before the first step in which either "
+        "stage's peak V_CE reaches its breakdown. A stage's breakdown is taken where its DC base current "
+        "reverses in a collector sweep with its base network as drawn (bv1 for Q1, bv2 for Q2). Peak V_CE is "
+        "taken at the compression step.",
+        "",
+    ]
+    if above:
+        counts = [(stage, sum(p1db[end][f"vce{stage}_peak_v"] > p1db[end][f"bv{stage}_v"] for end in ENDS))
+                  for stage in (1, 2)]
+        stages = " and ".join(f"Q{stage} at {count}" for stage, count in counts if count)
+        lines += [f"Note that at {len(above)} of the 12 points, marked in the table below, the compression step "
+                  f"drives a stage above its breakdown ({stages}). Compression lies above breakdown there, so the "
+                  f"rating is below the input P1dB at {len(below_ip1db)} points. The gain of each compression "
+                  "step was compared with a 1 us hold at the same power at all 12 points (make settled, "
+                  "doc/settled-compression.txt).", ""]
+    table = []
+    for end in ENDS:
+        figures = p1db[end]
+        table.append((point_text(*end), f"{figures['ip1db_dbm']:.2f}", f"{figures['pmax_dbm']:g}",
+                      f"{figures['vce1_peak_v']:.3f}", f"{figures['bv1_v']:.3f}",
+                      f"{figures['vce2_peak_v']:.3f}", f"{figures['bv2_v']:.3f}",
+                      "no" if end in above else "yes"))
+    lines += markdown_table(["point", "input P1dB (dBm)", "pmax (dBm)", "Q1 peak V_CE (V)", "bv1 (V)",
+                             "Q2 peak V_CE (V)", "bv2 (V)", "below breakdown at P1dB"], table)
+    lines += ["", f"Source: {SIGNOFF} (p1db testbench at each point)."]
+    return lines
+
+
+def pfsf_section(data):
+    measured = data["records"]["pfsf"]
+    values = {corner: pfsf_values(measured[corner]) for corner in CORNERS}
+    lines = [
+        "A series branch of C_FB, R_FB and L_FB runs from the stage-1 base (b1) to its collector (c1). Below its "
+        "series resonance f_ser the branch is capacitive, and above it the branch is inductive and resonates in "
+        "parallel with the device's C_mu at f_par, where it cancels the intrinsic feedback. The design places "
+        f"f_ser at {F_SER / 1e9:g} GHz, below {BARE_STAGE_EDGE / 1e9:g} GHz where the bare stage first turns "
+        f"negative (at slow), and f_par at {F_PAR / 1e9:g} GHz. The method is that of {CITATION}. Its equation "
+        "for C_FB prints w_ser unsquared, which is a misprint, and C_FB = 1/(w_ser^2 L_FB) is used here.",
+        "",
+        "The device values are those of the input array at bias, as the model's block simulations extract them "
+        "at each corner. L_FB is the coil as drawn with its series loss, and C_FB and R_FB take the corner's "
+        f"values. Source: {MODEL} (doc/record/pfsf.csv).",
+        "",
+    ]
+    lines += markdown_table(
+        ["corner", "C_mu (fF)", "g_m (mS)", "r_pi (kohm)", "C_pi (fF)", "L_FB (nH)", "coil loss (ohm)",
+         "C_FB (pF)", "R_FB (ohm)"],
+        [(corner, f"{row['c_mu_ff']:.1f}", f"{row['g_m_ms']:.1f}", f"{row['r_pi_ohm'] / 1e3:.2f}",
+          f"{row['c_pi_ff']:.0f}", f"{row['l_fb_nh']:.2f}", f"{row['r_lfb_ohm']:.1f}", f"{row['c_fb_pf']:.2f}",
+          f"{row['r_fb_ohm']:.1f}") for corner, row in ((corner, measured[corner]) for corner in CORNERS)])
+    recomputed = [
+        ("f_ser", "f_ser_ghz", 3, "GHz",
+         "1/(2 pi sqrt(L_FB C_FB)) as drawn. Below it the branch is capacitive and R_FB damps the stage."),
+        ("f_par", "f_par_ghz", 3, "GHz",
+         "1/(2 pi sqrt(L_FB C_FB C_mu / (C_FB + C_mu))) as drawn, the parallel resonance of the inductive branch "
+         "with C_mu."),
+        ("L_FB for the design", "l_fb_design_nh", 3, "nH",
+         f"1/(C_mu (w_par^2 - w_ser^2)) with f_par = {F_PAR / 1e9:g} GHz and f_ser = {F_SER / 1e9:g} GHz at the "
+         "corner's C_mu."),
+        ("C_FB for the design", "c_fb_design_pf", 3, "pF", "1/(w_ser^2 L_FB) with the L_FB above."),
+        ("R_FB in total", "r_total_ohm", 1, "ohm", "R_FB plus the coil's series loss, which damp f_ser together."),
+        ("Z_par", "z_par_ohm", 0, "ohm",
+         "L_FB C_FB / (R_FB C_mu (C_FB + C_mu)) with R_FB in total, the branch at f_par across the intrinsic "
+         "feedback."),
+        ("beta", "beta", 0, "", "g_m r_pi of the input array."),
+    ]
+    lines += ["", "Recomputed from these values:", ""]
+    lines += markdown_table(["quantity"] + list(CORNERS) + ["unit", "reason"],
+                            [(name, *(f"{values[corner][key]:.{digits}f}" for corner in CORNERS), unit, reason)
+                             for name, key, digits, unit, reason in recomputed])
+    typ = values["typ"]
+    lines += ["", f"L_FB and C_FB are drawn once. With them f_par is {typ['f_par_ghz']:.2f} GHz at typ, "
+              f"{values['slow']['f_par_ghz']:.2f} GHz at slow and {values['fast']['f_par_ghz']:.2f} GHz at fast, "
+              "because C_mu changes with the corner."]
+    return lines
+
+
+def model_section(data):
+    rows = data["rows"]
+    records = data["records"]
+    sweep = records["sweep"]
+    noise = records["nf"]
+    lines = []
+    if rows["model_s21"] is None:
+        lines += ["The sign-off run has no model_s21 figure (not measured), so the model's agreement is shown "
+                  "from the record alone.", ""]
+    else:
+        error = max(abs(value) for value in rows["model_s21"].values())
+        lines += [f"The sign-off's model_s21 row finds the model's S21 at 8.7 GHz within {error:.2f} dB of the "
+                  f"extracted core at the three nominal corners ({SIGNOFF_MODEL}).", ""]
+    table = []
+    for corner in CORNERS:
+        s21 = at_frequency(sweep[corner], "s21_db", 8.7)
+        s21_model = at_frequency(sweep[corner], "s21_model_db", 8.7)
+        f = sweep[corner]["f_ghz"]
+        band = (f >= 8.4) & (f <= 9.0)
+        spread = float(np.max(np.abs(sweep[corner]["s21_model_db"][band] - sweep[corner]["s21_db"][band]))) \
+            if np.any(band) else abs(s21_model - s21)
+        nf = at_frequency(noise[corner], "nf_db", 8.7)
+        nf_model = at_frequency(noise[corner], "nf_model_db", 8.7)
+        error = value_text(None if rows["model_s21"] is None else rows["model_s21"][corner])
+        table.append((corner, f"{s21:.2f}", f"{s21_model:.2f}", f"{s21_model - s21:+.2f}", f"{spread:.2f}",
+                      error, f"{nf:.2f}", f"{nf_model:.2f}", f"{nf_model - nf:+.2f}"))
+    lines += markdown_table(["corner", "S21 (dB)", "S21 model (dB)", "difference (dB)",
+                             "largest S21 difference, 8.4 to 9.0 GHz (dB)", "model_s21 (dB)", "NF (dB)",
+                             "NF model (dB)", "difference (dB)"], table)
+    lines += ["", f"Values at 8.7 GHz, interpolated, at the nominal points. Sources: {RECORD} (S21, NF), "
+              f"{MODEL} (model columns) and {SIGNOFF_MODEL} (model_s21, at most "
+              f"{data['limits']['model_s21']['max']:g} dB).", ""]
+
+    iip3 = records["iip3"]
+    lines += ["IIP3 is a figure of the model, which predicts it from the third-order coefficients of both "
+              "stages at each point. Beside it stands the transistors' IIP3 from two -35 dBm tones at 8.6 and "
+              "8.8 GHz in transient on the extracted core.", ""]
+    lines += markdown_table(["point", "IIP3 model (dBm)", "IIP3 transistors (dBm)", "S21 model (dB)", "S21 (dB)"],
+                            [(point_text(*end), f"{iip3[end]['iip3_dbm']:.2f}",
+                              f"{iip3[end]['iip3_transistor_dbm']:.2f}", f"{iip3[end]['s21_model_db']:.2f}",
+                              f"{iip3[end]['s21_db']:.2f}") for end in ENDS])
+    lines += ["", f"Source: {MODEL} and {RECORD} (doc/record/iip3.csv)."]
+    typ = rows["iip3"]
+    if typ is None:
+        lines += ["", "The sign-off run has no iip3 figure at typical (not measured)."]
+    else:
+        lines += ["", f"At typical the model gives {typ['typ']:.2f} dBm in the sign-off's iip3 row, a stretch row "
+                  f"of at least {data['limits']['iip3']['min']:g} dBm ({SIGNOFF_MODEL})."]
+    return lines
+
+
+def curves(data, out):
+    folder = out / "datasheet"
+    folder.mkdir(parents=True, exist_ok=True)
+    records = data["records"]
+    sweep = records["sweep"]
+    figures = [
+        (plots.sweep_plot(folder / "s21.png", sweep, "s21_db", "S21 (dB)", "Gain S21", RECORD),
+         "S21 from 0.1 to 40 GHz at the three nominal corners. The grey band is 8.4 to 9.0 GHz.", RECORD),
+        (plots.sweep_plot(folder / "s11.png", sweep, "s11_db", "S11 (dB)", "Input match S11", RECORD),
+         "S11 from 0.1 to 40 GHz at the three nominal corners.", RECORD),
+        (plots.sweep_plot(folder / "s22.png", sweep, "s22_db", "S22 (dB)", "Output match S22", RECORD),
+         "S22 from 0.1 to 40 GHz at the three nominal corners.", RECORD),
+        (plots.mu_plot(folder / "mu.png", sweep, RECORD),
+         "Rollett mu from 0.1 to 40 GHz at the three nominal corners, with the line mu = 1.", RECORD),
+        (plots.nf_plot(folder / "nf.png", records["nf"], RECORD),
+         "Noise figure from 8 to 9.5 GHz at the three nominal corners.", RECORD),
+        (plots.compression_plot(folder / "compression.png", records["compression"], RECORD),
+         "Output power and gain against available input power at typ, 1.2 V, 27 C, with the input P1dB marked.",
+         RECORD),
+        (plots.model_plot(folder / "model_s21.png", sweep, "make record, model and extracted core"),
+         "S21 of the model (dashed) against the extracted transistors (solid) at the three nominal corners.",
+         "make record, model and extracted core"),
+    ]
+    lines = []
+    for number, (path, caption, source) in enumerate(figures, start=1):
+        image = Path(os.path.relpath(path, out)).as_posix()
+        lines += [f"![{path.stem}]({image})", "", f"Figure {number}. {caption} Source: {source}.", ""]
+    return lines[:-1]
+
+
+def application_notes(data):
+    coils = data["coils"]
+    places = {"l_b": ("L_B", "rfin to inb", "noise and input match with C_in and C_pi"),
+              "l_fb": ("L_FB", "fb to c1", "PFSF branch, f_par with C_mu and f_ser with C_FB"),
+              "l_c1": ("L_C1", "vdd to c1", "stage-1 tank with the interstage load"),
+              "l_c2": ("L_C2", "vdd to c2", "shunt arm of the output L-match with C_M")}
+    table = []
+    for name, (symbol, between, role) in places.items():
+        inductance = coils[name]
+        resistance = 2 * math.pi * 8.7e9 * inductance / COIL_Q
+        table.append((symbol, between, f"{inductance * 1e9:.2f}", f"{resistance:.1f}",
+                      f"{COIL_END_FF_PER_NH * inductance * 1e9:.1f}", role))
+    wire, wire_loss = BOND_WIRE
+    lines = ["### Coils", "",
+             f"The four coils are not part of the drawn core and must be placed beside it. Each was simulated as "
+             f"its inductance in series with a loss for a Q of {COIL_Q} at 8.7 GHz, which also carries the DC "
+             f"collector current, and with {COIL_END_FF_PER_NH} fF per nH from each end to ground. A coil of "
+             "lower Q costs gain and noise figure. L_FB and its loss set f_par and the damping of the PFSF "
+             "branch, so it must keep the value and loss listed here.", ""]
+    lines += markdown_table(["coil", "between", "L (nH)", "series loss (ohm)", "end capacitance (fF)", "sets"],
+                            table)
+    lines += ["", "Source: spice/lna.spice, the top level of every testbench, and its coil model."]
+    lines += ["", "### Reference currents", "",
+              f"iref1 and iref2 each take 100 uA at 27 C, proportional to absolute temperature "
+              f"({ptat(100, -40):.1f} uA at -40 C and {ptat(100, 125):.1f} uA at 125 C). The testbenches draw "
+              "them from vdd, so the supply power includes them. Every figure here was simulated with these "
+              "PTAT references, and none with a reference of another temperature law.",
+              "", "### Supply and ground", "",
+              f"Every testbench feeds vdd through a bond wire of {wire * 1e9:g} nH and {wire_loss:g} ohm. vdd is "
+              "not an RF ground behind it at 8.7 GHz, and both collector coils return to it, so the figures hold "
+              "for this supply path. A different bond wire or package must be simulated with the LNA. Ground is "
+              "taken as an ideal plane, because the extraction contains capacitance only, so emitter inductance "
+              "to ground is not included in any figure.",
+              "", "### Input power", "",
+              "The input power must stay below its maximum rating, which lies below the input P1dB at some "
+              "points. Above the rating the stage-1 collector swings past the breakdown of Q1."]
+    return lines
+
+
+def sources(data):
+    lines = ["| input | written by |", "|---|---|",
+             f"| build/signoff/lna/spec/ (table.md, values.csv, p1db/*/post.log) | {SIGNOFF} |",
+             f"| build/signoff/lna_core/spec/ (table.md, values.csv) | {SIGNOFF_CORE} |"]
+    for name, comments in data["records"]["comments"].items():
+        text = "<br>".join(comment.replace("|", "/") for comment in comments)
+        lines.append(f"| doc/record/{name} | {text} |")
+    lines += ["| spice/lna.spice | coil values of the top level |",
+              "| doc/lna_core.png | `make core-png`, drawn layout |"]
+    return lines
+
+
+def render(out, data):
+    sections = [
+        ("Block diagram", block_diagram(data, out)),
+        ("Pins", pins()),
+        ("Operating conditions", operating_conditions()),
+        ("Electrical characteristics", characteristics(data)),
+        ("Sign-off status", status_tables(data)),
+        ("Maximum ratings", maximum_ratings(data)),
+        ("PFSF network", pfsf_section(data)),
+        ("Model agreement and IIP3", model_section(data)),
+        ("Curves", curves(data, out)),
+        ("Application notes", application_notes(data)),
+        ("Sources", sources(data)),
+    ]
+    lines = ["# dockradar-lna", "",
+             "Generated by `make datasheet` (datasheet/) from the files listed under Sources. Do not edit it by hand.",
+             ""]
+    lines += description(data)
+    for title, body in sections:
+        lines += ["", f"## {title}", ""] + body
+    return "\n".join(lines) + "\n"
+
+
+def build(root, out):
+    root = Path(root)
+    out = Path(out)
+    data = read_inputs(root)
+    out.mkdir(parents=True, exist_ok=True)
+    text = render(out, data)
+    path = out / "datasheet.md"
+    path.write_text(text)
+    return path

@@ -1,0 +1,348 @@
+import csv
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = ("typ", "slow", "fast")
+SUPPLIES = (1.08, 1.32)
+TEMPERATURES = (-40, 125)
+NOMINAL = {"typ": ("tt", 1.2, 27), "slow": ("ss/wcs", 1.08, -40), "fast": ("ff/bcs", 1.32, 125)}
+ENDS = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPERATURES for vdd in SUPPLIES]
+SAMPLES = 20
+
+SWEEP_COLUMNS = ["f_ghz", "s11_db", "s21_db", "s22_db", "mu", "s11_model_db", "s21_model_db", "s22_model_db"]
+NF_COLUMNS = ["f_ghz", "nf_db", "nf_model_db"]
+IIP3_COLUMNS = ["corner", "vdd", "temp", "iip3_dbm", "iip3_transistor_dbm", "s21_model_db", "s21_db"]
+COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
+PFSF_COLUMNS = ["corner", "c_mu_ff", "g_m_ms", "r_pi_ohm", "c_pi_ff", "l_fb_nh", "r_lfb_ohm", "c_fb_pf", "r_fb_ohm"]
+P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "pmax_dbm"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+COILS = ("l_b", "l_fb", "l_c1", "l_c2")
+
+
+class DatasheetError(ValueError):
+    def __init__(self, reason, path=None):
+        self.reason = reason
+        self.path = path
+        super().__init__(f"{path}: {reason}" if path is not None else reason)
+
+
+def end_where(corner, temp, vdd):
+    return f"{corner} temp={temp:g} vdd={vdd:g}"
+
+
+def end_folder(corner, temp, vdd):
+    return f"{corner}_temp_{temp:g}_vdd_{vdd:g}"
+
+
+# where each row is judged, as the sign-off writes it
+ROW_POINTS = {
+    **{name: [end_where(*end) for end in ENDS]
+       for name in ("s21", "nf", "s11", "mu", "ip1db", "function", "stability")},
+    "s21_drift": [f"{corner} vdd=1.2" for corner in CORNERS],
+    "power": ["typ"],
+    "function_typ": ["typ"],
+    "nf_typ": ["typ"],
+    "iip3": ["typ"],
+    "model_s21": list(CORNERS),
+    "s21_mismatch": [f"typ sample {n}" for n in range(1, SAMPLES + 1)],
+    "power_mismatch": [f"typ sample {n}" for n in range(1, SAMPLES + 1)],
+}
+CORE_POINTS = {"function_core": list(CORNERS)}
+
+
+def read_text(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError("no such file", path) from None
+    except IsADirectoryError:
+        raise DatasheetError("is a directory, not a file", path) from None
+    except UnicodeDecodeError:
+        raise DatasheetError("not a text file", path) from None
+    except OSError as error:
+        raise DatasheetError(f"cannot read it ({error.strerror})", path) from None
+    if not text.strip():
+        raise DatasheetError("empty file", path)
+    return text
+
+
+def parse_number(text, path, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: '{text}' is not a number", path) from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: '{text}' is not a finite number", path)
+    return value
+
+
+def read_limits(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except FileNotFoundError:
+        raise DatasheetError("no such file", path) from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"not TOML ({error})", path) from None
+    rows = {row.get("name"): row for row in limits.get("spec", [])}
+    if None in rows or not rows:
+        raise DatasheetError("no named [[spec]] rows", path)
+    for name, row in rows.items():
+        if not row.get("about"):
+            raise DatasheetError(f"row {name} has no 'about' text", path)
+    return rows
+
+
+def cells(line):
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        return None
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def read_table(path):
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if cells(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"line 1: header is not '| {' | '.join(TABLE_HEADER)} |'", path)
+    if len(lines) < 2 or not set(lines[1].replace("|", "").strip()) <= set("-: "):
+        raise DatasheetError("line 2: no separator row under the header", path)
+    if len(lines) < 3:
+        raise DatasheetError("no rows under the header", path)
+    rows = {}
+    for line_number, line in enumerate(lines[2:], start=3):
+        fields = cells(line)
+        if fields is None or len(fields) != len(TABLE_HEADER):
+            raise DatasheetError(f"line {line_number}: not a table row of {len(TABLE_HEADER)} cells", path)
+        row = dict(zip(TABLE_HEADER, fields))
+        if not row["Status"]:
+            raise DatasheetError(f"line {line_number}: row '{row['Row']}' has no status", path)
+        rows[row["Row"]] = row
+    return rows
+
+
+def read_values(path):
+    path = Path(path)
+    lines = read_text(path).splitlines()
+    header = ["row", "where", "value", "unit", "netlist"]
+    if [field.strip() for field in lines[0].split(",")] != header:
+        raise DatasheetError(f"line 1: header is not '{','.join(header)}'", path)
+    values = {}
+    for line_number, fields in enumerate(csv.reader(lines[1:]), start=2):
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise DatasheetError(f"line {line_number}: {len(fields)} fields, not {len(header)}", path)
+        name, where, value, unit, _ = (field.strip() for field in fields)
+        if not name or not where:
+            raise DatasheetError(f"line {line_number}: no row name or no point", path)
+        if (name, where) in values:
+            raise DatasheetError(f"line {line_number}: row {name} at '{where}' is given twice", path)
+        values[name, where] = (parse_number(value, path, f"line {line_number}"), unit)
+    return values
+
+
+# None where the sign-off reports the row as not measured
+def row_values(values, table, limits, name, points, path):
+    if name not in limits:
+        raise DatasheetError(f"no [[spec]] row {name} in the limits", path)
+    about = limits[name]["about"]
+    if about not in table:
+        raise DatasheetError(f"no row '{about}' ({name}), so it is not from signoff/lna*.toml as it stands",
+                             path.parent / "table.md")
+    status = table[about]["Status"]
+    present = [where for where in points if (name, where) in values]
+    if not present and status.startswith("not measured"):
+        return None
+    missing = [where for where in points if (name, where) not in values]
+    if missing:
+        raise DatasheetError(f"row {name} has {len(present)} of its {len(points)} points"
+                             f" (missing '{missing[0]}') while the table says '{status}'", path)
+    return {where: values[name, where][0] for where in points}
+
+
+def read_signoff(folder, limits, expected):
+    folder = Path(folder)
+    table = read_table(folder / "table.md")
+    values = read_values(folder / "values.csv")
+    rows = {name: row_values(values, table, limits, name, points, folder / "values.csv")
+            for name, points in expected.items()}
+    return rows, list(table.values())
+
+
+def read_post_log(path):
+    figures = {}
+    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):
+            raise DatasheetError(f"line {line_number}: '{line.strip()}' is not 'name = value'", path)
+        figures[name.strip()] = parse_number(value.strip(), path, f"line {line_number}")
+    missing = [name for name in P1DB_NAMES if name not in figures]
+    if missing:
+        raise DatasheetError(f"no {', '.join(missing)}", path)
+    return figures
+
+
+def read_p1db(folder, ip1db):
+    figures = {}
+    for end in ENDS:
+        path = Path(folder) / end_folder(*end) / "post.log"
+        figures[end] = read_post_log(path)
+        where = end_where(*end)
+        # a post.log left from another run would pair the wrong breakdown with the row
+        if ip1db is not None and abs(figures[end]["ip1db_dbm"] - ip1db[where]) > 1e-3:
+            raise DatasheetError(f"ip1db_dbm {figures[end]['ip1db_dbm']:g} differs from the values.csv row"
+                                 f" ip1db at '{where}' ({ip1db[where]:g}), so it is not from the same run", path)
+    return figures
+
+
+def read_record(path, columns, text_columns=()):
+    path = Path(path)
+    lines = read_text(path).splitlines()
+    comments = []
+    while lines and lines[0].startswith("#"):
+        comments.append(lines.pop(0)[1:].strip())
+    if not comments:
+        raise DatasheetError("line 1: no '#' comment line naming its generator and run", path)
+    first = len(comments) + 1
+    if not lines or [field.strip() for field in lines[0].split(",")] != columns:
+        raise DatasheetError(f"line {first}: header is not '{','.join(columns)}'", path)
+    data = {name: [] for name in columns}
+    for line_number, line in enumerate(lines[1:], start=first + 1):
+        if not line.strip():
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(columns):
+            raise DatasheetError(f"line {line_number}: {len(fields)} fields, not {len(columns)}", path)
+        for name, field in zip(columns, fields):
+            if name in text_columns:
+                data[name].append(field)
+            else:
+                data[name].append(parse_number(field, path, f"line {line_number}"))
+    if not data[columns[0]]:
+        raise DatasheetError("no data under the header", path)
+    table = {name: (column if name in text_columns else np.array(column)) for name, column in data.items()}
+    return table, comments
+
+
+def check_frequencies(table, path, start, stop):
+    f = table["f_ghz"]
+    if np.any(np.diff(f) <= 0):
+        raise DatasheetError("f_ghz does not rise from line to line", path)
+    if f[0] > start * 1.01 or f[-1] < stop * 0.99:
+        raise DatasheetError(f"spans {f[0]:g} to {f[-1]:g} GHz, not {start:g} to {stop:g} GHz", path)
+
+
+def read_records(folder):
+    folder = Path(folder)
+    records = {"sweep": {}, "nf": {}, "comments": {}}
+    for corner in CORNERS:
+        path = folder / f"sweep_{corner}.csv"
+        records["sweep"][corner], records["comments"][path.name] = read_record(path, SWEEP_COLUMNS)
+        check_frequencies(records["sweep"][corner], path, 0.1, 40.0)
+        path = folder / f"nf_{corner}.csv"
+        records["nf"][corner], records["comments"][path.name] = read_record(path, NF_COLUMNS)
+        check_frequencies(records["nf"][corner], path, 8.0, 9.5)
+
+    path = folder / "iip3.csv"
+    table, records["comments"][path.name] = read_record(path, IIP3_COLUMNS, ("corner",))
+    records["iip3"] = {}
+    for index, corner in enumerate(table["corner"]):
+        end = (corner, float(table["temp"][index]), float(table["vdd"][index]))
+        if end not in ENDS:
+            raise DatasheetError(f"{corner}, {end[2]:g} V, {end[1]:g} C is not one of the 12 points", path)
+        if end in records["iip3"]:
+            raise DatasheetError(f"{corner}, {end[2]:g} V, {end[1]:g} C is given twice", path)
+        records["iip3"][end] = {name: float(table[name][index]) for name in IIP3_COLUMNS[3:]}
+    if len(records["iip3"]) != len(ENDS):
+        missing = next(end for end in ENDS if end not in records["iip3"])
+        raise DatasheetError(f"{len(records['iip3'])} of the 12 points (missing {missing[0]},"
+                             f" {missing[2]:g} V, {missing[1]:g} C)", path)
+
+    path = folder / "compression_typ.csv"
+    table, comments = read_record(path, COMPRESSION_COLUMNS)
+    records["comments"][path.name] = comments
+    if np.any(np.diff(table["pin_dbm"]) <= 0):
+        raise DatasheetError("pin_dbm does not rise from line to line", path)
+    stated = [line.partition("=")[2].strip() for line in comments if line.partition("=")[0].strip() == "ip1db_dbm"]
+    if len(stated) != 1:
+        raise DatasheetError("no single comment line '# ip1db_dbm = <value>'", path)
+    ip1db = parse_number(stated[0], path, "comment ip1db_dbm")
+    if not table["pin_dbm"][0] <= ip1db <= table["pin_dbm"][-1]:
+        raise DatasheetError(f"ip1db_dbm {ip1db:g} lies outside the swept input power", path)
+    records["compression"] = dict(table, ip1db_dbm=ip1db)
+
+    path = folder / "pfsf.csv"
+    table, records["comments"][path.name] = read_record(path, PFSF_COLUMNS, ("corner",))
+    if sorted(table["corner"]) != sorted(CORNERS):
+        raise DatasheetError(f"corners {', '.join(table['corner'])}, not one row each of typ, slow and fast", path)
+    records["pfsf"] = {}
+    for index, corner in enumerate(table["corner"]):
+        row = {name: float(table[name][index]) for name in PFSF_COLUMNS[1:]}
+        negative = [name for name, value in row.items() if value <= 0]
+        if negative:
+            raise DatasheetError(f"{corner}: {negative[0]} is {row[negative[0]]:g}, not a positive value", path)
+        records["pfsf"][corner] = row
+    return records
+
+
+def read_diagram(path):
+    blocks = re.findall(r"^```[^\n]*\n(.*?)^```", read_text(path), re.MULTILINE | re.DOTALL)
+    diagram = next((block for block in blocks if "rfin" in block and "rfout" in block), None)
+    if diagram is None:
+        raise DatasheetError("no fenced block diagram with rfin and rfout", path)
+    return diagram.rstrip("\n")
+
+
+def read_coils(path):
+    text = read_text(path)
+    scale = {"": 1.0, "n": 1e-9, "p": 1e-12, "u": 1e-6}
+    coils = {}
+    for name in COILS:
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise DatasheetError(f"no single '.param {name}=' line", path)
+        match = re.fullmatch(r"([0-9.eE+-]+)([npu]?)", found[0])
+        if not match:
+            raise DatasheetError(f".param {name}: '{found[0]}' is not an inductance", path)
+        coils[name] = parse_number(match.group(1), path, f".param {name}") * scale[match.group(2)]
+    return coils
+
+
+def check_png(path):
+    path = Path(path)
+    try:
+        head = path.read_bytes()[:8]
+    except FileNotFoundError:
+        raise DatasheetError("no such file", path) from None
+    if head != b"\x89PNG\r\n\x1a\n":
+        raise DatasheetError("not a PNG image", path)
+    return path
+
+
+def read_inputs(root):
+    root = Path(root)
+    limits = read_limits(root / "signoff/lna.limits.toml")
+    core_limits = read_limits(root / "signoff/lna_core.limits.toml")
+    signoff = root / "build/signoff"
+    rows, status = read_signoff(signoff / "lna/spec", limits, ROW_POINTS)
+    core_rows, core_status = read_signoff(signoff / "lna_core/spec", core_limits, CORE_POINTS)
+    return {
+        "limits": limits,
+        "rows": rows,
+        "status": status,
+        "core_rows": core_rows,
+        "core_status": core_status,
+        "p1db": read_p1db(signoff / "lna/spec/p1db", rows["ip1db"]),
+        "records": read_records(root / "doc/record"),
+        "diagram": read_diagram(root / "README.md"),
+        "coils": read_coils(root / "spice/lna.spice"),
+        "core_png": check_png(root / "doc/lna_core.png"),
+    }

@@ -1,0 +1,227 @@
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+from PIL import Image
+
+from datasheet import DatasheetError, build
+from datasheet.__main__ import main
+from datasheet.inputs import CORNERS, ENDS, P1DB_NAMES, ROW_POINTS, TABLE_HEADER, end_folder, end_where
+from datasheet.pfsf import design_c_fb, design_l_fb, parallel_resonance, pfsf_values, series_resonance
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ["signoff/lna.limits.toml", "signoff/lna_core.limits.toml", "spice/lna.spice", "README.md"]
+WORST_S21 = ("slow", 125, 1.08)
+LOWEST_PMAX = ("fast", 125, 1.32)
+
+# C_mu of 100 fF with f_ser at 1 GHz: L_FB C_FB = 1/w_ser^2, so f_par = f_ser sqrt(1 + C_FB/C_mu)
+C_MU = 100e-15
+C_FB = 10e-12
+L_FB = 1 / ((2 * math.pi * 1e9) ** 2 * C_FB)
+PFSF_ROW = dict(c_mu_ff=100.0, g_m_ms=100.0, r_pi_ohm=1000.0, c_pi_ff=300.0, l_fb_nh=L_FB * 1e9,
+                r_lfb_ohm=20.0, c_fb_pf=10.0, r_fb_ohm=30.0)
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def signoff_table(limits, measured):
+    lines = ["| " + " | ".join(TABLE_HEADER) + " |", "|---" * len(TABLE_HEADER) + "|"]
+    for name, row in limits.items():
+        status = "met" if name in measured else "not measured"
+        lines.append(f"| {row['about']} | at least 0 | 1 | dB | typ | 1 | 1 | {status} |")
+    return "\n".join(lines) + "\n"
+
+
+def row_value(name, index):
+    if name == "s21" and index == ENDS.index(WORST_S21):
+        return 17.25
+    return {"s21": 18.0, "nf": 2.0, "s11": -12.0, "mu": 1.001, "ip1db": -20.0, "function": 18.0,
+            "stability": 1e-9, "s21_drift": 1.0, "power": 10.5, "function_typ": 20.0, "nf_typ": 2.1,
+            "iip3": -11.0, "model_s21": 0.2, "s21_mismatch": 20.0, "power_mismatch": 10.4,
+            "function_core": 19.0}[name] + 0.01 * index
+
+
+def write_signoff(folder, limits, points, skip=()):
+    lines = ["row,where,value,unit,netlist"]
+    for name, wheres in points.items():
+        if name in skip:
+            continue
+        lines += [f"{name},{where},{row_value(name, index):.6g},dB,configured" for index, where in enumerate(wheres)]
+    write(folder / "values.csv", "\n".join(lines) + "\n")
+    write(folder / "table.md", signoff_table(limits, set(points) - set(skip)))
+
+
+def post_log(index, end):
+    figures = dict(ip1db_dbm=row_value("ip1db", index), op1db_dbm=-1.0, vce1_peak_v=1.4, vce2_peak_v=1.3,
+                   bv1_v=1.6, bv2_v=1.65, pmax_dbm=-16.0)
+    if end == LOWEST_PMAX:
+        figures.update(vce1_peak_v=1.85, bv1_v=1.48, pmax_dbm=-27.0)
+    return "".join(f"{name} = {figures[name]:.6f}\n" for name in P1DB_NAMES)
+
+
+def write_records(folder):
+    sweep = ["# test sweep", "f_ghz,s11_db,s21_db,s22_db,mu,s11_model_db,s21_model_db,s22_model_db"]
+    for f, s21 in ((0.1, -40.0), (8.4, 18.0), (8.6, 19.0), (8.8, 21.0), (9.0, 20.0), (40.0, -10.0)):
+        sweep.append(f"{f},-12.0,{s21},-11.0,1.2,-12.1,{s21 + 0.1},-11.1")
+    nf = ["# test nf", "f_ghz,nf_db,nf_model_db", "8.0,2.3,2.4", "8.7,2.1,2.2", "9.5,2.4,2.5"]
+    for corner in CORNERS:
+        write(folder / f"sweep_{corner}.csv", "\n".join(sweep) + "\n")
+        write(folder / f"nf_{corner}.csv", "\n".join(nf) + "\n")
+    iip3 = ["# test iip3", "corner,vdd,temp,iip3_dbm,iip3_transistor_dbm,s21_model_db,s21_db"]
+    iip3 += [f"{corner},{vdd},{temp},-10.5,-10.1,19.9,20.0" for corner, temp, vdd in ENDS]
+    write(folder / "iip3.csv", "\n".join(iip3) + "\n")
+    compression = ["# test compression", "# ip1db_dbm = -18.5", "pin_dbm,pout_dbm,gain_db",
+                   "-30,-10,20", "-20,-0.2,19.8", "-15,3.5,18.5", "-10,6,16"]
+    write(folder / "compression_typ.csv", "\n".join(compression) + "\n")
+    columns = list(PFSF_ROW)
+    pfsf = ["# test pfsf", "corner," + ",".join(columns)]
+    pfsf += [corner + "," + ",".join(f"{PFSF_ROW[name]:.9g}" for name in columns) for corner in CORNERS]
+    write(folder / "pfsf.csv", "\n".join(pfsf) + "\n")
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    root = tmp_path / "in"
+    for source in SOURCES:
+        (root / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / source, root / source)
+    with open(root / SOURCES[0], "rb") as stream:
+        limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
+    with open(root / SOURCES[1], "rb") as stream:
+        core_limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
+
+    spec = root / "build/signoff/lna/spec"
+    write_signoff(spec, limits, ROW_POINTS)
+    write_signoff(root / "build/signoff/lna_core/spec", core_limits, {"function_core": list(CORNERS)})
+    for index, end in enumerate(ENDS):
+        write(spec / "p1db" / end_folder(*end) / "post.log", post_log(index, end))
+    write_records(root / "doc/record")
+    Image.new("RGB", (8, 8), "white").save(root / "doc/lna_core.png")
+    return root
+
+
+def test_signoff_and_record_values_land_in_the_datasheet(inputs, tmp_path):
+    path = build(inputs, tmp_path / "out")
+    text = path.read_text()
+
+    assert text.splitlines()[2].startswith("Generated by `make datasheet` (datasheet/)")
+    # least S21 of the sign-off, and the record's 8.7 GHz value halfway between 19 and 21 dB
+    assert "| S21 | 17.25 | 20.00 | 18.11 | dB |" in text
+    assert "| input power at rfin | -27 | dBm |" in text
+    assert "set by fast, 125 C, 1.32 V" in text
+    assert "| input P1dB | -20.00 | -18.50 | -19.89 | dBm |" in text
+    assert "not measured" not in text
+    for name in ("s21", "s11", "s22", "mu", "nf", "compression", "model_s21"):
+        plot = tmp_path / "out/datasheet" / f"{name}.png"
+        assert plot.read_bytes()[:4] == b"\x89PNG"
+        assert plot.stat().st_size < 60_000
+        assert f"(datasheet/{name}.png)" in text
+
+
+def test_unmeasured_model_rows_are_printed_as_such(inputs, tmp_path):
+    with open(inputs / SOURCES[0], "rb") as stream:
+        limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
+    write_signoff(inputs / "build/signoff/lna/spec", limits, ROW_POINTS, skip=("model_s21", "iip3"))
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "| model S21 error | not measured | not measured | not measured | dB |" in text
+    assert "no iip3 figure at typical (not measured)" in text
+
+
+def test_pfsf_known_answer():
+    assert series_resonance(L_FB, C_FB) == pytest.approx(1e9, rel=1e-9)
+    assert parallel_resonance(L_FB, C_FB, C_MU) == pytest.approx(1e9 * math.sqrt(101), rel=1e-9)
+
+    # 1/(100 fF (w_par^2 - w_ser^2)) for 8.7 and 1.1 GHz, worked by hand
+    l_design = design_l_fb(C_MU, 8.7e9, 1.1e9)
+    c_design = design_c_fb(l_design, 1.1e9)
+    assert l_design == pytest.approx(3.4011e-9, rel=1e-4)
+    assert c_design == pytest.approx(6.1553e-12, rel=1e-4)
+    assert series_resonance(l_design, c_design) == pytest.approx(1.1e9, rel=1e-9)
+    assert parallel_resonance(l_design, c_design, C_MU) == pytest.approx(8.7e9, rel=1e-9)
+
+    values = pfsf_values(PFSF_ROW)
+    assert values["f_ser_ghz"] == pytest.approx(1.0, rel=1e-6)
+    assert values["f_par_ghz"] == pytest.approx(10.0499, rel=1e-4)
+    assert values["r_total_ohm"] == pytest.approx(50.0)
+    # 1/(w_ser^2 50 ohm 100 fF 10.1 pF)
+    assert values["z_par_ohm"] == pytest.approx(501.60, rel=1e-4)
+    assert values["beta"] == pytest.approx(100.0)
+
+
+def test_pfsf_figures_land_in_the_datasheet(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "| f_ser | 1.000 | 1.000 | 1.000 | GHz |" in text
+    assert "| f_par | 10.050 | 10.050 | 10.050 | GHz |" in text
+    assert "| Z_par | 502 | 502 | 502 | ohm |" in text
+    assert "w_ser unsquared" in text
+
+
+def test_missing_file_stops_the_generator(inputs, tmp_path, capsys):
+    post = inputs / "build/signoff/lna/spec/p1db" / end_folder("slow", -40, 1.32) / "post.log"
+    post.unlink()
+    with pytest.raises(DatasheetError, match="no such file") as error:
+        build(inputs, tmp_path / "out")
+    assert error.value.path == post
+
+    assert main(["--root", str(inputs), "--out", str(tmp_path / "out")]) == 1
+    message = capsys.readouterr().err
+    assert str(post) in message and "no such file" in message
+    assert not (tmp_path / "out/datasheet.md").exists()
+
+
+def garble_values(root):
+    path = root / "build/signoff/lna/spec/values.csv"
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace(lines[3].split(",")[2], "abc")
+    path.write_text("\n".join(lines) + "\n")
+    return path, "line 4: 'abc' is not a number"
+
+
+def garble_post_log(root):
+    path = root / "build/signoff/lna/spec/p1db" / end_folder("typ", 125, 1.08) / "post.log"
+    path.write_text(path.read_text().replace("bv1_v = ", "bv1_v "))
+    return path, "line 5: 'bv1_v 1.600000' is not 'name = value'"
+
+
+def garble_sweep(root):
+    path = root / "doc/record/sweep_slow.csv"
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].rsplit(",", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    return path, "line 5: 7 fields, not 8"
+
+
+def garble_compression(root):
+    path = root / "doc/record/compression_typ.csv"
+    path.write_text(path.read_text().replace("# ip1db_dbm = -18.5\n", ""))
+    return path, "no single comment line '# ip1db_dbm = <value>'"
+
+
+def garble_iip3(root):
+    path = root / "doc/record/iip3.csv"
+    path.write_text(path.read_text().replace("fast,1.32,125,", "fast,1.2,125,"))
+    return path, "fast, 1.2 V, 125 C is not one of the 12 points"
+
+
+@pytest.mark.parametrize("garble", [garble_values, garble_post_log, garble_sweep, garble_compression, garble_iip3])
+def test_garbled_line_stops_the_generator(inputs, tmp_path, garble):
+    path, reason = garble(inputs)
+    with pytest.raises(DatasheetError) as error:
+        build(inputs, tmp_path / "out")
+    assert error.value.path == path
+    assert reason in str(error.value)
+    assert not (tmp_path / "out/datasheet.md").exists()
+
+
+def test_post_log_from_another_run_is_refused(inputs, tmp_path):
+    end = ("fast", -40, 1.08)
+    path = inputs / "build/signoff/lna/spec/p1db" / end_folder(*end) / "post.log"
+    path.write_text(path.read_text().replace("ip1db_dbm = -19.9", "ip1db_dbm = -18.9"))
+    with pytest.raises(DatasheetError, match=f"ip1db at '{end_where(*end)}'"):
+        build(inputs, tmp_path / "out")
