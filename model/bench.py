@@ -25,7 +25,7 @@ def evaluate(header, netlist, folder, temp_c, nf_sweep=None):
     start = time.perf_counter()
     s_model = lna.s_parameters(values, transistors["f"])
     nf_model, stages, dropped = lna.noise_figure(values, lna.FREQUENCY)
-    iip3, iip3_stages = lna.iip3_dbm(values)
+    iip3 = lna.iip3_dbm(values)
     model_seconds = time.perf_counter() - start
 
     at = np.argmin(abs(transistors["f"] - lna.FREQUENCY))
@@ -36,7 +36,6 @@ def evaluate(header, netlist, folder, temp_c, nf_sweep=None):
     s21_transistor = 20 * np.log10(abs(transistors["s"][at, 1, 0]))
     return {
         "values": values, "transistors": transistors, "s_model": s_model, "stages": stages, "dropped": dropped,
-        "iip3_stages": iip3_stages,
         "figures": {
             "s21_model_db": s21_model,
             "s21_transistor_db": s21_transistor,

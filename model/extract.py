@@ -304,17 +304,12 @@ def blocks(header, core, voltages, folder):
 
 
 def third_order_deck(header, core, voltages, base):
-    """The stage array with its emitter resistors, base swept about its bias, collector held."""
+    """The stage array alone, base swept about its bias, collector and emitter held."""
     (c, b, e, sub), devices = next((nets, group) for nets, group in arrays(core).items() if nets[1] == base)
     lines = [f"* dockradar-lna model: large-signal transfer at {base}", f".include {Path(header).resolve()}"]
-    lines += [instance(device, ["qc", "qb", "qe" if e != "gnd" else "0", "0"], f"q_{k}") for k, device in enumerate(devices)]
-    if e != "gnd":
-        degeneration = [d for d in core["devices"] if d["model"] in ("rppd", "rsil") and set(d["nodes"][:2]) == {e, "gnd"}]
-        if not degeneration:
-            raise ModelError(f"no emitter resistor between {e} and gnd")
-        lines += [instance(d, ["qe", "0", "0"], f"re_{k}") for k, d in enumerate(degeneration)]
+    lines += [instance(device, ["qc", "qb", "qe", "0"], f"q_{k}") for k, device in enumerate(devices)]
     v_b = node(b, voltages)
-    lines += [f"vb qb 0 dc {v_b:.9g}", f"vc qc 0 dc {node(c, voltages):.9g}",
+    lines += [f"vb qb 0 dc {v_b:.9g}", f"vc qc 0 dc {node(c, voltages):.9g}", f"ve qe 0 dc {node(e, voltages):.9g}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vb {v_b - SWEEP_V:.9g} {v_b + SWEEP_V + 1e-6:.9g} 0.001", "wrdata transfer.dat i(vc)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

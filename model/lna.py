@@ -174,16 +174,48 @@ def noise_figure(values, frequency):
     return 10 * np.log10(factor), table, dropped
 
 
-def iip3_dbm(values, frequency=FREQUENCY):
-    """Input IP3 as available power from the 50 ohm source, each stage's third-order term
-    referred to the source EMF through the network and the terms added in phase."""
-    parts = elements(values, frequency) + [("y", "rfout", "gnd", 1 / Z0, None)]
-    voltages = network.node_voltages(parts, "rfin", Z0)
-    total = 0.0
-    stages = {}
-    for base, coefficients in values["third"].items():
-        amplitude = stage.iip3_amplitude(coefficients["g1"], coefficients["g3"]) / abs(voltages[base])
-        stages[base] = amplitude
-        total += amplitude ** -2
-    emf = total ** -0.5
-    return 10 * np.log10(emf ** 2 / (8 * Z0) / 1e-3), stages
+def terminated(values, frequency):
+    return elements(values, frequency) + [("y", "rfin", "gnd", 1 / Z0, None), ("y", "rfout", "gnd", 1 / Z0, None)]
+
+
+def control(voltages, array):
+    """Inner base to emitter voltage, which drives the collector current."""
+    return voltages[f"{array['base']}.inner"] - voltages.get(array["emitter"], 0.0)
+
+
+def collector_currents(currents):
+    """Node injections of nonlinear currents flowing from each collector to its emitter."""
+    injected = {}
+    for array, current in currents:
+        injected[array["collector"]] = injected.get(array["collector"], 0) - current
+        injected[array["emitter"]] = injected.get(array["emitter"], 0) + current
+    return injected
+
+
+def iip3_dbm(values, f1=8.6e9, f2=8.8e9, emf=1e-3):
+    """Input IP3 as available power per tone from the 50 ohm source, by nonlinear currents:
+    each stage's i_c = g1 x + g2 x^2 + g3 x^3 of its control voltage x, the second-order products
+    at 2 f1 and f1 - f2 solved through the network, then the third-order current at 2 f1 - f2 with
+    both the cubic term and the second-order products mixed back. Phasors are half amplitudes."""
+    stages = [(array, values["third"][array["base"]]) for array in values["arrays"] if array["base"] in values["third"]]
+    source = {"rfin": emf / 2 / Z0}
+    first = [network.node_voltages(terminated(values, f), source) for f in (f1, f2)]
+    x1 = [control(first[0], array) for array, _ in stages]
+    x2 = [control(first[1], array) for array, _ in stages]
+
+    total = collector_currents([(array, c["g2"] * a * a) for (array, c), a in zip(stages, x1)])
+    difference = collector_currents([(array, np.conj(2 * c["g2"] * a * np.conj(b)))
+                                             for (array, c), a, b in zip(stages, x1, x2)])
+    at_total = network.node_voltages(terminated(values, 2 * f1), total)
+    # f1 - f2 is negative, so its phasors are the conjugates of those at f2 - f1
+    at_difference = {node: np.conj(v) for node, v in
+                     network.node_voltages(terminated(values, f2 - f1), difference).items()}
+
+    third = []
+    for (array, c), a, b in zip(stages, x1, x2):
+        current = 3 * c["g3"] * a * a * np.conj(b)
+        current += 2 * c["g2"] * (a * control(at_difference, array) + np.conj(b) * control(at_total, array))
+        third.append((array, current))
+    product = network.node_voltages(terminated(values, 2 * f1 - f2), collector_currents(third))["rfout"]
+    ratio = abs(product) / abs(first[0]["rfout"])
+    return 10 * np.log10(emf ** 2 / ratio / (8 * Z0) / 1e-3)

@@ -87,10 +87,12 @@ def s_from_y(y, z0=50.0):
     return (unit - z0 * y) @ np.linalg.inv(unit + z0 * y)
 
 
-def node_voltages(elements, source, z0=50.0):
-    """Node voltages for a 1 V EMF behind z0 at node source, every other port open."""
+def node_voltages(elements, currents):
+    """Node voltages for currents (A) injected into nodes, given as {node: current}."""
     nodes = nodes_of(elements)
-    y, _ = nodal(elements + [("y", source, "gnd", 1 / z0, None)], nodes, with_noise=False)
-    current = np.zeros(len(nodes), dtype=complex)
-    current[nodes.index(source)] = 1 / z0
-    return dict(zip(nodes, np.linalg.solve(y, current)))
+    y, _ = nodal(elements, nodes, with_noise=False)
+    injected = np.zeros(len(nodes), dtype=complex)
+    for node, current in currents.items():
+        if node != "gnd":
+            injected[nodes.index(node)] += current
+    return dict(zip(nodes, np.linalg.solve(y, injected)))

@@ -80,8 +80,3 @@ def third_order(v, i):
     x = v - v[len(v) // 2]
     coefficients = np.polynomial.polynomial.polyfit(x, i, 5)
     return coefficients[1], coefficients[2], coefficients[3]
-
-
-def iip3_amplitude(g1, g3):
-    """Peak amplitude at the control input where the third-order product meets the fundamental."""
-    return np.sqrt(4 / 3 * abs(g1 / g3))

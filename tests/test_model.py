@@ -37,8 +37,8 @@ def test_stage_with_load_solved_by_hand():
     # voltage gain from a 50 ohm source into a 200 ohm load, through the nodal network
     g_s, g_l = 1 / 50, 1 / 200
     parts = stage.elements(dict(STAGE, omega=OMEGA), "b", "c", "gnd", "b.inner", None, 0.0, 0.0)
-    parts.append(("y", "c", "gnd", g_l, None))
-    gain = network.node_voltages(parts, "b", 50.0)["c"]
+    parts += [("y", "c", "gnd", g_l, None), ("y", "b", "gnd", g_s, None)]
+    gain = network.node_voltages(parts, {"b": g_s})["c"]
     y = hand_y(STAGE, OMEGA)
     expected = -g_s * y[1, 0] / ((y[0, 0] + g_s) * (y[1, 1] + g_l) - y[0, 1] * y[1, 0])
     assert gain == pytest.approx(expected, rel=1e-9)
@@ -128,9 +128,20 @@ def test_friis_cascade_of_two_pads():
     assert 10 * np.log10(factor) == pytest.approx(6.0, abs=0.02)
 
 
-def cubic_values(g1, g3, stages=("rfin",)):
-    return {"arrays": [], "passives": [], "wiring": [], "coils": [], "supply": [], "temp": 300.15,
-            "third": {node: {"g1": g1, "g2": 0.0, "g3": g3} for node in stages}}
+IDEAL = {"r_b": 1e-3, "r_pi": 1e15, "c_pi": 0.0, "c_mu": 0.0, "tau": 0.0, "r_o": 1e15, "c_cs": 0.0}
+
+
+def transconductor(g1, g2, g3, emitter="gnd", r_e=None):
+    """An ideal transconductor from rfin to rfout, rfin also loaded by 50 ohm so that it sees half the EMF."""
+    array = {"base": "rfin", "collector": "rfout", "emitter": emitter, "i_b": 0.0, "i_c": 0.0,
+             "params": dict(IDEAL, g_m=g1)}
+    wiring = [("rfin", "gnd", "r", 50.0)] + ([(emitter, "gnd", "r", r_e)] if r_e else [])
+    return {"arrays": [array], "passives": [], "wiring": wiring, "coils": [], "supply": [], "temp": 300.15,
+            "third": {"rfin": {"g1": g1, "g2": g2, "g3": g3}}}
+
+
+def available_dbm(emf):
+    return 10 * np.log10(emf ** 2 / (8 * 50) / 1e-3)
 
 
 def test_third_order_fit_of_a_known_cubic():
@@ -140,23 +151,22 @@ def test_third_order_fit_of_a_known_cubic():
     assert (g1, g2, g3) == pytest.approx((0.08, 1.5, 16.0), rel=1e-6)
 
 
-def test_iip3_of_a_single_stage_with_known_coefficient():
-    # control node at a matched 50 ohm input, so it sees half the source EMF
-    g1, g3 = 0.08, 16.0
-    amplitude = np.sqrt(4 / 3 * g1 / g3)
-    values = cubic_values(g1, g3)
-    values["wiring"] = [("rfin", "gnd", "r", 50.0), ("rfout", "gnd", "r", 1e9)]
-    iip3, stages = lna.iip3_dbm(values)
-    assert stages["rfin"] == pytest.approx(2 * amplitude)
-    assert iip3 == pytest.approx(10 * np.log10((2 * amplitude) ** 2 / 400 / 1e-3))
+@pytest.mark.parametrize("g3", [16.0, -16.0])
+def test_iip3_of_a_single_stage_with_known_coefficient(g3):
+    # (3/4) |g3| A^3 = g1 A at the control input, which sees half the EMF
+    g1 = 0.08
+    amplitude = np.sqrt(4 / 3 * g1 / abs(g3))
+    assert lna.iip3_dbm(transconductor(g1, 0.0, g3)) == pytest.approx(available_dbm(2 * amplitude), abs=1e-6)
 
 
-def test_two_equal_stages_lower_iip3_by_3_db():
-    one = cubic_values(0.08, 16.0)
-    two = cubic_values(0.08, 16.0, stages=("rfin", "x"))
-    for values in (one, two):
-        values["wiring"] = [("rfin", "gnd", "r", 50.0), ("rfin", "x", "r", 1e-3), ("rfout", "gnd", "r", 1e9)]
-    assert lna.iip3_dbm(one)[0] - lna.iip3_dbm(two)[0] == pytest.approx(10 * np.log10(2), abs=1e-3)
+def test_iip3_of_a_degenerated_stage_mixes_second_order_back():
+    # i = g1 x + g2 x^2 + g3 x^3 with x = v - R i has c3 = (g3 (1 + g1 R) - 2 g2^2 R) / (1 + g1 R)^5
+    g1, g2, g3, r_e = 0.2, 4.0, 27.0, 8.0
+    loop = 1 + g1 * r_e
+    c1, c3 = g1 / loop, (g3 * loop - 2 * g2 ** 2 * r_e) / loop ** 5
+    amplitude = np.sqrt(4 / 3 * c1 / abs(c3))
+    iip3 = lna.iip3_dbm(transconductor(g1, g2, g3, emitter="e", r_e=r_e))
+    assert iip3 == pytest.approx(available_dbm(2 * amplitude), abs=1e-3)
 
 
 def test_missing_block_output_fails(tmp_path):

@@ -1,0 +1,55 @@
+# Python model
+
+The model (model/) rebuilds the LNA at one corner from block simulations made at that same corner, and sets its S21, noise figure and IIP3 beside those of the extracted transistors. `python3 -m model` is the command of the sign-off's model bench, which runs it at typ, slow and fast through signoff's corner header and the extracted core. The specification's model row holds the model's S21 at 8.7 GHz within 0.7 dB of the transistors', and its stretch row takes IIP3 at typical from the model.
+
+## Block simulations
+
+Every run below uses the corner's header and the extracted core (model/extract.py). No value is carried over from an earlier run.
+
+| run | what the model takes from it |
+|---|---|
+| operating point of the whole amplifier | the voltage of every net of the core |
+| each npn13G2 array alone, as drawn, held at its node voltages | Y at 0.1 and 8.7 GHz, I_B and I_C |
+| one of each drawn cap_cmim, rppd and rsil size, alone | Y at 8.7 GHz |
+| the Q1 and Q2 arrays, base swept 40 mV either side of its bias, collector and emitter held | i_c(v_be), fitted to fifth order about the bias |
+| the sp and nf benches and a two-tone transient (benches/twotone.sp) | the transistors' S-parameters, NF and IIP3 |
+
+The arrays are Q1 (five Nx = 10), Q2 (six Nx = 10) and both references. The extracted netlist also gives every wiring and MIM plate capacitance, which the model takes as they are.
+
+## Stage
+
+Each array is a hybrid-pi (model/stage.py): r_b into an inner base, r_pi and C_pi to the emitter, C_mu to the collector, g_m with a transit delay tau, r_o, and CJCP from the collector to the substrate. The values are fitted to the array's Y at 8.7 GHz. r_b is chosen so that the inner two-port's feedback is a pure capacitance, and the other values are then read from the inner Y (C_mu = -Im(Y12)/w), so the stage matches the array's Y exactly at 8.7 GHz. The r_pi listed for the PFSF section is 1/Re(Y11) at 0.1 GHz. The noise sources are the thermal noise of r_b and the shot noise 2qI_B and 2qI_C, taken as uncorrelated.
+
+## Network
+
+model/network.py is nodal analysis over admittances, with each element's thermal noise at the corner's temperature. model/lna.py places in it:
+
+- the arrays as above, and both mirrors' references with their ballasts (R_B1, R_B2) and decoupling,
+- each drawn MIM as its capacitance and series resistance, and each rppd and rsil as its resistance with its end capacitances, all fitted at 8.7 GHz from the block simulations (C_in, C_FB, R_FB, C_12, R_F, C_F, R_E, C_M, the decoupling and the damping resistor),
+- every capacitance of the extracted netlist, which holds the wiring and the MIM bottom plates,
+- the four coils, each with R = 2 pi 8.7 GHz L / 12 and 5 fF per nH at each end,
+- the bond wire and pad (1 nH, 0.5 ohm) from an ideal supply, so that vdd is shared by both collector coils.
+
+S-parameters come from the network reduced to rfin and rfout with 50 ohm ports.
+
+## Noise
+
+The noise figure is cascaded by Friis over five two-ports: the input network (rfin to b1), stage 1 (b1 to c1, with Q1, the PFSF branch, L_C1 and the stage-1 mirror), the interstage C_12 (c1 to b2), stage 2 (b2 to c2, with Q2, R_E, R_F and C_F, L_C2 and the stage-2 mirror) and the output C_M (c2 to rfout). For each, the short-circuit noise correlation is turned into its chain form, which gives F_min, R_N and Y_opt, and F = F_min + (R_N / Re Y_S) |Y_S - Y_opt|^2 at the output admittance of the blocks before it. The supply network is copied into both stages, so the coupling of the stages through vdd is left out of the noise figure (it is in S21). Wiring capacitances that join two blocks, a few femtofarads in all, are left out too.
+
+## Third order
+
+Each stage array's i_c = g1 x + g2 x^2 + g3 x^3, with x its inner base to emitter voltage, comes from the base sweep. IIP3 follows by nonlinear currents: two tones at 8.6 and 8.8 GHz are solved through the linear network, the second-order collector currents at 2 f1 and f1 - f2 are solved through it again, and the third-order current at 2 f1 - f2 (the cubic term and the second-order products mixed back) gives the product at rfout. Emitter degeneration, the shunt feedback of stage 2 and the PFSF branch act through the network. The nonlinear capacitances, the base current and the collector voltage's own nonlinearity (avalanche and Early effect) are left out.
+
+## Agreement
+
+From `make record` (doc/record/), model against the extracted transistors at the nominal point of each corner:
+
+| corner | S21 at 8.7 GHz, transistors / model | largest S21 difference, 1 to 20 GHz | NF at 8.7 GHz, transistors / model | IIP3, transistors / model |
+|---|---|---|---|---|
+| typ (tt, 1.2 V, 27 C) | 20.34 / 20.40 dB | 0.10 dB | 2.14 / 2.02 dB | -11.35 / -12.54 dBm |
+| slow (ss, 1.08 V, -40 C) | 18.79 / 18.85 dB | 0.13 dB | 1.86 / 1.71 dB | see doc/record/iip3.csv |
+| fast (ff, 1.32 V, 125 C) | 21.67 / 21.72 dB | 0.07 dB | 2.55 / 2.44 dB | see doc/record/iip3.csv |
+
+The largest S21 difference over the whole sweep lies at 0.1 GHz (0.76 dB at typ, 1.42 dB at slow), where the gain is near -65 dB and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points the model's IIP3 lies 0.76 to 1.43 dB below the transistors', so it is conservative. The stretch row's -12 dBm at typical is met by the transistors and missed by the model (doc/notes/model-iip3.md).
+
+`make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In a run at typ the model took 0.05 s and the transistor AC run 0.31 s, a ratio of 0.15.
