@@ -117,6 +117,6 @@ The first circuit was reviewed again before the core was drawn. Unless another r
    * - 18
      - The model would leave out the supply network: vdd behind the bond wire is 4.4 - j3.2 ohm at 8.7 GHz, shared by both coils.
      - blocks model_s21
-     - A firmer RF ground was tried (undamped MIM from 2 to 10.8 pF), which gained 0.05 dB of S21 and was not taken (doc/notes/vdd-rf-ground.md). The model must carry the bond wire, both decoupling branches and the shared vdd.
-     - the model's network test, not built yet (listed in signoff/pending).
+     - A firmer RF ground was tried (undamped MIM from 2 to 10.8 pF), which gained 0.05 dB of S21 and was not taken (doc/notes/vdd-rf-ground.md). The model carries the bond wire, both decoupling branches and the shared vdd, the coils' loss and end capacitance, CJCP and r_b of each array, every drawn MIM, rppd and rsil at the corner's value, and the extracted wiring and plate loads (doc/model.md).
+     - the model's network test ``tests/test_model.py::test_supply_impedance_seen_by_the_coils`` (vdd at 4.4 - j3.2 ohm at 8.7 GHz through the model's network, against the hand formula), and row model_s21 at typ, slow and fast: 0.064 dB at worst (slow).
 
