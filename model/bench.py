@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import extract, lna
+from model import cascade, extract, stage
 from model.extract import ModelError
 
 
@@ -20,18 +20,18 @@ def evaluate(header, netlist, folder, temp_c, nf_sweep=None):
     transfers = {base: extract.transfer(header, core, voltages, base, folder / base) for base in ("b1", "b2")}
     transistors = extract.transistors(header, netlist, folder, nf_sweep)
     iip3_transistor = extract.two_tones(header, netlist, folder)
-    values = lna.corner_values(core, top, supply, blocks, transfers, voltages, temp_c)
+    values = cascade.corner_values(core, top, supply, blocks, transfers, voltages, temp_c)
 
     start = time.perf_counter()
-    s_model = lna.s_parameters(values, transistors["f"])
-    nf_model, stages, dropped = lna.noise_figure(values, lna.FREQUENCY)
-    iip3 = lna.iip3_dbm(values)
+    s_model = cascade.s_parameters(values, transistors["f"])
+    nf_model, stages, dropped = cascade.noise_figure(values, cascade.FREQUENCY)
+    iip3 = cascade.iip3_dbm(values)
     model_seconds = time.perf_counter() - start
 
-    at = np.argmin(abs(transistors["f"] - lna.FREQUENCY))
-    if abs(transistors["f"][at] - lna.FREQUENCY) > 1e3:
-        raise ModelError(f"the sp bench has no point at {lna.FREQUENCY:g} Hz")
-    nf_at = np.argmin(abs(transistors["nf_f"] - lna.FREQUENCY))
+    at = np.argmin(abs(transistors["f"] - cascade.FREQUENCY))
+    if abs(transistors["f"][at] - cascade.FREQUENCY) > 1e3:
+        raise ModelError(f"the sp bench has no point at {cascade.FREQUENCY:g} Hz")
+    nf_at = np.argmin(abs(transistors["nf_f"] - cascade.FREQUENCY))
     s21_model = 20 * np.log10(abs(s_model[at, 1, 0]))
     s21_transistor = 20 * np.log10(abs(transistors["s"][at, 1, 0]))
     return {
@@ -52,11 +52,14 @@ def evaluate(header, netlist, folder, temp_c, nf_sweep=None):
 
 
 def stage_table(values):
-    """Hybrid-pi values of the two stage arrays, in the units of the datasheet."""
+    """Hybrid-pi and noise values of the two stage arrays, in the units of the datasheet."""
     table = {}
     for array in values["arrays"]:
         if array["base"] in ("b1", "b2"):
             p, k = array["params"], array["base"][1]
+            f_min, r_n, _ = stage.noise_parameters(p, 2 * np.pi * cascade.FREQUENCY, values["temp"],
+                                                    array["i_b"], array["i_c"])
+            table.update({f"nf_min{k}_db": 10 * np.log10(f_min), f"r_n{k}_ohm": r_n})
             table.update({f"g_m{k}_ms": p["g_m"] * 1e3, f"r_pi{k}_ohm": p["r_pi_low"], f"c_pi{k}_ff": p["c_pi"] * 1e15,
                           f"c_mu{k}_ff": p["c_mu"] * 1e15, f"c_cs{k}_ff": p["c_cs"] * 1e15, f"r_b{k}_ohm": p["r_b"],
                           f"r_o{k}_ohm": p["r_o"], f"ic{k}_ma": array["i_c"] * 1e3})

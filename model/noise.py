@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.network import BOLTZMANN, T0
+from model.nodal import BOLTZMANN, T0
 
 NORM = 4 * BOLTZMANN * T0
 

@@ -1,5 +1,7 @@
 import numpy as np
 
+from model import nodal, noise
+
 CHARGE = 1.602176634e-19
 
 
@@ -80,3 +82,9 @@ def third_order(v, i):
     x = v - v[len(v) // 2]
     coefficients = np.polynomial.polynomial.polyfit(x, i, 5)
     return coefficients[1], coefficients[2], coefficients[3]
+
+
+def noise_parameters(p, omega, temp, i_b, i_c):
+    """F_min, R_N and Y_opt of the bare array in common emitter."""
+    parts = elements(dict(p, omega=omega), "b", "c", "gnd", "inner", temp, i_b, i_c)
+    return noise.noise_parameters(*nodal.reduce(parts, ["b", "c"]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import extract, lna, network, noise, stage
+from model import cascade, extract, network, nodal, noise, stage
 from model.extract import ModelError
 
 OMEGA = 2 * np.pi * 8.7e9
@@ -38,16 +38,26 @@ def test_stage_with_load_solved_by_hand():
     g_s, g_l = 1 / 50, 1 / 200
     parts = stage.elements(dict(STAGE, omega=OMEGA), "b", "c", "gnd", "b.inner", None, 0.0, 0.0)
     parts += [("y", "c", "gnd", g_l, None), ("y", "b", "gnd", g_s, None)]
-    gain = network.node_voltages(parts, {"b": g_s})["c"]
+    gain = nodal.node_voltages(parts, {"b": g_s})["c"]
     y = hand_y(STAGE, OMEGA)
     expected = -g_s * y[1, 0] / ((y[0, 0] + g_s) * (y[1, 1] + g_l) - y[0, 1] * y[1, 0])
     assert gain == pytest.approx(expected, rel=1e-9)
     assert abs(gain) > 1
 
 
+def test_stage_noise_resistance_is_r_b_plus_half_over_g_m():
+    # shot noise at I_C with g_m = q I_C / k T0, no capacitance, at a low frequency
+    i_c = 2.5e-3
+    g_m = stage.CHARGE * i_c / (nodal.BOLTZMANN * nodal.T0)
+    p = dict(STAGE, g_m=g_m, c_pi=0.0, c_mu=0.0, c_cs=0.0, tau=0.0, r_o=1e12, r_pi=1e12)
+    f_min, r_n, y_opt = stage.noise_parameters(p, 2 * np.pi * 1e6, nodal.T0, 0.0, i_c)
+    assert r_n == pytest.approx(STAGE["r_b"] + 1 / (2 * g_m), rel=1e-6)
+    assert f_min == pytest.approx(1, abs=1e-6)
+
+
 def test_two_port_s_parameters_of_a_series_resistor():
-    y, _ = network.reduce([("y", "a", "b", 1 / 50, None)], ["a", "b"])
-    s = network.s_from_y(y)
+    y, _ = nodal.reduce([("y", "a", "b", 1 / 50, None)], ["a", "b"])
+    s = nodal.s_from_y(y)
     assert s[1, 0] == pytest.approx(2 / 3)
     assert s[0, 0] == pytest.approx(1 / 3)
 
@@ -63,7 +73,7 @@ def supply_values(temp=300.15):
 
 def test_supply_impedance_seen_by_the_coils():
     # the on-chip vdd is not an RF ground: 4.4 - j3.2 ohm at 8.7 GHz by hand
-    y, _ = network.reduce(lna.elements(supply_values(), 8.7e9), ["vdd"])
+    y, _ = nodal.reduce(cascade.elements(supply_values(), 8.7e9), ["vdd"])
     z = 1 / y[0, 0]
     hand = 1 / (1 / (0.5 + 1j * OMEGA * 1e-9) + 1j * OMEGA * 1.95e-12 + 1 / (6.7 + 1 / (1j * OMEGA * 20.2e-12)))
     assert z == pytest.approx(hand, rel=1e-9)
@@ -72,7 +82,7 @@ def test_supply_impedance_seen_by_the_coils():
 
 
 def test_coil_has_q_of_12_and_its_end_capacitance():
-    parts = lna.coil("l", "a", "b", 2e-9, OMEGA, None)
+    parts = network.coil("a", "b", 2e-9, OMEGA, None)
     series = 1 / parts[0][3]
     assert series.imag / series.real == pytest.approx(12)
     assert parts[1][3].imag / OMEGA == pytest.approx(10e-15)
@@ -114,7 +124,7 @@ def test_matched_pad_noise_factor_equals_its_loss():
     shunt, series = 292.4, 17.61
     parts = [("y", "a", "gnd", 1 / shunt, 290.0), ("y", "a", "b", 1 / series, 290.0), ("y", "b", "gnd", 1 / shunt, 290.0)]
     for ports in (["a", "b"], ["b", "a"]):
-        y, c_y = network.reduce(parts, ports)
+        y, c_y = nodal.reduce(parts, ports)
         factor, steps = noise.cascade([(y, c_y)], 1 / 50)
         assert factor == pytest.approx(1 / steps[0][1], rel=1e-9)
         assert 10 * np.log10(factor) == pytest.approx(3.0, abs=0.01)
@@ -123,7 +133,7 @@ def test_matched_pad_noise_factor_equals_its_loss():
 def test_friis_cascade_of_two_pads():
     shunt, series = 292.4, 17.61
     parts = [("y", "a", "gnd", 1 / shunt, 290.0), ("y", "a", "b", 1 / series, 290.0), ("y", "b", "gnd", 1 / shunt, 290.0)]
-    pad = network.reduce(parts, ["a", "b"])
+    pad = nodal.reduce(parts, ["a", "b"])
     factor, _ = noise.cascade([pad, pad], 1 / 50)
     assert 10 * np.log10(factor) == pytest.approx(6.0, abs=0.02)
 
@@ -156,7 +166,7 @@ def test_iip3_of_a_single_stage_with_known_coefficient(g3):
     # (3/4) |g3| A^3 = g1 A at the control input, which sees half the EMF
     g1 = 0.08
     amplitude = np.sqrt(4 / 3 * g1 / abs(g3))
-    assert lna.iip3_dbm(transconductor(g1, 0.0, g3)) == pytest.approx(available_dbm(2 * amplitude), abs=1e-6)
+    assert cascade.iip3_dbm(transconductor(g1, 0.0, g3)) == pytest.approx(available_dbm(2 * amplitude), abs=1e-6)
 
 
 def test_iip3_of_a_degenerated_stage_mixes_second_order_back():
@@ -165,7 +175,7 @@ def test_iip3_of_a_degenerated_stage_mixes_second_order_back():
     loop = 1 + g1 * r_e
     c1, c3 = g1 / loop, (g3 * loop - 2 * g2 ** 2 * r_e) / loop ** 5
     amplitude = np.sqrt(4 / 3 * c1 / abs(c3))
-    iip3 = lna.iip3_dbm(transconductor(g1, g2, g3, emitter="e", r_e=r_e))
+    iip3 = cascade.iip3_dbm(transconductor(g1, g2, g3, emitter="e", r_e=r_e))
     assert iip3 == pytest.approx(available_dbm(2 * amplitude), abs=1e-3)
 
 
@@ -219,12 +229,12 @@ def test_no_operating_point_voltage_fails():
 def test_passive_values_of_a_known_capacitor_and_resistor():
     z_cap = 0.055 + 1 / (1j * OMEGA * 1.3e-12)
     y_cap = np.array([[1 / z_cap, -1 / z_cap], [-1 / z_cap, 1 / z_cap]])
-    values = lna.passive_values({"model": "cap_cmim", "y": y_cap}, OMEGA)
+    values = network.passive_values({"model": "cap_cmim", "y": y_cap}, OMEGA)
     assert values["c"] == pytest.approx(1.3e-12)
     assert values["r"] == pytest.approx(0.055)
     end = 1j * OMEGA * 2e-15
     y_res = np.array([[1 / 540 + end, -1 / 540], [-1 / 540, 1 / 540 + end]])
-    values = lna.passive_values({"model": "rppd", "y": y_res}, OMEGA)
+    values = network.passive_values({"model": "rppd", "y": y_res}, OMEGA)
     assert values["r"] == pytest.approx(540)
     assert values["c_a"] == pytest.approx(2e-15)
     assert values["l"] == pytest.approx(0, abs=1e-18)

@@ -1,24 +1,9 @@
 import numpy as np
 
-from model import network, noise, stage
+from model import network, nodal, noise, stage
+from model.network import FREQUENCY
 
-FREQUENCY = 8.7e9
-# every coil is a lumped model with Q = 12 at 8.7 GHz and 5 fF per nH at each end
-COIL_Q = 12
-COIL_END_F_PER_H = 5e-15 / 1e-9
 Z0 = 50.0
-
-
-def passive_values(passive, omega):
-    """Series R and reactance, and the end capacitances, of one drawn size at the design frequency."""
-    y = passive["y"]
-    z = -1 / y[0, 1]
-    values = {"r": z.real, "c_a": (y[0, 0] + y[0, 1]).imag / omega, "c_b": (y[1, 1] + y[0, 1]).imag / omega}
-    if passive["model"] == "cap_cmim":
-        values["c"] = -1 / (omega * z.imag)
-    else:
-        values["l"] = z.imag / omega
-    return values
 
 
 def corner_values(core, top, supply, blocks, transfers, voltages, temp_c):
@@ -39,7 +24,7 @@ def corner_values(core, top, supply, blocks, transfers, voltages, temp_c):
                        "i_b": array["i_b"], "i_c": array["i_c"]})
     passives = []
     for kind in blocks["passives"]:
-        values = passive_values(kind, omega)
+        values = network.passive_values(kind, omega)
         for device in kind["devices"]:
             a, b = (net(name) for name in device["nodes"][:2])
             passives.append({"name": device["name"], "model": kind["model"], "a": a, "b": b, **values})
@@ -53,60 +38,20 @@ def corner_values(core, top, supply, blocks, transfers, voltages, temp_c):
             "third": third, "temp": temp_c + 273.15, "vdd": voltages.get("vdd")}
 
 
-def coil(name, a, b, inductance, omega, temp):
-    resistance = 2 * np.pi * FREQUENCY * inductance / COIL_Q
-    end = 1j * omega * COIL_END_F_PER_H * inductance
-    return [("y", a, b, 1 / (resistance + 1j * omega * inductance), temp),
-            ("y", a, "gnd", end, None), ("y", b, "gnd", end, None)]
-
-
-def wiring(values, frequency):
-    """Extracted wiring and plate capacitance, and the floating nets' ties."""
-    omega = 2 * np.pi * frequency
-    return [("y", a, b, 1j * omega * value if kind == "c" else 1 / value, None)
-            for a, b, kind, value in values["wiring"] if a != b]
-
-
 def elements(values, frequency, loads=True):
     """The whole amplifier at one frequency, ports rfin and rfout left open."""
-    omega = 2 * np.pi * frequency
-    temp = values["temp"]
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     result = []
-
-    # arrays, each behind its own inner base node
     for array in values["arrays"]:
         params = dict(array["params"], omega=omega)
         result += stage.elements(params, array["base"], array["collector"], array["emitter"],
-                                 f"{array['base']}.inner", temp, array["i_b"], array["i_c"])
-
-    # drawn passives, plate and wiring loads
-    for part in values["passives"]:
-        if "c" in part:
-            series = part["r"] + 1 / (1j * omega * part["c"])
-        else:
-            series = part["r"] + 1j * omega * part["l"]
-        result.append(("y", part["a"], part["b"], 1 / series, temp))
-        result += [("y", part["a"], "gnd", 1j * omega * part["c_a"], None),
-                   ("y", part["b"], "gnd", 1j * omega * part["c_b"], None)]
-    if loads:
-        result += wiring(values, frequency)
-
-    # coils outside the core
-    for name, a, b, inductance in values["coils"]:
-        result += coil(name, a, b, inductance, omega, temp)
-
-    # bond wire and pad from an ideal supply
-    for kind, a, b, value in values["supply"]:
-        a, b = ("gnd" if a == "vdds" else a), ("gnd" if b == "vdds" else b)
-        admittance = {"l": lambda: 1 / (1j * omega * value), "r": lambda: 1 / value,
-                      "c": lambda: 1j * omega * value}[kind]()
-        result.append(("y", a, b, admittance, temp if kind == "r" else None))
-    return result
+                                 f"{array['base']}.inner", values["temp"], array["i_b"], array["i_c"])
+    return result + network.elements(values, frequency, loads)
 
 
 def s_parameters(values, frequencies):
-    y, _ = network.reduce(elements(values, np.asarray(frequencies, dtype=float)), ["rfin", "rfout"], with_noise=False)
-    return network.s_from_y(y, Z0)
+    y, _ = nodal.reduce(elements(values, np.asarray(frequencies, dtype=float)), ["rfin", "rfout"], with_noise=False)
+    return nodal.s_from_y(y, Z0)
 
 
 # the cascade for noise: stages first, so that a shunt part at a stage port goes with the stage
@@ -163,8 +108,8 @@ def partition(parts, loads):
 
 def noise_figure(values, frequency):
     """Noise figure by Friis over the cascade, each block from its F_min, R_N and Y_opt."""
-    blocks, dropped = partition(elements(values, frequency, loads=False), wiring(values, frequency))
-    two_ports = [network.reduce(blocks[name], [a, b]) for name, a, b in CASCADE]
+    blocks, dropped = partition(elements(values, frequency, loads=False), network.wiring(values, frequency))
+    two_ports = [nodal.reduce(blocks[name], [a, b]) for name, a, b in CASCADE]
     factor, steps = noise.cascade(two_ports, 1 / Z0)
     table = []
     for (name, _, _), (y, c_y), (stage_factor, gain, y_s) in zip(CASCADE, two_ports, steps):
@@ -199,23 +144,23 @@ def iip3_dbm(values, f1=8.6e9, f2=8.8e9, emf=1e-3):
     both the cubic term and the second-order products mixed back. Phasors are half amplitudes."""
     stages = [(array, values["third"][array["base"]]) for array in values["arrays"] if array["base"] in values["third"]]
     source = {"rfin": emf / 2 / Z0}
-    first = [network.node_voltages(terminated(values, f), source) for f in (f1, f2)]
+    first = [nodal.node_voltages(terminated(values, f), source) for f in (f1, f2)]
     x1 = [control(first[0], array) for array, _ in stages]
     x2 = [control(first[1], array) for array, _ in stages]
 
     total = collector_currents([(array, c["g2"] * a * a) for (array, c), a in zip(stages, x1)])
     difference = collector_currents([(array, np.conj(2 * c["g2"] * a * np.conj(b)))
                                              for (array, c), a, b in zip(stages, x1, x2)])
-    at_total = network.node_voltages(terminated(values, 2 * f1), total)
+    at_total = nodal.node_voltages(terminated(values, 2 * f1), total)
     # f1 - f2 is negative, so its phasors are the conjugates of those at f2 - f1
     at_difference = {node: np.conj(v) for node, v in
-                     network.node_voltages(terminated(values, f2 - f1), difference).items()}
+                     nodal.node_voltages(terminated(values, f2 - f1), difference).items()}
 
     third = []
     for (array, c), a, b in zip(stages, x1, x2):
         current = 3 * c["g3"] * a * a * np.conj(b)
         current += 2 * c["g2"] * (a * control(at_difference, array) + np.conj(b) * control(at_total, array))
         third.append((array, current))
-    product = network.node_voltages(terminated(values, 2 * f1 - f2), collector_currents(third))["rfout"]
+    product = nodal.node_voltages(terminated(values, 2 * f1 - f2), collector_currents(third))["rfout"]
     ratio = abs(product) / abs(first[0]["rfout"])
     return 10 * np.log10(emf ** 2 / ratio / (8 * Z0) / 1e-3)
