@@ -18,13 +18,13 @@ The arrays are Q1 (five Nx = 10), Q2 (six Nx = 10) and both references. The extr
 
 ## Stage
 
-Each array is a hybrid-pi (model/stage.py): r_b into an inner base, r_pi and C_pi to the emitter, C_mu to the collector, g_m with a transit delay tau, r_o, and CJCP from the collector to the substrate. The values are fitted to the array's Y at 8.7 GHz. r_b is chosen so that the inner two-port's feedback is a pure capacitance, and the other values are then read from the inner Y (C_mu = -Im(Y12)/w), so the stage matches the array's Y exactly at 8.7 GHz. The r_pi listed for the PFSF section is 1/Re(Y11) at 0.1 GHz. The noise sources are the thermal noise of r_b and the shot noise 2qI_B and 2qI_C, taken as uncorrelated.
+Each array is a hybrid-pi (model/stage.py): r_b into an inner base, r_pi and C_pi to the emitter, C_mu to the collector, g_m with a transit delay tau, r_o, and CJCP from the collector to the substrate. The values are fitted to the array's Y at 8.7 GHz. r_b is chosen so that the inner two-port's feedback is a pure capacitance, and the other values are then read from the inner Y (C_mu = -Im(Y12)/w), so the stage matches the array's Y exactly at 8.7 GHz. The r_pi listed for the PFSF section is 1/Re(Y11) at 0.1 GHz. The noise sources are the thermal noise of r_b and the shot noise 2qI_B and 2qI_C, taken as uncorrelated. The bench prints each stage array's own F_min and R_N at 8.7 GHz (at typ, 0.34 dB and 7.3 ohm for Q1, 0.31 dB and 3.8 ohm for Q2).
 
 ## Network
 
-model/network.py is nodal analysis over admittances, with each element's thermal noise at the corner's temperature. model/lna.py places in it:
+model/nodal.py is nodal analysis over admittances, with each element's thermal noise at the corner's temperature. model/network.py holds what the arrays see, and model/cascade.py adds the arrays (both stages and both mirrors' references) and cascades them. The network holds:
 
-- the arrays as above, and both mirrors' references with their ballasts (R_B1, R_B2) and decoupling,
+- both mirrors' ballasts (R_B1, R_B2) and decoupling,
 - each drawn MIM as its capacitance and series resistance, and each rppd and rsil as its resistance with its end capacitances, all fitted at 8.7 GHz from the block simulations (C_in, C_FB, R_FB, C_12, R_F, C_F, R_E, C_M, the decoupling and the damping resistor),
 - every capacitance of the extracted netlist, which holds the wiring and the MIM bottom plates,
 - the four coils, each with R = 2 pi 8.7 GHz L / 12 and 5 fF per nH at each end,
