@@ -160,6 +160,12 @@ def operating_point(header, netlist, folder):
         for prefix in ("xlna.xcore.", "xlna."):
             if key.startswith(prefix) and "." not in key[len(prefix):]:
                 voltages.setdefault(key[len(prefix):], value)
+
+    # each npn13G2's thermal node holds its temperature rise in kelvin
+    for key, value in values.items():
+        match = re.fullmatch(r"xlna\.xcore\.(\w+)\.t", key)
+        if match:
+            voltages[f"{match.group(1)}.t"] = value
     return voltages
 
 
@@ -303,11 +309,21 @@ def blocks(header, core, voltages, folder):
     return result
 
 
+def isothermal(device, voltages):
+    """Self-heating off and the device held at its temperature rise in the amplifier, as it stays
+    at RF, where the thermal node cannot follow the signal."""
+    key = f"{device['name'].lower()}.t"
+    if key not in voltages:
+        raise ModelError(f"no temperature rise of {device['name']} at the operating point")
+    return f" selft=0 dtemp={voltages[key]:.6g}"
+
+
 def third_order_deck(header, core, voltages, base):
-    """The stage array alone, base swept about its bias, collector and emitter held."""
+    """The stage array alone and isothermal, base swept about its bias, collector and emitter held."""
     (c, b, e, sub), devices = next((nets, group) for nets, group in arrays(core).items() if nets[1] == base)
     lines = [f"* dockradar-lna model: large-signal transfer at {base}", f".include {Path(header).resolve()}"]
-    lines += [instance(device, ["qc", "qb", "qe", "0"], f"q_{k}") for k, device in enumerate(devices)]
+    lines += [instance(device, ["qc", "qb", "qe", "0"], f"q_{k}") + isothermal(device, voltages)
+              for k, device in enumerate(devices)]
     v_b = node(b, voltages)
     lines += [f"vb qb 0 dc {v_b:.9g}", f"vc qc 0 dc {node(c, voltages):.9g}", f"ve qe 0 dc {node(e, voltages):.9g}",
               ".control", "set wr_singlescale", "set wr_vecnames",

@@ -204,7 +204,13 @@ def test_short_transfer_sweep_fails(tmp_path, monkeypatch):
     (tmp_path / "transfer.dat").write_text(" v-sweep i(vc)\n0.7 -1e-3\n0.8 -2e-3\n")
     core = {"devices": [{"name": "x1", "nodes": ["c1", "b1", "gnd", "gnd"], "model": "npn13g2", "params": {"nx": 10}}]}
     with pytest.raises(ModelError, match="2 points"):
-        extract.transfer("header.spice", core, {"b1": 0.8, "c1": 1.2, "gnd": 0.0}, "b1", tmp_path)
+        extract.transfer("header.spice", core, {"b1": 0.8, "c1": 1.2, "gnd": 0.0, "x1.t": 0.9}, "b1", tmp_path)
+
+
+def test_transfer_without_temperature_rise_fails(tmp_path):
+    core = {"devices": [{"name": "x1", "nodes": ["c1", "b1", "gnd", "gnd"], "model": "npn13g2", "params": {"nx": 10}}]}
+    with pytest.raises(ModelError, match="no temperature rise of x1"):
+        extract.third_order_deck("header.spice", core, {"b1": 0.8, "c1": 1.2, "gnd": 0.0}, "b1")
 
 
 def test_garbled_core_netlist_fails(tmp_path):

@@ -31,13 +31,13 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml` on
 | supply power, 20 mismatch samples | at most 13 mW | 11.67 mW | typ | extracted |
 | NF at typical (stretch) | at most 3.5 dB | 2.14 dB | typ | extracted |
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.064 dB | slow | model against extracted |
-| IIP3 at typical (stretch) | at least -12 dBm | -12.54 dBm, missed (transistors: -11.35 dBm) | typ | model |
+| IIP3 at typical (stretch) | at least -12 dBm | -11.53 dBm (transistors: -11.35 dBm) | typ | model |
 
 The drawn core measures 257.5 um x 262.5 um (67,603 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 32 devices and 9 ports, and the tone gain through the whole LNA with the core extracted at 18.76 dB or more over its three corners. The planted faults (C_FB a decade small, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught.
 
 ![drawn core](doc/lna_core.png)
 
-The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones in transient in that bench. The stretch row iip3 is judged on the model, which lies 0.8 to 1.4 dB below the transistors over the 12 points of `make record`, so it misses the row that the transistors meet.
+The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones in transient in that bench. The stretch row iip3 is judged on the model, which lies within 0.31 dB of the transistors over the 12 points of `make record`.
 
 What is not met stands in signoff/pending, which CI prints. At 4 of the 12 points the compression step drives Q1's peak V_CE above its breakdown with the real base network, which signoff/pending lists. The datasheet's maximum input power follows from it.
 

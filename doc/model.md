@@ -11,7 +11,7 @@ Every run below uses the corner's header and the extracted core (model/extract.p
 | operating point of the whole amplifier | the voltage of every net of the core |
 | each npn13G2 array alone, as drawn, held at its node voltages | Y at 0.1 and 8.7 GHz, I_B and I_C |
 | one of each drawn cap_cmim, rppd and rsil size, alone | Y at 8.7 GHz |
-| the Q1 and Q2 arrays, base swept 40 mV either side of its bias, collector and emitter held | i_c(v_be), fitted to fifth order about the bias |
+| the Q1 and Q2 arrays, base swept 40 mV either side of its bias, collector and emitter held, self-heating off and each device at its own temperature rise in the amplifier | i_c(v_be), fitted to fifth order about the bias |
 | the sp and nf benches and a two-tone transient (benches/twotone.sp) | the transistors' S-parameters, NF and IIP3 |
 
 The arrays are Q1 (five Nx = 10), Q2 (six Nx = 10) and both references. The extracted netlist also gives every wiring and MIM plate capacitance, which the model takes as they are.
@@ -38,7 +38,7 @@ The noise figure is cascaded by Friis over five two-ports: the input network (rf
 
 ## Third order
 
-Each stage array's i_c = g1 x + g2 x^2 + g3 x^3, with x its inner base to emitter voltage, comes from the base sweep. IIP3 follows by nonlinear currents: two tones at 8.6 and 8.8 GHz are solved through the linear network, the second-order collector currents at 2 f1 and f1 - f2 are solved through it again, and the third-order current at 2 f1 - f2 (the cubic term and the second-order products mixed back) gives the product at rfout. Emitter degeneration, the shunt feedback of stage 2 and the PFSF branch act through the network. The nonlinear capacitances, the base current and the collector voltage's own nonlinearity (avalanche and Early effect) are left out.
+Each stage array's i_c = g1 x + g2 x^2 + g3 x^3, with x its inner base to emitter voltage, comes from the base sweep. The sweep is isothermal, because at RF the devices' thermal nodes cannot follow the signal, while a DC sweep with self-heating adds a thermal part to every coefficient (doc/notes/model-iip3.md). IIP3 follows by nonlinear currents: two tones at 8.6 and 8.8 GHz are solved through the linear network, the second-order collector currents at 2 f1 and f1 - f2 are solved through it again, and the third-order current at 2 f1 - f2 (the cubic term and the second-order products mixed back) gives the product at rfout. Emitter degeneration, the shunt feedback of stage 2 and the PFSF branch act through the network. The nonlinear capacitances, the base current and the collector voltage's own nonlinearity (avalanche and Early effect) are left out.
 
 ## Agreement
 
@@ -46,10 +46,10 @@ From `make record` (doc/record/), model against the extracted transistors at the
 
 | corner | S21 at 8.7 GHz, transistors / model | largest S21 difference, 1 to 20 GHz | NF at 8.7 GHz, transistors / model | IIP3, transistors / model |
 |---|---|---|---|---|
-| typ (tt, 1.2 V, 27 C) | 20.34 / 20.40 dB | 0.10 dB | 2.14 / 2.02 dB | -11.35 / -12.54 dBm |
-| slow (ss, 1.08 V, -40 C) | 18.79 / 18.85 dB | 0.13 dB | 1.86 / 1.71 dB | see doc/record/iip3.csv |
-| fast (ff, 1.32 V, 125 C) | 21.67 / 21.72 dB | 0.07 dB | 2.55 / 2.44 dB | see doc/record/iip3.csv |
+| typ (tt, 1.2 V, 27 C) | 20.34 / 20.40 dB | 0.10 dB | 2.14 / 2.02 dB | -11.35 / -11.53 dBm |
+| slow (ss, 1.08 V, -40 C) | 18.79 / 18.85 dB | 0.13 dB | 1.86 / 1.71 dB | -11.96 / -12.19 dBm |
+| fast (ff, 1.32 V, 125 C) | 21.67 / 21.72 dB | 0.07 dB | 2.55 / 2.44 dB | -10.12 / -10.13 dBm |
 
-The largest S21 difference over the whole sweep lies at 0.1 GHz (0.76 dB at typ, 1.42 dB at slow), where the gain is near -65 dB and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points the model's IIP3 lies 0.76 to 1.43 dB below the transistors', so it is conservative. The stretch row's -12 dBm at typical is met by the transistors and missed by the model (doc/notes/model-iip3.md).
+The largest S21 difference over the whole sweep lies at 0.1 GHz (0.76 dB at typ, 1.42 dB at slow), where the gain is near -65 dB and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv the model's IIP3 lies between 0.31 dB below and 0.17 dB above the transistors' (doc/notes/model-iip3.md).
 
 `make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In a run at typ the model took 0.05 s and the transistor AC run 0.31 s, a ratio of 0.15.
