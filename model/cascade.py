@@ -150,7 +150,7 @@ def iip3_dbm(values, f1=8.6e9, f2=8.8e9, emf=1e-3):
 
     total = collector_currents([(array, c["g2"] * a * a) for (array, c), a in zip(stages, x1)])
     difference = collector_currents([(array, np.conj(2 * c["g2"] * a * np.conj(b)))
-                                             for (array, c), a, b in zip(stages, x1, x2)])
+                                     for (array, c), a, b in zip(stages, x1, x2)])
     at_total = nodal.node_voltages(terminated(values, 2 * f1), total)
     # f1 - f2 is negative, so its phasors are the conjugates of those at f2 - f1
     at_difference = {node: np.conj(v) for node, v in

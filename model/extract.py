@@ -234,32 +234,33 @@ def instance(device, nodes, name):
 def block_deck(header, core, voltages):
     """Every array alone at its operating point, and one of each passive size, as two-ports
     driven at both ends in turn."""
-    lines = [f"* dockradar-lna model: arrays and passives alone", f".include {Path(header).resolve()}"]
+    lines = ["* dockradar-lna model: arrays and passives alone", f".include {Path(header).resolve()}"]
     ports = []
-    for number_, ((c, b, e, sub), devices) in enumerate(arrays(core).items()):
+    for index, ((c, b, e, sub), devices) in enumerate(arrays(core).items()):
         if sub != "gnd":
             raise ModelError(f"array at {b}: substrate on {sub}, not gnd")
-        for k, device in enumerate(devices):
-            lines.append(instance(device, [f"q{number_}c", f"q{number_}b", f"q{number_}e" if e != "gnd" else "0", "0"],
-                                  f"q{number_}_{k}"))
-        lines.append(f"vq{number_}b q{number_}b 0 dc {node(b, voltages):.9g} ac 1")
-        lines.append(f"vq{number_}c q{number_}c 0 dc {node(c, voltages):.9g} ac 0")
+        emitter = f"q{index}e" if e != "gnd" else "0"
+        lines += [instance(device, [f"q{index}c", f"q{index}b", emitter, "0"], f"q{index}_{k}")
+                  for k, device in enumerate(devices)]
+        lines.append(f"vq{index}b q{index}b 0 dc {node(b, voltages):.9g} ac 1")
+        lines.append(f"vq{index}c q{index}c 0 dc {node(c, voltages):.9g} ac 0")
         if e != "gnd":
-            lines.append(f"vq{number_}e q{number_}e 0 dc {node(e, voltages):.9g}")
-        ports.append((f"vq{number_}b", f"vq{number_}c"))
-    for number_, (key, devices) in enumerate(passive_kinds(core).items()):
+            lines.append(f"vq{index}e q{index}e 0 dc {node(e, voltages):.9g}")
+        ports.append((f"vq{index}b", f"vq{index}c"))
+    for index, (key, devices) in enumerate(passive_kinds(core).items()):
         body = ["0"] if key[0] != "cap_cmim" else []
-        lines.append(instance(devices[0], [f"p{number_}a", f"p{number_}b"] + body, f"p{number_}"))
-        lines.append(f"vp{number_}a p{number_}a 0 dc 0 ac 1")
-        lines.append(f"vp{number_}b p{number_}b 0 dc 0 ac 0")
-        ports.append((f"vp{number_}a", f"vp{number_}b"))
+        lines.append(instance(devices[0], [f"p{index}a", f"p{index}b"] + body, f"p{index}"))
+        lines.append(f"vp{index}a p{index}a 0 dc 0 ac 1")
+        lines.append(f"vp{index}b p{index}b 0 dc 0 ac 0")
+        ports.append((f"vp{index}a", f"vp{index}b"))
+
     currents = " ".join(f"real(i({s})) imag(i({s}))" for pair in ports for s in pair)
-    first = " ".join(f"alter {a} acmag=0\nalter {b} acmag=1" for a, b in ports).replace(" alter", "\nalter")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
-              *(f"print i({a}) i({b})" for a, b in ports),
-              AC_SWEEP, f"wrdata first.dat {currents}",
-              first, AC_SWEEP, f"wrdata second.dat {currents}",
-              ".endc", ".end"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    lines += [f"print i({a}) i({b})" for a, b in ports]
+    lines += [AC_SWEEP, f"wrdata first.dat {currents}"]
+    for a, b in ports:
+        lines += [f"alter {a} acmag=0", f"alter {b} acmag=1"]
+    lines += [AC_SWEEP, f"wrdata second.dat {currents}", ".endc", ".end"]
     return "\n".join(lines) + "\n", ports
 
 

@@ -52,4 +52,5 @@ From `make record` (doc/record/), model against the extracted transistors at the
 
 The largest S21 difference over the whole sweep lies at 0.1 GHz (0.76 dB at typ, 1.42 dB at slow), where the gain is near -65 dB and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv the model's IIP3 lies between 0.31 dB below and 0.17 dB above the transistors' (doc/notes/model-iip3.md).
 
-`make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In a run at typ the model took 0.05 s and the transistor AC run 0.31 s, a ratio of 0.15.
+`make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In one run of `make model` the model took 0.10 s and the transistor AC run 0.33 s, a ratio of 0.30. Both times are wall time on one thread, and the transistor run includes ngspice loading the kit.
+
