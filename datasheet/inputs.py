@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rfmeas import files
+
 CORNERS = ("typ", "slow", "fast")
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40, 125)
@@ -55,20 +57,10 @@ CORE_POINTS = {"function_core": list(CORNERS)}
 
 
 def read_text(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError("no such file", path) from None
-    except IsADirectoryError:
-        raise DatasheetError("is a directory, not a file", path) from None
-    except UnicodeDecodeError:
-        raise DatasheetError("not a text file", path) from None
-    except OSError as error:
-        raise DatasheetError(f"cannot read it ({error.strerror})", path) from None
-    if not text.strip():
-        raise DatasheetError("empty file", path)
-    return text
+        return files.read_text(path)
+    except files.MeasurementError as error:
+        raise DatasheetError(error.reason, error.path) from None
 
 
 def parse_number(text, path, where):

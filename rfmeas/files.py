@@ -21,7 +21,7 @@ def about(path):
         raise MeasurementError(error.reason, path) from None
 
 
-def read_lines(path):
+def read_text(path):
     path = Path(path)
     try:
         text = path.read_text()
@@ -35,7 +35,11 @@ def read_lines(path):
         raise MeasurementError(f"cannot read it ({error.strerror})", path) from None
     if not text.strip():
         raise MeasurementError("empty file", path)
-    return text.splitlines()
+    return text
+
+
+def read_lines(path):
+    return read_text(path).splitlines()
 
 
 def parse_fields(number, fields, width, shape):
