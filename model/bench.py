@@ -66,9 +66,9 @@ def stage_table(values):
     return table
 
 
-def save(result, path):
+def save(result, table, path):
     values = result["values"]
-    record = {"figures": result["figures"], "stages": stage_table(values),
+    record = {"figures": result["figures"], "stages": table,
               "passives": [{k: v for k, v in part.items()} for part in values["passives"]],
               "third": values["third"]}
     Path(path).write_text(json.dumps(record, indent=1, default=float) + "\n")
@@ -95,10 +95,11 @@ def main(argv=None):
         folder = Path(args.dir or environment("SIGNOFF_DIR"))
         temp = args.temp if args.temp is not None else float(environment("SIGNOFF_TEMP"))
         result = evaluate(header, netlist, folder, temp)
-        save(result, folder / "model.json")
+        table = stage_table(result["values"])
+        save(result, table, folder / "model.json")
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in {**result["figures"], **stage_table(result["values"])}.items():
+    for name, value in {**result["figures"], **table}.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -9,9 +9,9 @@ from rfmeas.noise import noise_factor
 from rfmeas.power import measure_iip3
 from rfmeas.touchstone import read_s2p
 from rfmeas.wrdata import column, read_wrdata
-from sweeps.run import ROOT, RunError, run
+from model.network import FREQUENCY
+from sweeps.run import ROOT, RunError, bench_parts, run
 
-FREQUENCY = 8.7e9
 LOW_FREQUENCY = 0.1e9
 SWEEP_V = 0.04
 # the low and the design frequency are the ends of the sweep
@@ -116,10 +116,8 @@ def read_supply(path=ROOT / "benches/supply.spice"):
 
 
 def bench_deck(bench, header, netlist, replace=()):
-    bench = Path(bench)
-    title, _, body = bench.read_text().partition("\n")
-    body = re.sub(r"^(\.include)\s+(\S+)", lambda m: f"{m.group(1)} {(bench.parent / m.group(2)).resolve()}",
-                  body, flags=re.M | re.I)
+    """A bench deck behind a header file, with some of its lines replaced."""
+    title, body = bench_parts(bench)
     for old, new in replace:
         if old not in body:
             raise ModelError(f"{bench}: no '{old}' to replace")
@@ -155,7 +153,7 @@ def operating_point(header, netlist, folder):
             ".control\nop\nprint all\n.endc\n.end\n")
     output = simulate(text, folder, "op")
     values = printed_values(output, Path(folder) / "op.log")
-    voltages = {"gnd": 0.0, "vdd": values.get("vdd"), "iref1": values.get("iref1"), "iref2": values.get("iref2")}
+    voltages = {"gnd": 0.0, **{name: values[name] for name in ("vdd", "iref1", "iref2") if name in values}}
     for key, value in values.items():
         for prefix in ("xlna.xcore.", "xlna."):
             if key.startswith(prefix) and "." not in key[len(prefix):]:

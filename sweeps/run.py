@@ -50,15 +50,20 @@ def header(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.2, temp=27, seed
     return "\n".join(lines) + "\n"
 
 
-def deck(bench, netlist=SCHEMATIC, **corner):
-    """A bench deck with the corner's models and the core netlist in front of its circuit."""
+def bench_parts(bench):
+    """A bench's title line, and its body with every include made absolute."""
     bench = Path(bench)
     title, _, body = bench.read_text().partition("\n")
 
     def absolute(match):
         return f"{match.group(1)} {(bench.parent / match.group(2)).resolve()}"
 
-    body = re.sub(r"^(\.include)\s+(\S+)", absolute, body, flags=re.M | re.I)
+    return title, re.sub(r"^(\.include)\s+(\S+)", absolute, body, flags=re.M | re.I)
+
+
+def deck(bench, netlist=SCHEMATIC, **corner):
+    """A bench deck with the corner's models and the core netlist in front of its circuit."""
+    title, body = bench_parts(bench)
     return f"{title}\n{header(**corner)}.include {Path(netlist).resolve()}\n{body}"
 
 
