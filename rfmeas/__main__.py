@@ -28,8 +28,12 @@ def run_tone(args):
 
 
 def run_p1db(args):
-    return measure_p1db(args.file, args.freq, args.powers, args.step_ns, args.settle_ns,
-                        args.start_ns, args.rl, args.out, args.vce, args.breakdown, args.max_drift_db)
+    figures = measure_p1db(args.file, args.freq, args.powers, args.step_ns, args.settle_ns,
+                           args.start_ns, args.rl, args.out, args.vce, args.breakdown, args.max_drift_db)
+    if figures.get("pin_bv_bound"):
+        print(f"rfmeas p1db: note: no step reaches breakdown, so pin_bv_dbm is the sweep's end,"
+              f" {figures['pin_bv_dbm']:g} dBm, a lower bound", file=sys.stderr)
+    return figures
 
 
 def run_tempco(args):
@@ -81,7 +85,9 @@ def build_parser():
                       help="V_CE column of each stage in order, reported as vceN_peak_v over the compressed step")
     p1db.add_argument("--breakdown", metavar="FILE",
                       help="wrdata file of a collector sweep with columns vceN and driveN for each stage;"
-                           " adds bvN_v and pmax_dbm")
+                           " adds bvN_v, bv_sweep_v (the highest V_CE it reached), pin_bv_dbm (the input power"
+                           " at which a stage's peak V_CE first reaches its bvN_v; the last step's power and"
+                           " pin_bv_bound = 1 where none does), and soa_margin_db = pin_bv_dbm - ip1db_dbm")
     p1db.add_argument("--max-drift-db", type=float,
                       help="largest gain change allowed between the halves of a step's fit window, dB")
     p1db.set_defaults(run=run_p1db)

@@ -117,20 +117,33 @@ def breakdown_voltage(vce, drive):
     return vce[i - 1] + fraction * (vce[i] - vce[i - 1])
 
 
-def largest_safe_power(powers, peaks, limits):
-    """the last step before the first whose peak V_CE reaches breakdown in any stage"""
-    over = np.any(np.asarray(peaks) >= np.asarray(limits)[:, None], axis=0)
-    if over[0]:
-        raise MeasurementError(f"peak V_CE reaches breakdown already in the first step ({powers[0]:g} dBm)")
-    first = np.flatnonzero(over)
-    return powers[first[0] - 1] if first.size else powers[-1]
+def breakdown_power(powers, peaks, limits):
+    """Input power at which either stage's peak V_CE first reaches its breakdown, interpolated in dB
+    between the steps around the crossing, and whether a step reached it; where none did, the
+    sweep's last power, a lower bound."""
+    powers = np.asarray(powers, dtype=float)
+    crossings = []
+    for peak, limit in zip(np.asarray(peaks, dtype=float), limits):
+        over = np.flatnonzero(peak >= limit)
+        if not over.size:
+            continue
+        i = over[0]
+        if i == 0:
+            raise MeasurementError(f"peak V_CE reaches breakdown already in the first step ({powers[0]:g} dBm)")
+        fraction = (limit - peak[i - 1]) / (peak[i] - peak[i - 1])
+        crossings.append(powers[i - 1] + fraction * (powers[i] - powers[i - 1]))
+    if not crossings:
+        return powers[-1], False
+    return min(crossings), True
 
 
 def read_breakdown(path, stages):
+    """Each stage's breakdown, and the highest V_CE that the sweep reached"""
     table = read_wrdata(path)
     with about(path):
-        return [breakdown_voltage(column(table, f"vce{n}"), column(table, f"drive{n}"))
-                for n in range(1, stages + 1)]
+        sweeps = [column(table, f"vce{n}") for n in range(1, stages + 1)]
+        limits = [breakdown_voltage(vce, column(table, f"drive{n}")) for n, vce in enumerate(sweeps, 1)]
+        return limits, max(float(vce.max()) for vce in sweeps)
 
 
 def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
@@ -138,7 +151,7 @@ def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
     powers = np.asarray(powers, dtype=float)
     if breakdown is not None and not vce:
         raise MeasurementError("a breakdown sweep needs the V_CE columns of the stages")
-    limits = read_breakdown(breakdown, len(vce)) if breakdown is not None else None
+    limits, reach = read_breakdown(breakdown, len(vce)) if breakdown is not None else (None, None)
 
     table = read_wrdata(path)
     with about(path):
@@ -167,7 +180,11 @@ def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
         if limits is not None:
             for n, limit in enumerate(limits, 1):
                 figures[f"bv{n}_v"] = limit
-            figures["pmax_dbm"] = largest_safe_power(powers, peaks, limits)
+            figures["bv_sweep_v"] = reach
+            pin_bv, reached = breakdown_power(powers, peaks, limits)
+            figures["pin_bv_dbm"] = pin_bv
+            figures["pin_bv_bound"] = 0.0 if reached else 1.0
+            figures["soa_margin_db"] = pin_bv - ip1db
         return check_finite(figures)
 
 

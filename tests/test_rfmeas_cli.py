@@ -81,14 +81,40 @@ def test_p1db_cli(capsys, stepped_record, write_wrdata):
             "--max-drift-db", "0.01"]
     assert main(argv) == 0
     figures = figures_of(capsys.readouterr().out)
-    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "pmax_dbm"]
+    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v",
+                             "bv_sweep_v", "pin_bv_dbm", "pin_bv_bound", "soa_margin_db"]
     assert figures["ip1db_dbm"] == pytest.approx(-22.6667, abs=0.01)
     assert figures["vce1_peak_v"] == pytest.approx(1.5, abs=1e-6)
     assert figures["vce2_peak_v"] == pytest.approx(1.45, abs=1e-6)
     assert figures["bv1_v"] == pytest.approx(1.45, abs=1e-6)
     assert figures["bv2_v"] == pytest.approx(1.6, abs=1e-6)
-    # stage 1 reaches 1.5 V in the sixth step (-22 dBm); stage 2 stays under 1.6 V
-    assert figures["pmax_dbm"] == -24
+    # stage 1 peaks at 1.4 V at -24 dBm and 1.5 V at -22 dBm, so it reaches 1.45 V at -23 dBm;
+    # stage 2 stays under 1.6 V
+    assert figures["pin_bv_dbm"] == pytest.approx(-23.0, abs=1e-6)
+    assert figures["soa_margin_db"] == pytest.approx(-23.0 - figures["ip1db_dbm"], abs=1e-5)
+    assert figures["pin_bv_bound"] == 0
+    assert figures["bv_sweep_v"] == pytest.approx(2.2, abs=1e-6)
+    assert "lower bound" not in capsys.readouterr().err
+
+
+def test_p1db_cli_breakdown_not_reached_is_a_lower_bound(capsys, stepped_record, write_wrdata):
+    powers = [-40, -30, -28, -26, -24, -22, -20, -18]
+    scale = 10 * 10 ** (np.array([0.0, 0.3, 0.6, 0.2, -0.6, -1.2, -0.5, -2.0]) / 20)
+    path = stepped_record("table.dat", powers, lambda x, i: scale[i] * x,
+                          extra={"vce1": lambda time, index: 1.0 + 0.01 * index})
+    sweep = np.linspace(0.8, 1.9, 111)
+    breakdown = write_wrdata("bv.dat", {"v-sweep": sweep, "vce1": sweep, "drive1": 1.45 - sweep})
+
+    argv = ["p1db", str(path), "--step-ns", "3", "--settle-ns", "1", "--powers", ",".join(map(str, powers)),
+            "--vce", "vce1", "--breakdown", str(breakdown)]
+    assert main(argv) == 0
+    captured = capsys.readouterr()
+    figures = figures_of(captured.out)
+    assert figures["pin_bv_dbm"] == -18
+    assert figures["pin_bv_bound"] == 1
+    assert figures["bv_sweep_v"] == pytest.approx(1.9, abs=1e-6)
+    assert figures["soa_margin_db"] == pytest.approx(-18 - figures["ip1db_dbm"], abs=1e-5)
+    assert "pin_bv_dbm is the sweep's end, -18 dBm, a lower bound" in captured.err
 
 
 def test_p1db_cli_with_missing_breakdown_sweep(capsys, stepped_record, tmp_path):

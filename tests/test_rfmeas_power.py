@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rfmeas import MeasurementError
-from rfmeas.power import (available_power_dbm, measure_iip3, breakdown_voltage, largest_safe_power, load_power_dbm,
+from rfmeas.power import (available_power_dbm, measure_iip3, breakdown_voltage, breakdown_power, load_power_dbm,
                           measure_p1db, measure_tone)
 
 FREQ = 8.7e9
@@ -192,24 +192,31 @@ def test_breakdown_without_reversal_fails(drive, reason):
 
 
 @pytest.mark.parametrize("peaks, answer", [
-    # stage 1 reaches 1.5 V first at -22 dBm, or stage 2 reaches 1.6 V first at -26 dBm
-    (([1.0, 1.2, 1.3, 1.4, 1.5, 1.7], [1.0, 1.1, 1.2, 1.3, 1.4, 1.5]), -24),
-    (([1.0, 1.1, 1.2, 1.3, 1.4, 1.4], [1.0, 1.5, 1.6, 1.5, 1.7, 1.8]), -28),
+    # stage 1 reaches 1.5 V first, halfway from -24 to -22 dBm; or stage 2 reaches 1.6 V first,
+    # a fifth of the way from -28 to -26 dBm
+    (([1.0, 1.2, 1.3, 1.4, 1.6, 1.7], [1.0, 1.1, 1.2, 1.3, 1.4, 1.5]), -23.0),
+    (([1.0, 1.1, 1.2, 1.3, 1.4, 1.4], [1.0, 1.5, 2.0, 1.5, 1.7, 1.8]), -27.6),
 ])
-def test_largest_safe_power_takes_first_stage_over(peaks, answer):
+def test_breakdown_power_takes_first_stage_over(peaks, answer):
     powers = [-40, -28, -26, -24, -22, -20]
-    assert largest_safe_power(powers, peaks, [1.5, 1.6]) == answer
-    swapped = largest_safe_power(powers, peaks[::-1], [1.6, 1.5])
-    assert swapped == answer
+    assert breakdown_power(powers, peaks, [1.5, 1.6]) == (pytest.approx(answer, abs=1e-9), True)
+    assert breakdown_power(powers, peaks[::-1], [1.6, 1.5]) == (pytest.approx(answer, abs=1e-9), True)
 
 
-def test_largest_safe_power_is_last_step_when_none_over():
-    assert largest_safe_power([-40, -30, -20], [[1.0, 1.1, 1.2]], [1.5]) == -20
+def test_breakdown_power_takes_the_earlier_crossing_within_a_step():
+    # both stages cross between -30 and -20 dBm, stage 2 at a tenth of the step and stage 1 at nine tenths
+    peaks = [[1.0, 1.1, 1.59, 1.7], [1.0, 1.5, 1.51, 1.7]]
+    assert breakdown_power([-40, -30, -20, -10], peaks, [1.5, 1.501])[0] == pytest.approx(-29.0, abs=1e-9)
+    assert breakdown_power([-40, -30, -20, -10], peaks[::-1], [1.501, 1.5])[0] == pytest.approx(-29.0, abs=1e-9)
 
 
-def test_largest_safe_power_fails_over_at_first_step():
+def test_breakdown_power_is_last_step_when_none_over():
+    assert breakdown_power([-40, -30, -20], [[1.0, 1.1, 1.2]], [1.5]) == (-20, False)
+
+
+def test_breakdown_power_fails_over_at_first_step():
     with pytest.raises(MeasurementError, match=r"already in the first step \(-40 dBm\)"):
-        largest_safe_power([-40, -30, -20], [[1.6, 1.7, 1.8]], [1.5])
+        breakdown_power([-40, -30, -20], [[1.6, 1.7, 1.8]], [1.5])
 
 
 def test_p1db_with_breakdown(gain_table_record, write_wrdata):
@@ -218,9 +225,14 @@ def test_p1db_with_breakdown(gain_table_record, write_wrdata):
 
     assert figures["bv1_v"] == pytest.approx(1.62, abs=2e-4)
     assert figures["bv2_v"] == pytest.approx(1.46, abs=2e-4)
-    # c2 peaks at 3.1 V in the third step (-28 dBm), over 1.46 V
-    assert figures["pmax_dbm"] == -30
-    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "pmax_dbm"]
+    # c2 peaks at 1.0 V at -30 dBm and 3.1 V at -28 dBm, so it reaches 1.46 V 0.46/2.1 of the way
+    assert figures["pin_bv_dbm"] == pytest.approx(-30 + 2 * 0.46 / 2.1, abs=1e-3)
+    # the sweep reaches 2.2 V on stage 1 and 2.18 V on stage 2
+    assert figures["bv_sweep_v"] == pytest.approx(2.2, abs=1e-9)
+    assert list(figures) == ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v",
+                             "bv_sweep_v", "pin_bv_dbm", "pin_bv_bound", "soa_margin_db"]
+    assert figures["soa_margin_db"] == pytest.approx(figures["pin_bv_dbm"] - figures["ip1db_dbm"], abs=1e-12)
+    assert figures["pin_bv_bound"] == 0
 
 
 @pytest.mark.parametrize("columns, reason", [
