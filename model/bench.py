@@ -81,6 +81,24 @@ def environment(name):
     return value
 
 
+def header_temperature(header, given=None):
+    """The header's .temp in degrees C, checked against a (source, value) also given."""
+    temps = []
+    for count, line in extract.spice_lines(header):
+        fields = line.replace("=", " ").split()
+        if fields[0].lower() == ".temp":
+            if len(fields) != 2:
+                raise ModelError(f"{header}:{count}: cannot read '{line}'")
+            temps.append(extract.number(fields[1], f"{header}:{count}"))
+    if not temps:
+        raise ModelError(f"{header}: no .temp line, so the simulation temperature is unknown")
+    if len(set(temps)) > 1:
+        raise ModelError(f"{header}: .temp lines disagree ({', '.join(f'{temp:g}' for temp in temps)})")
+    if given and abs(given[1] - temps[0]) > 1e-6:
+        raise ModelError(f"{header}: .temp is {temps[0]:g} C but {given[0]} gives {given[1]:g} C")
+    return temps[0]
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m model")
@@ -93,7 +111,12 @@ def main(argv=None):
         header = args.header or environment("SIGNOFF_HEADER")
         netlist = args.netlist or environment("SIGNOFF_NETLIST")
         folder = Path(args.dir or environment("SIGNOFF_DIR"))
-        temp = args.temp if args.temp is not None else float(environment("SIGNOFF_TEMP"))
+        given = None
+        if args.temp is not None:
+            given = ("--temp", args.temp)
+        elif os.environ.get("SIGNOFF_TEMP"):
+            given = ("SIGNOFF_TEMP", extract.number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"))
+        temp = header_temperature(header, given)
         result = evaluate(header, netlist, folder, temp)
         table = stage_table(result["values"])
         save(result, table, folder / "model.json")

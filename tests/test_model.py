@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import cascade, extract, network, nodal, noise, stage
+from model import bench, cascade, extract, network, nodal, noise, stage
 from model.extract import ModelError
 
 OMEGA = 2 * np.pi * 8.7e9
@@ -244,3 +244,41 @@ def test_passive_values_of_a_known_capacitor_and_resistor():
     assert values["r"] == pytest.approx(540)
     assert values["c_a"] == pytest.approx(2e-15)
     assert values["l"] == pytest.approx(0, abs=1e-18)
+
+
+def header_file(tmp_path, temp_line):
+    path = tmp_path / "header.spice"
+    path.write_text("* typ\n.lib models.lib hbt_typ\n" + temp_line + ".param vdd=1.2\n")
+    return path
+
+
+@pytest.mark.parametrize("source", ["--temp", "SIGNOFF_TEMP"])
+def test_given_temperature_against_the_header_fails(tmp_path, capsys, monkeypatch, source):
+    header = header_file(tmp_path, ".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    option = ["--temp", "125"] if source == "--temp" else []
+    assert bench.main(["--header", str(header), "--netlist", "core.spice", "--dir", str(tmp_path)] + option) == 1
+    assert f".temp is 27 C but {source} gives 125 C" in capsys.readouterr().err
+
+
+def test_header_without_temperature_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    header = header_file(tmp_path, "")
+    assert bench.main(["--header", str(header), "--netlist", "core.spice", "--dir", str(tmp_path)]) == 1
+    assert "no .temp line" in capsys.readouterr().err
+
+
+def test_header_temperature_passes_through(tmp_path, monkeypatch):
+    # a stand-in for evaluate records the temperature and runs no simulation
+    header = header_file(tmp_path, ".temp -40\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    passed = []
+
+    def record(header, netlist, folder, temp_c):
+        passed.append(temp_c)
+        raise ModelError("stopped")
+
+    monkeypatch.setattr(bench, "evaluate", record)
+    assert bench.main(["--header", str(header), "--netlist", "core.spice", "--dir", str(tmp_path)]) == 1
+    assert passed == [-40.0]
+    assert bench.header_temperature(header) == -40.0
