@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import plots
-from .inputs import CORNERS, ENDS, SUPPLIES, read_inputs
+from .inputs import CORNERS, ENDS, SUPPLIES, TYPICAL, read_inputs
 from .pfsf import BARE_STAGE_EDGE, F_PAR, F_SER, pfsf_values
 
 SIGNOFF = "signoff run signoff/lna.toml, extracted core"
@@ -47,6 +47,17 @@ def markdown_table(header, rows):
     return lines
 
 
+def span_text(values, digits, unit):
+    low, high = min(values), max(values)
+    if f"{low:.{digits}f}" == f"{high:.{digits}f}":
+        return f"{low:.{digits}f} {unit}"
+    return f"{low:.{digits}f} to {high:.{digits}f} {unit}"
+
+
+def points_text(count):
+    return "every point" if count == len(ENDS) else f"{count} of the {len(ENDS)} points"
+
+
 def least(values):
     return None if values is None else min(values.values())
 
@@ -73,14 +84,17 @@ def ptat(current, temp):
 
 def description(data):
     rows = data["rows"]
+    powerup = data["powerup"]
+    breakdowns = [figures[f"bv{stage}_v"] for figures in data["p1db"].values() for stage in (1, 2)]
     return [
         "dockradar-lna is a two-stage low-noise amplifier for 8.7 GHz in IHP SG13G2, made for the receive "
         "channel of an X-band radar sensor. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C and "
-        f"draws {value_text(rows['power']['typ'] if rows['power'] else None)} mW at typical. Over process, "
-        f"supply and temperature it gives at least {value_text(least(rows['s21']))} dB of gain and at most "
+        f"draws {powerup[TYPICAL]['power_mw']:.2f} mW at typical and "
+        f"{span_text([powerup[end]['power_mw'] for end in ENDS], 2, 'mW')} over process, supply and "
+        f"temperature. Over the same range it gives at least {value_text(least(rows['s21']))} dB of gain and at most "
         f"{value_text(greatest(rows['nf']))} dB of noise figure at 8.7 GHz between 50 ohm ports. Both stages are "
         "single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the "
-        "device's breakdown near 1.6 V at this supply. The input stage is stabilised and neutralised by passive "
+        f"stages' breakdown at this supply ({span_text(breakdowns, 2, 'V')} with the base networks as drawn). The input stage is stabilised and neutralised by passive "
         "frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose "
         "parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT "
         "reference. The four coils are placed outside the drawn core.",
@@ -149,8 +163,10 @@ def characteristics(data):
     sweep = records["sweep"]
     compression = records["compression"]
     p1db = data["p1db"]
+    powerup = data["powerup"]
     core = data["core_rows"]["function_core"]
     from_record = f"{SIGNOFF} (typ: {RECORD})"
+    from_powerup = f"{SIGNOFF}, powerup testbench"
 
     op1db = [figures["op1db_dbm"] for figures in p1db.values()]
     s22 = {corner: band_worst(sweep[corner], "s22_db") for corner in CORNERS}
@@ -158,6 +174,10 @@ def characteristics(data):
 
     def mean(values):
         return None if values is None else float(np.mean(list(values.values())))
+
+    def over_ends(name):
+        figures = [powerup[end][name] for end in ENDS]
+        return min(figures), powerup[TYPICAL][name], max(figures)
 
     def single(values, where):
         return None if values is None else values[where]
@@ -186,8 +206,12 @@ def characteristics(data):
          2, "dB", "8.7 GHz tone at -40 dBm, transient", SIGNOFF),
         ("tone gain, core's own sign-off", least(core), single(core, "typ"), greatest(core), 2, "dB",
          "as above, three nominal corners", SIGNOFF_CORE),
-        ("supply power", "-", single(rows["power"], "typ"), "-", 2, "mW",
-         "typ only, both references included, 0.9 to 1 us after power-up", SIGNOFF),
+        ("supply power", *over_ends("power_mw"), 2, "mW",
+         "both references included, 0.9 to 1 us after power-up, no input", from_powerup),
+        ("stage-1 collector current I_C1", *over_ends("ic1_ma"), 2, "mA",
+         "DC current of L_C1, 0.9 to 1 us after power-up, no input", from_powerup),
+        ("stage-2 collector current I_C2", *over_ends("ic2_ma"), 2, "mA",
+         "DC current of L_C2, 0.9 to 1 us after power-up, no input", from_powerup),
         ("ringing after power-up", least(rows["stability"]), "-", greatest(rows["stability"]), None, "mV",
          "largest peak-to-peak of rfout, on-chip vdd and c1, 0.8 to 1 us after a 1 ns supply ramp, no input",
          SIGNOFF),
@@ -208,13 +232,23 @@ def characteristics(data):
         "Min and max are the least and greatest values over the 12 points of the sign-off unless the condition "
         "names other points. The sign-off judges only the supply and temperature ends, so the typ values of S21, "
         "S11, mu, input P1dB and output P1dB are read from the record at typ, 1.2 V and 27 C. For S21 that is the "
-        "sweep's 8.7 GHz value, interpolated between its points. A dash marks a figure that is not defined for "
-        "the row. The mismatch rows vary the bias mirrors over 20 fixed-seed samples.",
+        "sweep's 8.7 GHz value, interpolated between its points. The powerup testbench also runs at typ, 1.2 V "
+        "and 27 C, and gives the typ values of supply power and both collector currents. A dash marks a figure "
+        "that is not defined for the row. The mismatch rows vary the bias mirrors over 20 fixed-seed samples.",
         "",
     ]
     lines += markdown_table(["parameter", "min", "typ", "max", "unit", "condition", "source"],
                             [(name, cell(low, digits), cell(typ, digits), cell(high, digits), unit, condition, source)
                              for name, low, typ, high, digits, unit, condition, source in table])
+
+    lines += ["", "Supply power and collector currents at each point of the powerup testbench follow. The supply "
+              "ramps up in 1 ns with no input, and every figure is the mean from 0.9 to 1 us. I_C1 and I_C2 are "
+              "the DC currents of the collector coils L_C1 and L_C2.", ""]
+    lines += markdown_table(["point", "supply power (mW)", "I_C1 (mA)", "I_C2 (mA)"],
+                            [(point_text(*point), f"{powerup[point]['power_mw']:.2f}",
+                              f"{powerup[point]['ic1_ma']:.2f}", f"{powerup[point]['ic2_ma']:.2f}")
+                             for point in [TYPICAL] + ENDS])
+    lines += ["", f"Source: {SIGNOFF} (powerup testbench at each point)."]
     return lines
 
 
@@ -230,51 +264,84 @@ def status_tables(data):
     return lines[:-1]
 
 
+# a crossing at the same power as a bound sets the rating, because it is exact
+def rating_point(p1db):
+    return min(ENDS, key=lambda end: (p1db[end]["pin_bv_dbm"], p1db[end]["pin_bv_bound"]))
+
+
 def maximum_ratings(data):
     p1db = data["p1db"]
-    rows = data["rows"]
-    lowest = min(ENDS, key=lambda end: p1db[end]["pmax_dbm"])
+    lowest = rating_point(p1db)
+    rating = p1db[lowest]["pin_bv_dbm"]
+    bounds = [end for end in ENDS if p1db[end]["pin_bv_bound"] == 1]
     breakdown = min(((p1db[end][f"bv{stage}_v"], stage, end) for end in ENDS for stage in (1, 2)))
     above = [end for end in ENDS
              if p1db[end]["vce1_peak_v"] > p1db[end]["bv1_v"] or p1db[end]["vce2_peak_v"] > p1db[end]["bv2_v"]]
-    below_ip1db = [end for end in ENDS if p1db[end]["pmax_dbm"] < p1db[end]["ip1db_dbm"]]
+    narrowest = min(ENDS, key=lambda end: p1db[end]["soa_margin_db"])
+    margin = p1db[narrowest]["soa_margin_db"]
+    short = [end for end in ENDS if p1db[end]["soa_margin_db"] <= 0]
 
+    if lowest in bounds:
+        where = "any point" if len(bounds) == len(ENDS) else point_text(*lowest)
+        condition = (f"last step of the sweep, which reaches no breakdown at {where}, so the power at breakdown "
+                     "is at least this at all 12 points")
+    else:
+        condition = f"a stage's peak V_CE reaches its breakdown at this power at {point_text(*lowest)}"
     corner, temp, _ = breakdown[2]
     ratings = [
         ("supply voltage (vdd)", f"{max(SUPPLIES):g}", "V",
          f"highest supply of the sign-off. Stage breakdown with the base networks as drawn is "
          f"{breakdown[0]:.3f} V at its lowest (Q{breakdown[1]}, {corner}, {temp:g} C).", SIGNOFF),
-        ("input power at rfin", f"{p1db[lowest]['pmax_dbm']:g}", "dBm",
-         f"both stages below breakdown at all 12 points, set by {point_text(*lowest)}", SIGNOFF),
+        ("input power at rfin", f"{rating:.2f}", "dBm", condition, SIGNOFF),
     ]
     lines = markdown_table(["parameter", "max", "unit", "condition", "source"], ratings)
     lines += [
         "",
-        "The input power rating is the least pmax_dbm of the p1db testbench over the 12 points. At each point, "
-        "pmax_dbm is the last 1 dB step of the stepped-power transient before the first step in which either "
-        "stage's peak V_CE reaches its breakdown. A stage's breakdown is taken where its DC base current "
-        "reverses in a collector sweep with its base network as drawn (bv1 for Q1, bv2 for Q2). Peak V_CE is "
+        "The input power rating is the least pin_bv_dbm of the p1db testbench over the 12 points. At each point, "
+        "pin_bv_dbm is the input power at which either stage's peak V_CE first reaches its breakdown in the "
+        "stepped-power transient, interpolated in dB between the steps around the crossing. Where no step "
+        "reaches breakdown it is the power of the last step, which is only a lower bound (pin_bv_bound = 1). "
+        "A stage's breakdown is taken where its DC base current reverses in a collector sweep with its base "
+        "network as drawn (bv1 for Q1, bv2 for Q2). That sweep reached "
+        f"{span_text([p1db[end]['bv_sweep_v'] for end in ENDS], 3, 'V')} of V_CE (bv_sweep_v). The SOA "
+        "margin (soa_margin_db) is pin_bv_dbm less the input P1dB of the same point. Peak V_CE in the table is "
         "taken at the compression step.",
         "",
     ]
+    if len(bounds) == len(ENDS):
+        lines += ["No step reaches breakdown at any of the 12 points, so pin_bv_dbm and the SOA margin are lower "
+                  "bounds throughout, marked \"at least\" in the table below.", ""]
+    elif bounds:
+        lines += [f"No step reaches breakdown at {len(bounds)} of the 12 points, where pin_bv_dbm and the SOA "
+                  "margin are lower bounds and marked \"at least\" in the table below.", ""]
+    if margin > 0:
+        lines += [f"Breakdown lies above the input P1dB at every point, by at least {margin:.2f} dB (at "
+                  f"{point_text(*narrowest)}).", ""]
+    else:
+        lines += [f"The SOA margin is zero or negative at {points_text(len(short))}, down to {margin:.2f} dB at "
+                  f"{point_text(*narrowest)}. The amplifier must not be driven into compression there.", ""]
     if above:
         counts = [(stage, sum(p1db[end][f"vce{stage}_peak_v"] > p1db[end][f"bv{stage}_v"] for end in ENDS))
                   for stage in (1, 2)]
         stages = " and ".join(f"Q{stage} at {count}" for stage, count in counts if count)
         lines += [f"Note that at {len(above)} of the 12 points, marked in the table below, the compression step "
-                  f"drives a stage above its breakdown ({stages}). Compression lies above breakdown there, so the "
-                  f"rating is below the input P1dB at {len(below_ip1db)} points. The gain of each compression "
-                  "step was compared with a 1 us hold at the same power at all 12 points (make settled, "
+                  f"drives a stage above its breakdown ({stages}). The gain of each compression step was compared "
+                  "with a 1 us hold at the same power at all 12 points (make settled, "
                   "doc/settled-compression.txt).", ""]
+
+    def bounded(end, name):
+        text = f"{p1db[end][name]:.2f}"
+        return f"at least {text}" if end in bounds else text
+
     table = []
     for end in ENDS:
         figures = p1db[end]
-        table.append((point_text(*end), f"{figures['ip1db_dbm']:.2f}", f"{figures['pmax_dbm']:g}",
-                      f"{figures['vce1_peak_v']:.3f}", f"{figures['bv1_v']:.3f}",
+        table.append((point_text(*end), f"{figures['ip1db_dbm']:.2f}", bounded(end, "pin_bv_dbm"),
+                      bounded(end, "soa_margin_db"), f"{figures['vce1_peak_v']:.3f}", f"{figures['bv1_v']:.3f}",
                       f"{figures['vce2_peak_v']:.3f}", f"{figures['bv2_v']:.3f}",
                       "no" if end in above else "yes"))
-    lines += markdown_table(["point", "input P1dB (dBm)", "pmax (dBm)", "Q1 peak V_CE (V)", "bv1 (V)",
-                             "Q2 peak V_CE (V)", "bv2 (V)", "below breakdown at P1dB"], table)
+    lines += markdown_table(["point", "input P1dB (dBm)", "pin_bv (dBm)", "SOA margin (dB)", "Q1 peak V_CE (V)",
+                             "bv1 (V)", "Q2 peak V_CE (V)", "bv2 (V)", "below breakdown at P1dB"], table)
     lines += ["", f"Source: {SIGNOFF} (p1db testbench at each point)."]
     return lines
 
@@ -442,15 +509,32 @@ def application_notes(data):
               "for this supply path. A different bond wire or package must be simulated with the LNA. Ground is "
               "taken as an ideal plane, because the extraction contains capacitance only, so emitter inductance "
               "to ground is not included in any figure.",
-              "", "### Input power", "",
-              "The input power must stay below its maximum rating, which lies below the input P1dB at some "
-              "points. Above the rating the stage-1 collector swings past the breakdown of Q1."]
+              "", "### Input power", ""]
+    lines.append(input_power_note(data["p1db"]))
     return lines
+
+
+def input_power_note(p1db):
+    lowest = rating_point(p1db)
+    rating = p1db[lowest]["pin_bv_dbm"]
+    text = "The input power must stay below its maximum rating. "
+    if p1db[lowest]["pin_bv_bound"] == 1:
+        text += ("The rating is a lower bound, because the p1db testbench ended its sweep there without reaching "
+                 "breakdown. Higher input power was not simulated. ")
+    else:
+        text += f"Above it, a stage's collector swings past its breakdown at {point_text(*lowest)}. "
+    over = [end for end in ENDS if rating < p1db[end]["ip1db_dbm"]]
+    if over:
+        text += (f"The rating lies below the input P1dB at {points_text(len(over))}, so the amplifier must not be "
+                 "driven into compression there.")
+    else:
+        text += "The rating lies at or above the input P1dB at every point, so the amplifier compresses below it."
+    return text
 
 
 def sources(data):
     lines = ["| input | written by |", "|---|---|",
-             f"| build/signoff/lna/spec/ (table.md, values.csv, p1db/*/post.log) | {SIGNOFF} |",
+             f"| build/signoff/lna/spec/ (table.md, values.csv, p1db/*/post.log, powerup/*/run.log) | {SIGNOFF} |",
              f"| build/signoff/lna_core/spec/ (table.md, values.csv) | {SIGNOFF_CORE} |"]
     for name, comments in data["records"]["comments"].items():
         text = "<br>".join(comment.replace("|", "/") for comment in comments)

@@ -13,6 +13,7 @@ SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40, 125)
 NOMINAL = {"typ": ("tt", 1.2, 27), "slow": ("ss/wcs", 1.08, -40), "fast": ("ff/bcs", 1.32, 125)}
 ENDS = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPERATURES for vdd in SUPPLIES]
+TYPICAL = ("typ", NOMINAL["typ"][2], NOMINAL["typ"][1])
 SAMPLES = 20
 
 SWEEP_COLUMNS = ["f_ghz", "s11_db", "s21_db", "s22_db", "mu", "s11_model_db", "s21_model_db", "s22_model_db"]
@@ -20,7 +21,9 @@ NF_COLUMNS = ["f_ghz", "nf_db", "nf_model_db"]
 IIP3_COLUMNS = ["corner", "vdd", "temp", "iip3_dbm", "iip3_transistor_dbm", "s21_model_db", "s21_db"]
 COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
 PFSF_COLUMNS = ["corner", "c_mu_ff", "g_m_ms", "r_pi_ohm", "c_pi_ff", "l_fb_nh", "r_lfb_ohm", "c_fb_pf", "r_fb_ohm"]
-P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "pmax_dbm"]
+P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "bv_sweep_v", "pin_bv_dbm",
+              "pin_bv_bound", "soa_margin_db"]
+POWERUP_NAMES = ["power_mw", "ring_mv", "ic1_ma", "ic2_ma"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 COILS = ("l_b", "l_fb", "l_c1", "l_c2")
 
@@ -179,6 +182,8 @@ def read_post_log(path):
     missing = [name for name in P1DB_NAMES if name not in figures]
     if missing:
         raise DatasheetError(f"no {', '.join(missing)}", path)
+    if figures["pin_bv_bound"] not in (0, 1):
+        raise DatasheetError(f"pin_bv_bound is {figures['pin_bv_bound']:g}, not 0 or 1", path)
     return figures
 
 
@@ -192,6 +197,38 @@ def read_p1db(folder, ip1db):
         if ip1db is not None and abs(figures[end]["ip1db_dbm"] - ip1db[where]) > 1e-3:
             raise DatasheetError(f"ip1db_dbm {figures[end]['ip1db_dbm']:g} differs from the values.csv row"
                                  f" ip1db at '{where}' ({ip1db[where]:g}), so it is not from the same run", path)
+    return figures
+
+
+# the printed lines of the deck, not its meas lines, which go on with 'from=' or 'at='
+def read_run_log(path):
+    text = read_text(path)
+    figures = {}
+    for name in POWERUP_NAMES:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise DatasheetError(f"no printed line '{name} = <value>'", path)
+        if len(found) > 1:
+            raise DatasheetError(f"{len(found)} printed lines '{name} = <value>', not one", path)
+        figures[name] = parse_number(found[0], path, name)
+    return figures
+
+
+def same_figure(first, second):
+    return abs(first - second) <= 1e-5 * max(abs(first), abs(second))
+
+
+def read_powerup(folder, power, ring):
+    points = [(TYPICAL, "typ", "typ", "power_mw", power)]
+    points += [(end, end_folder(*end), end_where(*end), "ring_mv", ring) for end in ENDS]
+    figures = {}
+    for point, subfolder, where, figure, row in points:
+        path = Path(folder) / subfolder / "run.log"
+        figures[point] = read_run_log(path)
+        # a run.log left from another run would show currents that the rows never judged
+        if row is not None and not same_figure(figures[point][figure], row[where]):
+            raise DatasheetError(f"{figure} {figures[point][figure]:g} differs from the values.csv value at"
+                                 f" '{where}' ({row[where]:g}), so it is not from the same run", path)
     return figures
 
 
@@ -333,6 +370,7 @@ def read_inputs(root):
         "core_rows": core_rows,
         "core_status": core_status,
         "p1db": read_p1db(signoff / "lna/spec/p1db", rows["ip1db"]),
+        "powerup": read_powerup(signoff / "lna/spec/powerup", rows["power"], rows["stability"]),
         "records": read_records(root / "doc/record"),
         "diagram": read_diagram(root / "README.md"),
         "coils": read_coils(root / "spice/lna.spice"),
