@@ -1,54 +1,77 @@
 CONFIG := signoff/lna.toml
 BENCHES := sp nf tempco tone p1db powerup
 CORNER ?= typ
+SCHEMATIC := build/xschem/lna_core.spice
+LAYOUT := build/layout/lna_core.gds
+EXTRACTED := build/extracted/lna_core.spice
 # the drawn core as extracted; NETLIST=build/xschem/lna_core.spice runs the schematic
-NETLIST ?= build/extracted/lna_core.spice
+NETLIST ?= $(EXTRACTED)
 JOBS ?= 2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 PYTHON ?= python3
 
-.PHONY: netlist typ corners crossings tune pfsf test run clean model record datasheet
+.PHONY: packages netlist typ corners crossings tune pfsf test run clean model record datasheet
+.DELETE_ON_ERROR:
 
-netlist: build/xschem/lna_core.spice
+# pins met
+define PINNED
+import importlib.metadata, sys
+for line in open("requirements.txt"):
+    name, equals, version = line.partition("#")[0].strip().partition("==")
+    if not equals:
+        continue
+    try:
+        installed = importlib.metadata.version(name)
+    except importlib.metadata.PackageNotFoundError:
+        sys.exit(1)
+    if installed != version:
+        sys.exit(1)
+endef
+export PINNED
+
+packages:
+	$(PYTHON) -c "$$PINNED" || $(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
+netlist: $(SCHEMATIC)
 
 # xschem exits 1 without a netlist where HOME has no .xschem
-build/xschem/lna_core.spice: $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+$(SCHEMATIC): $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	mkdir -p build/xschem "$(HOME)/.xschem"
 	$(XSCHEM) -o build/xschem -N lna_core.spice xschem/lna_core.sch
 	grep -q '^\.subckt lna_core ' $@
 	! grep -q 'IS MISSING' $@
 
 # tt at 1.2 V and 27 C alone
-typ: netlist
+typ: packages $(SCHEMATIC) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner typ --at vdd=1.2 --at temp=27 --samples 0 -j $(JOBS) --out build/typ
 
 # each row's supply and temperature ends and its mismatch samples, at one corner
-corners: netlist
+corners: packages $(SCHEMATIC) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/corners/$(CORNER)
 
-crossings: core
+crossings: packages $(NETLIST)
 	$(PYTHON) -m sweeps.crossings --netlist $(NETLIST)
 
 # the search behind R_FB, C_in, C_12, C_M and the coils; rewrites doc/tune.txt
-tune: netlist
+tune: packages $(SCHEMATIC)
 	$(PYTHON) -m sweeps.tune > build/tune.txt
 	mv build/tune.txt doc/tune.txt
 	cat doc/tune.txt
 
-pfsf: netlist
+pfsf: packages $(SCHEMATIC)
 	$(PYTHON) -m sweeps.pfsf > build/pfsf-sweep.txt
 	mv build/pfsf-sweep.txt doc/pfsf-sweep.txt
 	cat doc/pfsf-sweep.txt
 
 # pytest, then the whole sign-off of the drawn core and of the LNA
-test: core
+test: packages core
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lna_core.toml | tee build/signoff-lna_core.log
 	signoff run $(CONFIG) | tee build/signoff-lna.log
 	tail -n 1 build/signoff-lna_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff-lna.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-run: core
+run: packages core
 	signoff run $(CONFIG)
 
 clean:
@@ -56,41 +79,52 @@ clean:
 
 # drawn core
 MAGIC_IHP := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := $(filter-out layout/drc.tcl layout/picture.py,$(wildcard layout/*.tcl layout/*.py))
 
 .PHONY: core core-layout core-png
 
-core-layout:
-	mkdir -p build/layout
+# The kit's PCell library writes and deletes NAME_pre.py in the temporary folder, so KLayout runs get a
+# folder of their own, or a run in another checkout on the same machine can delete the file under them.
+$(LAYOUT) core-png: export TMPDIR := $(CURDIR)/build/tmp
+
+$(LAYOUT): $(LAYOUT_SOURCES)
+	mkdir -p build/layout "$$TMPDIR"
 	$(MAGIC_IHP) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1 || true
 	grep -q '^lna_core written$$' build/layout/lna_core.log || { tail -n 20 build/layout/lna_core.log; exit 1; }
 	grep '^lna_core:' build/layout/lna_core.log
-	klayout -b -r layout/extblock.py -rd gds=build/layout/lna_core.gds
+	klayout -b -r layout/extblock.py -rd gds=$@
 
-core: netlist core-layout
+core-layout: $(LAYOUT)
+
+# Magic's DRC, then extraction and LVS
+$(EXTRACTED): $(LAYOUT) $(SCHEMATIC) layout/drc.tcl signoff/lna_core.toml signoff/lna_core.limits.toml
 	$(MAGIC_IHP) layout/drc.tcl < /dev/null > build/layout/drc.log 2>&1 || true
 	grep '^DRC' build/layout/drc.log
 	grep -q '^DRC clean' build/layout/drc.log
 	signoff extract signoff/lna_core.toml lna_core
 
-core-png: core-layout
-	klayout -zz -r layout/picture.py -rd gds=build/layout/lna_core.gds -rd png=build/layout/lna_core.png \
+core: $(EXTRACTED)
+
+core-png: $(LAYOUT)
+	mkdir -p "$$TMPDIR"
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=build/layout/lna_core.png \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 	mv build/layout/lna_core.png doc/lna_core.png
 
 # the p1db compression step against a 1 us hold at each of the 12 points
 .PHONY: settled
-settled: core
+settled: packages $(NETLIST)
 	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled
 
 # the model bench at typical: block simulations, the model and the transistors side by side
-model: netlist core-layout
+model: packages $(SCHEMATIC) $(LAYOUT)
 	signoff sim $(CONFIG) model --corner typ --out build/model
 	$(PYTHON) -m model.report build/model/spec/model/typ/model.json
 
 # S21 and NF over frequency at each corner, IIP3 at the 12 points, PFSF values and the compression curve
-record: core
+record: packages $(NETLIST)
 	$(PYTHON) -m model.record --netlist $(NETLIST) --out doc/record --build build/record
 
 # from the last signoff run of the LNA and the record
-datasheet:
+datasheet: packages
 	$(PYTHON) -m datasheet
