@@ -24,15 +24,23 @@ rsrc src rfin 50
 rload rfout 0 50
 xlna rfin rfout vdd 0 iref1 iref2 lna
 
+* breakdown sweep source on the coils' supply ends, tied on only for the dc analysis so that the
+* collector feed resistors stay out of the sweep
+vcoil coil 0 0
+rcoil1 coil xlna.vc1 1e12
+rcoil2 coil xlna.vc2 1e12
+
 .control
 save v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
 + v(iref1) v(xlna.xcore.b1) v(iref2) v(xlna.xcore.b2)
 
-* stage breakdown with the base networks as drawn: the supply sweep moves both collectors through
-* their coils while the references stay fixed; drive is the drop across each base feed, so it
-* takes the sign of the base current
+* stage breakdown with the base networks as drawn: the coils' supply ends are swept from their own
+* source while the references stay fixed; drive is the drop across each base feed, so it takes the
+* sign of the base current
 * the sweep stops at 2.2 V because beyond it the runaway current at the fast corner stalls the solver
-dc vsup 0.8 2.2 0.01
+alter rcoil1 = 1m
+alter rcoil2 = 1m
+dc vcoil 0.8 2.2 0.01
 let vce1 = v(xlna.c1)
 let vce2 = v(xlna.c2) - v(xlna.xcore.e2)
 let drive1 = v(iref1) - v(xlna.xcore.b1)
@@ -40,6 +48,8 @@ let drive2 = v(iref2) - v(xlna.xcore.b2)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db_bv.dat vce1 drive1 vce2 drive2
+alter rcoil1 = 1e12
+alter rcoil2 = 1e12
 
 let stop = 22 * step
 tran 1p $&stop 0 4p

@@ -10,21 +10,23 @@ set qr1_nx 2
 set qr2_nx 1
 
 # MIM sides, um
-set cin_w 41
+set cin_w 48
 set cfb_w 30
 set cfb_count 4
-set c12_w 15
-set cm_w 38
+set c12_w 16
+set cm_w 46
 set cf_w 17
 set cr1_w 30
 set cr2_w 30
 set cu_w 36
 set cd_w 58
 set cd_count 4
+set cv_w 30
+set cv_count 4
 
 # resistor widths and lengths, um
 set rfb_w 10
-set rfb_l 2.02
+set rfb_l 1.88
 set re_w 10
 set re_l 1
 set re_count 4
@@ -44,6 +46,10 @@ set re2_w 1
 set re2_l 1.9
 set rd_w 30
 set rd_l 0.5
+set rc1_w 10
+set rc1_l 4.7
+set rc2_w 20
+set rc2_l 2
 
 # floorplan, um
 set tie_gap 2.0
@@ -528,8 +534,36 @@ set bus_left $cfb_left
 set bus_right [expr {max([lindex $cm_plate 2] + 4.0, [lindex $cu_plate 2])}]
 rect m5 $bus_left $bus_bottom $bus_right $bus_top
 
+# collector feeds: C_V1 hung from the bus at the right edge, C_V2 below it, bottom
+# plates joined to the bus on metal5; R_C1 and R_C2 under C_U, fed from its spine
+lassign [mim_size $cv_w $cv_count] cv_size -
+set cv_x [expr {$bus_right - $cv_size / 2.0}]
+set cv1_y [expr {$bus_bottom + 0.5 - $cv_size / 2.0}]
+set cv2_y [expr {$cv1_y - $cv_size - 3.0}]
+set cv1_plate [place_mim $cv_w $cv_x $cv1_y $cv_count]
+set cv2_plate [place_mim $cv_w $cv_x $cv2_y $cv_count]
+rect m5 [lindex $cv2_plate 0] [lindex $cv2_plate 3] [lindex $cv2_plate 2] [lindex $cv1_plate 1]
+
+proc collector_feed {width length x y spine_x vc_x} {
+    global half
+    lassign [place_resistor rppd $width $length $x $y 1] low high
+    set pad [head_pad $low left 3.0]
+    lassign [pad_end $pad left 2.0] x1 y1 x2 y2
+    stack 1 7 $x1 $y1 $x2 $y2
+    rect m7 [expr {$spine_x - $half}] [expr {$y - $half}] $x2 [expr {$y + $half}]
+    set pad [head_pad $high right 3.0]
+    lassign [pad_end $pad right 2.0] x1 y1 x2 y2
+    stack 1 7 $x1 $y1 $x2 $y2
+    rect m7 $x1 [expr {$y - $half}] $vc_x [expr {$y + $half}]
+}
+set rc_x [expr {([lindex $cu_plate 2] + [lindex $cv1_plate 0]) / 2.0}]
+set rc1_y [expr {[lindex $cu_plate 1] - 12.0}]
+rect m7 [expr {$cu_x - $half}] $cv2_y [expr {$cu_x + $half}] $cd_y
+collector_feed $rc1_w $rc1_l $rc_x $rc1_y $cu_x $cv_x
+collector_feed $rc2_w $rc2_l $rc_x $cv2_y $cu_x $cv_x
+
 # top ground bus, with the rails up to it
-set top_bus [expr {max($cfb_top, $q1(top), $q2(top)) + 6.0}]
+set top_bus [expr {max($cfb_top, $q1(top), $q2(top), [lindex $cf_plate 3]) + 6.0}]
 set iref1_y [expr {$top_bus - 2.0}]
 set iref2_y [expr {$top_bus - 4.0}]
 foreach name {q1 q2} {
@@ -626,11 +660,13 @@ text fb m1 [expr {([lindex $fb_pin 0] + [lindex $fb_pin 2]) / 2.0}] [expr {[lind
 strap_pin c1 q1 collector
 strap_pin c2 q2 collector
 text out m5 $out_x 0
+text vc1 m7 $cv_x $cv1_y
+text vc2 m7 $cv_x $cv2_y
 strap_pin b1 q1 base
 strap_pin b2 q2 base
 text e2 m4 $spine_x [expr {$q2(bottom) + 1.0}]
 set order 1
-foreach name {vdd gnd iref1 iref2 inb fb c1 c2 out b1 b2 e2} {
+foreach name {vdd gnd iref1 iref2 inb fb c1 c2 out vc1 vc2 b1 b2 e2} {
     findlabel $name
     port make $order
     incr order

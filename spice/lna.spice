@@ -3,23 +3,23 @@
 
 * coils, outside the drawn core
 * noise and input match with C_in and C_pi
-.param l_b=0.56n
-* parallel resonance with 90 fF of C_mu at 8.7 GHz, series resonance with C_FB at 1.1 GHz
-.param l_fb=3.78n
-* stage-1 tank with the interstage load
-.param l_c1=1.33n
-* shunt arm of the output L-match with C_M
-.param l_c2=1.62n
+.param l_b=0.53n
+* parallel resonance with 93 fF of C_mu at 8.7 GHz, series resonance with C_FB at 1.1 GHz
+.param l_fb=3.66n
+* stage-1 tank with the interstage load, fed from R_C1 and C_V1 in the core
+.param l_c1=1.29n
+* shunt arm of the output L-match with C_M, fed from R_C2 and C_V2 in the core
+.param l_c2=1.13n
 
 .subckt lna rfin rfout vdd gnd iref1 iref2
 
 * input stage
 xlb rfin inb gnd coil l={l_b}
 xlfb fb c1 gnd coil l={l_fb}
-xlc1 vdd c1 gnd coil l={l_c1}
+xlc1 vc1 c1 gnd coil l={l_c1}
 
 * output stage
-xlc2 vdd c2 gnd coil l={l_c2}
+xlc2 vc2 c2 gnd coil l={l_c2}
 
-xcore vdd gnd iref1 iref2 inb fb c1 c2 rfout lna_core
+xcore vdd gnd iref1 iref2 inb fb c1 c2 rfout vc1 vc2 lna_core
 .ends lna

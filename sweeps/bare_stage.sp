@@ -12,12 +12,16 @@ bref2o vdd iref2o i=100u*(temper+273.15)/300.15
 cdec vdd dm 20p
 rdec dm 0 6.7
 cdu vdd 0 2p
+* the collector feed resistors and their decoupling as in the core
+xrc1 vdd vc1 0 rppd w=10e-6 l=4.7e-6 m=1 b=0
+xcv1 vc1 0 cap_cmim w=30e-6 l=30e-6 m=4
+xrc1o vdd vc1o 0 rppd w=10e-6 l=4.7e-6 m=1 b=0
 
 * input view: probe at b1, collector on L_C1
 xbias iref1 iref2 b1 b2 0 lna_bias
 rb2 b2 0 10k
 xin inb b1 c1 fb 0 lna_in
-xlc1 vdd c1 0 coil l={l_c1}
+xlc1 vc1 c1 0 coil l={l_c1}
 .if (pfsf == 1)
 xlfb fb c1 0 coil l={l_fb}
 .endif
@@ -29,7 +33,7 @@ rb2o b2o 0 10k
 xino inbo b1o c1o fbo 0 lna_in
 rsrc rfin 0 50
 xlb rfin inbo 0 coil l={l_b}
-lchoke vdd c1o 1m
+lchoke vc1o c1o 1m
 .if (pfsf == 1)
 xlfbo fbo c1o 0 coil l={l_fb}
 .endif

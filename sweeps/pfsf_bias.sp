@@ -9,9 +9,12 @@ bref2 vdd iref2 i=100u*(temper+273.15)/300.15
 xbias iref1 iref2 bias1 bias2 0 lna_bias
 rbias2 bias2 0 10k
 
+* the collector feed resistor as in the core sets V_CE1
+xrc1 vdd vc1 0 rppd w=10e-6 l=4.7e-6 m=1 b=0
+
 * bias tees keep the mirror and the collector feed out of the measured y-parameters
 lfeed1 bias1 b1 1m
-lfeed2 vdd c1 1m
+lfeed2 vc1 c1 1m
 cport1 p1 b1 1
 cport2 p2 c1 1
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50

@@ -14,6 +14,8 @@ C {iopin.sym} -360 -110 0 0 {name=p6 lab=fb}
 C {iopin.sym} -360 -80 0 0 {name=p7 lab=c1}
 C {iopin.sym} -360 -50 0 0 {name=p8 lab=c2}
 C {opin.sym} -360 -20 0 0 {name=p9 lab=out}
+C {iopin.sym} -360 10 0 0 {name=p10 lab=vc1}
+C {iopin.sym} -360 40 0 0 {name=p11 lab=vc2}
 C {lna_in.sym} 0 0 0 0 {name=xin}
 C {lna_out.sym} 420 0 0 0 {name=xout}
 C {lna_bias.sym} 210 280 0 0 {name=xbias}
@@ -82,3 +84,56 @@ N 1000 170 1000 210 {lab=dm}
 C {lab_pin.sym} 1000 190 0 0 {name=l26 sig_type=std_logic lab=dm}
 T {20 pF damped by 6.7 ohm,
 near sqrt(1 nH / 20 pF)} 940 330 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1250 0 0 0 {name=rc1
+w=10e-6
+l=4.7e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 1250 -30 1250 -50 {lab=vdd}
+C {lab_pin.sym} 1250 -50 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 1250 30 1250 50 {lab=vc1}
+C {lab_pin.sym} 1250 50 0 0 {name=l29 sig_type=std_logic lab=vc1}
+T {R_C1 130 ohm: drops V_CE1 by I_C1 R_C1,
+0.4 V hot where bv1 is lowest;
+10 um wide for 4.4 mA} 1190 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 140 0 0 {name=cv1
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=4
+spiceprefix=X}
+N 1250 110 1250 90 {lab=vc1}
+C {lab_pin.sym} 1250 90 0 0 {name=l30 sig_type=std_logic lab=vc1}
+N 1250 170 1250 190 {lab=gnd}
+C {lab_pin.sym} 1250 190 0 0 {name=l31 sig_type=std_logic lab=gnd}
+T {5.4 pF: RF ground at the
+supply end of L_C1} 1190 210 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=rc2
+w=20e-6
+l=2e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+N 1500 -30 1500 -50 {lab=vdd}
+C {lab_pin.sym} 1500 -50 0 0 {name=l32 sig_type=std_logic lab=vdd}
+N 1500 30 1500 50 {lab=vc2}
+C {lab_pin.sym} 1500 50 0 0 {name=l33 sig_type=std_logic lab=vc2}
+T {R_C2 30 ohm: 0.25 V off V_CE2 hot;
+20 um wide for 10 mA} 1440 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 140 0 0 {name=cv2
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=4
+spiceprefix=X}
+N 1500 110 1500 90 {lab=vc2}
+C {lab_pin.sym} 1500 90 0 0 {name=l34 sig_type=std_logic lab=vc2}
+N 1500 170 1500 190 {lab=gnd}
+C {lab_pin.sym} 1500 190 0 0 {name=l35 sig_type=std_logic lab=gnd}
+T {5.4 pF: RF ground at the
+supply end of L_C2} 1440 210 0 0 0.25 0.25 {}

@@ -106,8 +106,8 @@ T {8.2 ohm: gm R_E near 2 for
 linearity and mirror matching} 1140 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=c12
 model=cap_cmim
-w=15e-6
-l=15e-6
+w=16e-6
+l=16e-6
 m=1
 spiceprefix=X}
 N 0 10 0 -10 {lab=c1}
@@ -118,8 +118,8 @@ T {interstage coupling, sets the
 stage-1 tank with L_C1} -60 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 300 40 0 0 {name=cm
 model=cap_cmim
-w=38e-6
-l=38e-6
+w=46e-6
+l=46e-6
 m=1
 spiceprefix=X}
 N 300 10 300 -10 {lab=c2}

@@ -1,6 +1,6 @@
 # Stage breakdown with the base networks as drawn
 
-The p1db bench prints the breakdown of each stage (bv1_v, bv2_v) beside the peak V_CE of the compression step. Before its transient, the bench sweeps the supply from 0.8 to 2.2 V in a `dc` analysis. The references are current sources, so only the collectors move, each through its coil, while the mirrors, ballasts and reference nodes stay as drawn. Each stage's base is fed from its reference node through its ballast (R_B1, R_B2), so the drop from iref1 to b1 (and from iref2 to b2) has the sign of the stage's DC base current. Both nodes are labelled in the core's top cell, and no device current is needed.
+The p1db bench prints the breakdown of each stage (bv1_v, bv2_v) beside the peak V_CE of the compression step. Before its transient, the bench sweeps the coils' supply ends (vc1, vc2) from 0.8 to 2.2 V in a `dc` analysis, from a source of its own that is tied to them through 1 mohm for that analysis alone and through 1 Tohm in the transient. The collector feed resistors R_C1 and R_C2 are therefore out of the sweep. Through them, Q1 at slow, 125 C would reverse only above 2.29 V at the supply (design review, finding 19), past the end of the sweep. The references are current sources, so only the collectors move, each through its coil, while the mirrors, ballasts and reference nodes stay as drawn. The post prints bv_sweep_v, the highest V_CE that the sweep reached. Each stage's base is fed from its reference node through its ballast (R_B1, R_B2), so the drop from iref1 to b1 (and from iref2 to b2) has the sign of the stage's DC base current. Both nodes are labelled in the core's top cell, and no device current is needed.
 
 ## Criterion
 
@@ -25,6 +25,8 @@ The percentages are the rise above the Early line. Q1's collector current double
 
 The sweep ends at 2.2 V. Beyond it, the runaway current at the fast corner stalls the solver and voids the run. Every corner reverses below 1.8 V, and the post fails when a stage does not reverse within the sweep or has no forward base current at its start.
 
-## Maximum input power
+## Input power at breakdown
 
-pmax_dbm is the input power of the last step before the first step in which either stage's peak V_CE reaches its breakdown. Peaks are taken over the whole step, including its settling. When no step reaches breakdown, pmax_dbm is the last step of the sweep (-10 dBm), which is then a lower bound. When the reference step already reaches it, the post fails.
+pin_bv_dbm is the input power at which either stage's peak V_CE first reaches its breakdown, interpolated linearly in dB between the two steps around the crossing. Peaks are taken over the whole step, including its settling. When no step reaches breakdown, pin_bv_dbm is the last step of the sweep (-10 dBm), the post says that it is a lower bound and prints pin_bv_bound = 1. When the reference step already reaches it, the post fails. soa_margin_db is pin_bv_dbm less ip1db_dbm, so a positive margin means that both stages compress before either reaches breakdown.
+
+The figures in the Curves section come from the sweep of the supply before the collector feeds were added, when the supply and the coils' supply ends were one net behind the bond wire. Sweeping vc1 and vc2 gives the same bv1_v and bv2_v within 1 mV (1.477 and 1.513 V at fast, 125 C, in a hand run of the bench's dc analysis on the schematic with its wire loads).
