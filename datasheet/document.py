@@ -97,7 +97,9 @@ def description(data):
         f"stages' breakdown at this supply ({span_text(breakdowns, 2, 'V')} with the base networks as drawn). The input stage is stabilised and neutralised by passive "
         "frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose "
         "parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT "
-        "reference. The four coils are placed outside the drawn core.",
+        "reference, and its collector is fed from vdd through a resistor (R_C1, R_C2) to the decoupled supply end "
+        "of its coil, which lowers V_CE most where the bias current is highest and the breakdown lowest. The four "
+        "coils are placed outside the drawn core.",
     ]
 
 
@@ -110,8 +112,8 @@ def block_diagram(data, out):
         "",
         f"![drawn core]({image})",
         "",
-        "The drawn core (lna_core) contains both HBT stages, the PFSF and shunt parts, the bias mirrors and the "
-        "damped supply decoupling. Its picture is made from the drawn layout by `make core-png`.",
+        "The drawn core (lna_core) contains both HBT stages, the PFSF and shunt parts, the bias mirrors, the "
+        "collector feed resistors with their decoupling, and the damped supply decoupling. Its picture is made from the drawn layout by `make core-png`.",
     ]
 
 
@@ -127,9 +129,11 @@ def pins():
     core = [
         ("inb", "L_B from rfin. C_in leads on to the stage-1 base (b1)."),
         ("fb", "L_FB to c1. The PFSF branch reaches it from b1 through C_FB and R_FB."),
-        ("c1", "Stage-1 collector. L_C1 to vdd and L_FB to fb."),
-        ("c2", "Stage-2 collector. L_C2 to vdd."),
+        ("c1", "Stage-1 collector. L_C1 to vc1 and L_FB to fb."),
+        ("c2", "Stage-2 collector. L_C2 to vc2."),
         ("out", "Output side of C_M, tied to rfout."),
+        ("vc1", "Supply end of L_C1, fed from vdd through R_C1 and decoupled to gnd inside the core."),
+        ("vc2", "Supply end of L_C2, fed from vdd through R_C2 and decoupled to gnd inside the core."),
     ]
     lines = ["### Pins of the LNA", ""]
     lines += markdown_table(["pin", "type", "description"], lna)
@@ -480,8 +484,8 @@ def application_notes(data):
     coils = data["coils"]
     places = {"l_b": ("L_B", "rfin to inb", "noise and input match with C_in and C_pi"),
               "l_fb": ("L_FB", "fb to c1", "PFSF branch, f_par with C_mu and f_ser with C_FB"),
-              "l_c1": ("L_C1", "vdd to c1", "stage-1 tank with the interstage load"),
-              "l_c2": ("L_C2", "vdd to c2", "shunt arm of the output L-match with C_M")}
+              "l_c1": ("L_C1", "vc1 to c1", "stage-1 tank with the interstage load"),
+              "l_c2": ("L_C2", "vc2 to c2", "shunt arm of the output L-match with C_M")}
     table = []
     for name, (symbol, between, role) in places.items():
         inductance = coils[name]
@@ -505,8 +509,8 @@ def application_notes(data):
               "PTAT references, and none with a reference of another temperature law.",
               "", "### Supply and ground", "",
               f"Every testbench feeds vdd through a bond wire of {wire * 1e9:g} nH and {wire_loss:g} ohm. vdd is "
-              "not an RF ground behind it at 8.7 GHz, and both collector coils return to it, so the figures hold "
-              "for this supply path. A different bond wire or package must be simulated with the LNA. Ground is "
+              "not an RF ground behind it at 8.7 GHz. The collector coils return to vc1 and vc2, which are decoupled "
+              "inside the core and fed from vdd through R_C1 and R_C2, and the figures hold for this supply path. A different bond wire or package must be simulated with the LNA. Ground is "
               "taken as an ideal plane, because the extraction contains capacitance only, so emitter inductance "
               "to ground is not included in any figure.",
               "", "### Input power", ""]

@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Breakdown under swing: open-base breakdown is 1.59 V at tt, 27 C and 1.38 V at bcs, 125 C, and a stage-1 voltage gain of 18 swings c1 to 1.75 V at 1.32 V and 125 C.
      - costs margin
      - R_B2 is 584 ohm. Peak V_CE is judged against each stage's breakdown with its real base network (finding 13).
-     - vce1_peak_v, vce2_peak_v, bv1_v, bv2_v and pmax_dbm from p1db at every point (finding 13).
+     - vce1_peak_v, vce2_peak_v, bv1_v, bv2_v and pin_bv_dbm from p1db at every point (findings 13 and 23).
    * - 6
      - Supply tank rings at power-up: 20 to 200 pF of undamped decoupling behind 1 nH and 0.5 ohm peaks vdd at 1.71 to 2.07 V, and a ring judged only at rfout is attenuated.
      - costs margin
@@ -92,8 +92,8 @@ The first circuit was reviewed again before the core was drawn. Unless another r
    * - 13
      - Breakdown was listed, not judged: peak V_CE reached 2.04 V at the compression step at fast, 125 C, 1.32 V, against an open-base figure of 1.38 V.
      - costs margin
-     - The p1db bench sweeps the collectors with the base networks as drawn and prints each stage's breakdown where its base current reverses (bv1_v, bv2_v: 1.48 to 1.74 V and 1.51 to 1.76 V), the peak V_CE of each stage at the compression step, and pmax_dbm, the largest input power below both. At 4 of the 12 points the compression step lies above Q1's breakdown (worst at fast, 125 C, 1.32 V: 1.85 V against 1.48 V, pmax -27 dBm). An inductively loaded stage at 1.32 V has 0.16 V of swing under that figure, so this is listed in signoff/pending as a limit of the topology for the datasheet's maximum ratings, not mended.
-     - vce1_peak_v, vce2_peak_v, bv1_v, bv2_v and pmax_dbm printed by p1db at every point; doc/notes/stage-breakdown-criterion.md.
+     - The p1db bench sweeps the collectors with the base networks as drawn and prints each stage's breakdown where its base current reverses (bv1_v, bv2_v: 1.48 to 1.74 V and 1.51 to 1.76 V), the peak V_CE of each stage at the compression step, and pmax_dbm, the largest input power below both. At 4 of the 12 points the compression step lies above Q1's breakdown (worst at fast, 125 C, 1.32 V: 1.85 V against 1.48 V, pmax -27 dBm). An inductively loaded stage at 1.32 V had 0.16 V of swing under that figure. This stood in signoff/pending until the collector feeds of finding 23 mended it, and pmax_dbm gave way to pin_bv_dbm.
+     - vce1_peak_v, vce2_peak_v, bv1_v, bv2_v and pin_bv_dbm printed by p1db at every point, and the rows of finding 23; doc/notes/stage-breakdown-criterion.md.
    * - 14
      - The drawn core would have run no DRC or LVS, because kind models holds no drc, lvs or pex, and a ballast slip moves no row.
      - blocks DRC, LVS and the layout fault
@@ -120,3 +120,52 @@ The first circuit was reviewed again before the core was drawn. Unless another r
      - A firmer RF ground was tried (undamped MIM from 2 to 10.8 pF), which gained 0.05 dB of S21 and was not taken (doc/notes/vdd-rf-ground.md). The model carries the bond wire, both decoupling branches and the shared vdd, the coils' loss and end capacitance, CJCP and r_b of each array, every drawn MIM, rppd and rsil at the corner's value, and the extracted wiring and plate loads (doc/model.md).
      - the model's network test ``tests/test_model.py::test_supply_impedance_seen_by_the_coils`` (vdd at 4.4 - j3.2 ohm at 8.7 GHz through the model's network, against the hand formula), and row model_s21 at typ, slow and fast: 0.064 dB at worst (slow).
 
+Review of the signed-off core, before the release and the enable
+-----------------------------------------------------------------
+
+The signed-off core was reviewed again before the release and the enable, with the plan's new sections on the large-signal safe operating area, power-down and views. Unless another run is named, the figures below come from the whole ``signoff run signoff/lna.toml`` on the extracted core after the collector feeds were added (R_C1 130 ohm and R_C2 30 ohm of rppd, each supply end decoupled by 5.4 pF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 34
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 19
+     - The breakdown sweep could not reach a reversal through a collector feed resistor: sweeping the supply, Q1 at slow, 125 C would reverse only at 2.29 V with 110 ohm drawn, past the sweep's 2.2 V end.
+     - blocks ip1db, soa_input and soa_margin
+     - The p1db bench's dc analysis drives the coils' supply ends (vc1, vc2) from a source of its own, tied to them through 1 mohm for that analysis and through 1 Tohm in the transient, so R_C1 and R_C2 are out of the sweep. The post prints bv_sweep_v, the highest V_CE that the sweep reached.
+     - bv1_v, bv2_v and bv_sweep_v printed by p1db at every point (bv1 1.477 to 1.741 V, bv2 1.513 to 1.759 V, each sweep reaching 1.89 to 2.13 V); doc/notes/stage-breakdown-criterion.md.
+   * - 20
+     - A lower stage-1 tank resistance cannot close the margin, because stage 2 compresses first and sets c1's swing at IP1dB: the margin stays at -9.7 dB at fast, 125 C, 1.32 V whatever G1.
+     - blocks soa_margin if chosen
+     - Not taken. Both stages have feed resistors instead.
+     - row soa_margin at every point (worst SOAMARGIN).
+   * - 21
+     - A turn-on judged against its own final value passes an amplifier that ends up off.
+     - cosmetic
+     - With the enable, whose t_on and t_off are to be judged against the same deck's run with en held high.
+     - with the enable.
+   * - 22
+     - A LEF written from the layout would publish b1, b2 and e2 as pins.
+     - cosmetic here
+     - With the enable and the LEF abstract: b1, b2 and e2 are to stay labels.
+     - with the enable.
+   * - 23
+     - The input rating lay below the specification's compression point: at 4 of the 12 points the compression step drove Q1 above bv1, worst at fast, 125 C, 1.32 V (1.85 V against 1.48 V at -17 dBm), where Q1 reached breakdown at -26.9 dBm, 9.7 dB below its IP1dB.
+     - blocks the release
+     - A collector feed resistor of rppd on each stage, from vdd to the coil's supply end, which is decoupled to gnd by 5.4 pF inside the core (R_C1 130 ohm, 10 um wide; R_C2 30 ohm, 20 um wide). The PTAT bias makes the drop largest where bv is lowest: 0.40 V on Q1 at fast, 125 C. L_FB was recomputed for the 3 % larger C_mu and the match was retuned (doc/notes/collector-feed-retune.md). Two rows of the project's own judge the result at every point.
+     - rows soa_input (worst SOAINPUT) and soa_margin (worst SOAMARGIN); ``make settled`` (doc/settled-compression.txt); mu from 1 MHz in doc/notes/mu-from-1-mhz.md.
+   * - 24
+     - ``make typ`` on a fresh clone stopped at the missing layout, and the Python packages came only from .ci/run.
+     - blocks the first use
+     - The netlist, the layout and the extraction are file targets built from their sources, every simulating target depends on the ones that it reads, and ``make packages`` installs the pins of requirements.txt where they are missing. typ and test depend on it.
+     - a fresh clone with an empty HOME running ``make typ`` to its end (FRESHTYP).
+   * - 25
+     - No circuit fault was caught through the model, and the model took its temperature apart from the header that it simulates.
+     - blocks a planted fault of the specification
+     - tests/cases/c12_slip.patch draws C_12 with 6 um plates instead of 16 um in the schematic and the layout, and row model_gain (the model's S21 at least 15 dB at every corner) catches it. The model reads .temp from its header and fails where a temperature given beside it disagrees.
+     - the fault in signoff/lna.toml (at typ in a hand run of the model bench under the patch, the model gives 7.22 dB against the transistors' 7.19 dB); tests/test_model.py::test_given_temperature_against_the_header_fails and test_header_without_temperature_fails.

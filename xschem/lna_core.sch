@@ -123,7 +123,7 @@ N 1500 -30 1500 -50 {lab=vdd}
 C {lab_pin.sym} 1500 -50 0 0 {name=l32 sig_type=std_logic lab=vdd}
 N 1500 30 1500 50 {lab=vc2}
 C {lab_pin.sym} 1500 50 0 0 {name=l33 sig_type=std_logic lab=vc2}
-T {R_C2 30 ohm: 0.25 V off V_CE2 hot;
+T {R_C2 30 ohm: 0.22 V off V_CE2 hot;
 20 um wide for 10 mA} 1440 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 140 0 0 {name=cv2
 model=cap_cmim

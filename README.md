@@ -1,10 +1,12 @@
 # dockradar-lna
 
-dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel of an X-band radar sensor in IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C. Both stages are single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the device's breakdown near 1.6 V. The input stage is stabilised and neutralised by passive frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT reference. The four coils are lumped models (Q of 12 at 8.7 GHz) outside the core.
+dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel of an X-band radar sensor in IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C. Both stages are single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the device's breakdown near 1.6 V. The input stage is stabilised and neutralised by passive frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT reference. Each stage's collector is fed from vdd through an rppd resistor (R_C1, R_C2) to the supply end of its coil (vc1, vc2), which is decoupled inside the core, so that V_CE drops by I_C R_C, most where the PTAT bias is highest and the breakdown lowest. Both stages then compress before either reaches breakdown. The four coils are lumped models (Q of 12 at 8.7 GHz) outside the core.
 
 ```
  vdd ────────┬───────────────────────┬──────────────────────┐
-             L_C1                    L_C2                   decoupling
+             R_C1                    R_C2                   decoupling
+             vc1 ─ C_V1 to gnd       vc2 ─ C_V2 to gnd
+             L_C1                    L_C2
  rfin ── L_B ─ inb ─ C_in ─ b1 ─┐    │             ┌─ c2 ─ C_M ─ rfout (50 ohm)
                                 Q1 ─ c1 ─ C_12 ─ b2 ─ Q2
        PFSF: b1 ─ C_FB ─ R_FB ─ fb ─ L_FB ─ c1     │   shunt: b2 ─ R_F ─ C_F ─ c2

@@ -46,11 +46,11 @@ From `make record` (doc/record/), model against the extracted transistors at the
 
 | corner | S21 at 8.7 GHz, transistors / model | largest S21 difference, 1 to 20 GHz | NF at 8.7 GHz, transistors / model | IIP3, transistors / model |
 |---|---|---|---|---|
-| typ (tt, 1.2 V, 27 C) | 20.34 / 20.40 dB | 0.10 dB | 2.14 / 2.02 dB | -11.35 / -11.53 dBm |
-| slow (ss, 1.08 V, -40 C) | 18.79 / 18.85 dB | 0.13 dB | 1.86 / 1.71 dB | -11.96 / -12.19 dBm |
-| fast (ff, 1.32 V, 125 C) | 21.67 / 21.72 dB | 0.07 dB | 2.55 / 2.44 dB | -10.12 / -10.13 dBm |
+| typ (tt, 1.2 V, 27 C) | 20.57 / 20.63 dB | 0.13 dB | 2.15 / 2.02 dB | -13.68 / -13.49 dBm |
+| slow (ss, 1.08 V, -40 C) | 19.05 / 19.12 dB | 0.17 dB | 1.86 / 1.71 dB | -14.59 / -14.52 dBm |
+| fast (ff, 1.32 V, 125 C) | 21.77 / 21.82 dB | 0.11 dB | 2.58 / 2.45 dB | -12.29 / -11.84 dBm |
 
-The largest S21 difference over the whole sweep lies at 0.1 GHz (0.76 dB at typ, 1.42 dB at slow), where the gain is near -65 dB and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv the model's IIP3 lies between 0.31 dB below and 0.17 dB above the transistors' (doc/notes/model-iip3.md).
+The largest S21 difference over the whole sweep lies at 0.1 GHz (0.26 dB at typ, 0.33 dB at slow), where the gain is far below its in-band value and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv the model's IIP3 lies between 0.03 and 1.27 dB above the transistors' (doc/notes/model-iip3.md). The difference stays under 0.21 dB at -40 C and grows at 125 C, most at 1.08 V (1.27 dB at slow, 1.01 dB at typ, 0.87 dB at fast), where the collector feeds leave Q1's base-collector junction forward biased at its operating point (by 76 mV at slow, 47 mV at typ and 9 mV at fast, from the model bench's operating point). At 125 C that junction conducts far more than at -40 C, where slow, 1.08 V has Q1 forward by 46 mV with the model within 0.07 dB. The collector voltage's own nonlinearity, which the model leaves out, then adds to the transistors' third order.
 
 `make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In one run of `make model` the model took 0.10 s and the transistor AC run 0.33 s, a ratio of 0.30. Both times are wall time on one thread, and the transistor run includes ngspice loading the kit.
 

@@ -1,16 +1,34 @@
 # Compression above the stage-1 breakdown at 1.32 V
 
-With R_B1 at 540 ohm and the retune on the first extraction's loads, the p1db bench compresses every one of the 12 points between -21.73 and -16.82 dBm, and the settled-compression record holds each compression step within 0.004 dB of a 1 us hold. At four points, though, Q1's peak V_CE in the compression step lies above its breakdown with the base network as drawn (the V_CE at which its base current reverses).
+## Failure
 
-| corner | vdd | temp | ip1db | vce1 peak | bv1 | vce2 peak | bv2 | pmax |
+Before the collector feeds, the coils' supply ends sat on the supply, so each stage's collector sat near vdd, and its base current reversed only 0.16 to 0.42 V above the 1.32 V end while the stage-1 tank swung c1 by 0.3 to 0.65 V at compression. At 4 of the 12 points the compression step drove Q1 above its breakdown with the base network as drawn, and at fast, 125 C, 1.32 V Q2 as well. Worst there, Q1 peaked at 1.85 V against bv1 of 1.48 V, and the input power at which it first reached bv1 (pin_bv_dbm) was 9.7 dB below the input P1dB.
+
+## Fix
+
+A collector feed resistor of rppd on each stage runs from vdd to the coil's supply end, which is decoupled to gnd by 5.4 pF inside the core: R_C1 of 130 ohm (10 um wide, 118 ohm at bcs and 125 C) and R_C2 of 30 ohm (20 um wide). The PTAT bias makes the drop I_C R_C largest where the breakdown is lowest, 0.40 V on Q1 at fast, 125 C. The breakdown sweep now drives vc1 and vc2 from a source of its own, so the feeds stay out of it (doc/notes/stage-breakdown-criterion.md). L_FB and the match were retuned (doc/notes/collector-feed-retune.md).
+
+## Figures
+
+Both columns come from the p1db bench on the extracted core, run as `signoff sim signoff/lna.toml p1db --corner CORNER`. The column before is the layout of the commit before the change with the present p1db post, and the column after is the layout with the feeds. Where no step reaches breakdown, pin_bv_dbm is the sweep's last step (-10 dBm), a lower bound, and so is the margin.
+
+| corner | vdd | temp | IP1dB before | pin_bv before | margin before | IP1dB after | pin_bv after | margin after |
 |---|---|---|---|---|---|---|---|---|
-| typ | 1.32 V | 125 C | -17.54 dBm | 1.777 V | 1.587 V | 1.588 V | 1.626 V | -22 dBm |
-| fast | 1.08 V | 125 C | -17.83 dBm | 1.613 V | 1.477 V | 1.377 V | 1.513 V | -20 dBm |
-| fast | 1.32 V | -40 C | -21.45 dBm | 1.677 V | 1.521 V | 1.527 V | 1.537 V | -26 dBm |
-| fast | 1.32 V | 125 C | -16.82 dBm | 1.946 V | 1.477 V | 1.654 V | 1.513 V | -28 dBm |
+| typ | 1.08 V | -40 C | -20.89 dBm | -15.18 dBm | 5.70 dB | -22.45 dBm | at least -10.00 dBm | at least 12.45 dB |
+| typ | 1.08 V | 125 C | -17.37 dBm | -14.75 dBm | 2.62 dB | -20.13 dBm | at least -10.00 dBm | at least 10.13 dB |
+| typ | 1.32 V | -40 C | -21.09 dBm | -20.32 dBm | 0.77 dB | -22.59 dBm | at least -10.00 dBm | at least 12.59 dB |
+| typ | 1.32 V | 125 C | -17.03 dBm | -20.76 dBm | -3.74 dB | -19.03 dBm | at least -10.00 dBm | at least 9.03 dB |
+| slow | 1.08 V | -40 C | -19.79 dBm | -11.62 dBm | 8.17 dB | -21.35 dBm | at least -10.00 dBm | at least 11.35 dB |
+| slow | 1.08 V | 125 C | -16.75 dBm | -10.23 dBm | 6.51 dB | -19.21 dBm | at least -10.00 dBm | at least 9.21 dB |
+| slow | 1.32 V | -40 C | -20.03 dBm | -15.77 dBm | 4.26 dB | -21.52 dBm | at least -10.00 dBm | at least 11.52 dB |
+| slow | 1.32 V | 125 C | -16.70 dBm | -15.41 dBm | 1.30 dB | -18.24 dBm | at least -10.00 dBm | at least 8.24 dB |
+| fast | 1.08 V | -40 C | -21.94 dBm | -18.84 dBm | 3.10 dB | -23.37 dBm | at least -10.00 dBm | at least 13.37 dB |
+| fast | 1.08 V | 125 C | -18.02 dBm | -19.06 dBm | -1.03 dB | -20.88 dBm | at least -10.00 dBm | at least 10.88 dB |
+| fast | 1.32 V | -40 C | -22.05 dBm | -25.67 dBm | -3.62 dB | -23.42 dBm | -14.81 dBm | 8.61 dB |
+| fast | 1.32 V | 125 C | -17.19 dBm | -26.86 dBm | -9.68 dB | -19.72 dBm | at least -10.00 dBm | at least 9.72 dB |
 
-At fast, 1.32 V and 125 C, Q2 is above its breakdown as well. At typ, 1.32 V and -40 C, Q1 stays 2 mV below it. At fast, 1.32 V and -40 C, pmax_dbm is -26 dBm, below the -25 dBm that the ip1db row asks the amplifier to handle.
+Only fast, -40 C, 1.32 V still reaches breakdown within the sweep, 8.6 dB above its compression point.
 
-The cause is the headroom of stage 1. Its collector sits near the supply, and its base current reverses only 0.16 to 0.42 V above the 1.32 V end, while the stage-1 tank swings c1 by 0.3 to 0.65 V at compression. The 540 ohm ballast keeps Q1's bias steady through the reversal (the gain no longer drifts), so the gain figures are sound, but the datasheet's maximum input power follows from pmax_dbm.
+## Cost
 
-The circuit was not changed here. A lower stage-1 voltage gain (a lower tank resistance at c1) raises the headroom at the cost of S21 and noise figure. A criterion that credits the base network, such as the V_CE at which Q1's collector current has doubled, would give figures 0.2 to 0.45 V higher (see the note on the stage breakdown criterion).
+The input P1dB fell by 1.4 to 2.9 dB at every point. The lower collector voltages let the stages saturate earlier in the trough of the swing (at fast, 125 C, 1.32 V, V_CE1 swings from 0.39 to 1.25 V at its compression step), and the retune added 0.2 to 0.3 dB of gain. The worst point, fast, -40 C, 1.32 V, moved from -22.05 to -23.42 dBm against the specification's -25 dBm. Smaller feed resistors would give some of it back, at the cost of the margin that the table shows. IIP3 fell too (doc/notes/iip3-after-collector-feeds.md).
