@@ -279,16 +279,6 @@ def garble_iip3(root):
     return path, "fast, 1.2 V, 125 C is not one of the 12 points"
 
 
-@pytest.mark.parametrize("garble", [garble_values, garble_post_log, garble_sweep, garble_compression, garble_iip3])
-def test_garbled_line_stops_the_generator(inputs, tmp_path, garble):
-    path, reason = garble(inputs)
-    with pytest.raises(DatasheetError) as error:
-        build(inputs, tmp_path / "out")
-    assert error.value.path == path
-    assert reason in str(error.value)
-    assert not (tmp_path / "out/datasheet.md").exists()
-
-
 def garble_run_log(root):
     path = root / "build/signoff/lna/spec/powerup" / end_folder("fast", -40, 1.08) / "run.log"
     path.write_text(path.read_text().replace("ic2_ma = ", "ic2_ma "))
@@ -308,13 +298,15 @@ def garble_old_post_log(root):
     return path, "no bv_sweep_v, pin_bv_dbm, pin_bv_bound, soa_margin_db"
 
 
-@pytest.mark.parametrize("garble", [garble_run_log, garble_bound, garble_old_post_log])
-def test_missing_figure_stops_the_generator(inputs, tmp_path, garble):
+@pytest.mark.parametrize("garble", [garble_values, garble_post_log, garble_sweep, garble_compression, garble_iip3,
+                                    garble_run_log, garble_bound, garble_old_post_log])
+def test_garbled_or_missing_figure_stops_the_generator(inputs, tmp_path, garble):
     path, reason = garble(inputs)
     with pytest.raises(DatasheetError) as error:
         build(inputs, tmp_path / "out")
     assert error.value.path == path
     assert reason in str(error.value)
+    assert not (tmp_path / "out/datasheet.md").exists()
 
 
 def test_missing_run_log_stops_the_generator(inputs, tmp_path):
