@@ -60,6 +60,7 @@ set top_width 4.0
 set spine_width 3.0
 set rail_width 2.0
 set bus_width 4.0
+set feed_gap 20.0
 
 # kit devices
 file mkdir build/layout
@@ -531,12 +532,14 @@ set pad [head_pad $high up [expr {$bus_bottom + 2.0 - [lindex $high 3]}]]
 lassign [pad_end $pad up 2.0] x1 y1 x2 y2
 stack 1 5 $x1 $y1 $x2 $y2
 set bus_left $cfb_left
-set bus_right [expr {max([lindex $cm_plate 2] + 4.0, [lindex $cu_plate 2])}]
+# the C_V column keeps room for the feed resistors right of C_U, however narrow
+# the row above it is
+lassign [mim_size $cv_w $cv_count] cv_size -
+set bus_right [expr {max([lindex $cm_plate 2] + 4.0, [lindex $cu_plate 2] + $feed_gap + $cv_size)}]
 rect m5 $bus_left $bus_bottom $bus_right $bus_top
 
 # collector feeds: C_V1 hung from the bus at the right edge, C_V2 below it, bottom
 # plates joined to the bus on metal5; R_C1 and R_C2 under C_U, fed from its spine
-lassign [mim_size $cv_w $cv_count] cv_size -
 set cv_x [expr {$bus_right - $cv_size / 2.0}]
 set cv1_y [expr {$bus_bottom + 0.5 - $cv_size / 2.0}]
 set cv2_y [expr {$cv1_y - $cv_size - 3.0}]

@@ -20,28 +20,36 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml` on
 
 | figure | specification | worst | where | source |
 |---|---|---|---|---|
-| S21 at 8.7 GHz | at least 15 dB | 17.34 dB | slow, 125 C, 1.08 V | extracted |
-| NF at 8.7 GHz | at most 4.5 dB | 2.99 dB | slow, 125 C, 1.08 V | extracted |
-| S11, 8.4 to 9.0 GHz | at most -8 dB | -11.43 dB | slow, 125 C, 1.08 V | extracted |
-| mu, 0.1 to 40 GHz | above 1 | 1.0011 (at 0.1 GHz) | fast, -40 C, 1.32 V | extracted |
-| S21 change, -40 to 125 C at 1.2 V | at most 3 dB | 1.39 dB | slow | extracted |
-| input P1dB | at least -25 dBm | -22.05 dBm | fast, -40 C, 1.32 V | extracted |
-| supply power at typical | at most 13 mW | 10.51 mW | typ | extracted |
-| tone gain, -40 dBm in transient | at least 15 dB | 17.32 dB (20.33 dB at typ) | slow, 125 C, 1.08 V | extracted |
-| ringing after power-up | at most 1 mV | 3.7e-9 mV | fast, -40 C, 1.32 V | extracted |
-| S21, 20 mismatch samples | at least 15 dB | 19.83 dB | typ | extracted |
-| supply power, 20 mismatch samples | at most 13 mW | 11.67 mW | typ | extracted |
-| NF at typical (stretch) | at most 3.5 dB | 2.14 dB | typ | extracted |
-| model S21 error at 8.7 GHz | at most 0.7 dB | 0.064 dB | slow | model against extracted |
-| IIP3 at typical (stretch) | at least -12 dBm | -11.53 dBm (transistors: -11.35 dBm) | typ | model |
+| S21 at 8.7 GHz | at least 15 dB | 16.80 dB | slow, 125 C, 1.08 V | extracted |
+| NF at 8.7 GHz | at most 4.5 dB | 3.04 dB | slow, 125 C, 1.08 V | extracted |
+| S11, 8.4 to 9.0 GHz | at most -8 dB | -10.69 dB | slow, 125 C, 1.08 V | extracted |
+| mu, 0.1 to 40 GHz | above 1 | 1.0060 (at 0.1 GHz) | fast, -40 C, 1.08 V | extracted |
+| S21 change, -40 to 125 C at 1.2 V | at most 3 dB | 1.99 dB | slow | extracted |
+| input P1dB | at least -25 dBm | -23.42 dBm | fast, -40 C, 1.32 V | extracted |
+| supply power at typical | at most 13 mW | 10.45 mW | typ | extracted |
+| tone gain, -40 dBm in transient | at least 15 dB | 16.78 dB (20.55 dB at typ) | slow, 125 C, 1.08 V | extracted |
+| ringing after power-up | at most 1 mV | 0.037 mV (bias settling at c1) | slow, -40 C, 1.32 V | extracted |
+| S21, 20 mismatch samples | at least 15 dB | 19.84 dB | typ | extracted |
+| supply power, 20 mismatch samples | at most 13 mW | 11.63 mW | typ | extracted |
+| NF at typical (stretch) | at most 3.5 dB | 2.15 dB | typ | extracted |
+| model S21 error at 8.7 GHz | at most 0.7 dB | 0.065 dB | slow | model against extracted |
+| IIP3 at typical (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
 
-The drawn core measures 257.5 um x 262.5 um (67,603 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 32 devices and 9 ports, and the tone gain through the whole LNA with the core extracted at 18.76 dB or more over its three corners. The planted faults (C_FB a decade small, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught.
+Three rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them.
+
+| figure | limit | worst | where | source |
+|---|---|---|---|---|
+| input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.81 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
+| that power less the input P1dB (soa_margin) | at least 0 dB | 8.24 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
+| model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
+
+The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 36 devices and 11 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21.
 
 ![drawn core](doc/lna_core.png)
 
-The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones in transient in that bench. The stretch row iip3 is judged on the model, which lies within 0.31 dB of the transistors over the 12 points of `make record`.
+The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones in transient in that bench. The stretch row iip3 is judged on the model, which lies within 0.2 dB of the transistors at typical and between 0.03 and 1.27 dB above them over the 12 points of `make record`. It was met before the collector feeds and is now missed by 1.5 dB (doc/notes/iip3-after-collector-feeds.md).
 
-What is not met stands in signoff/pending, which CI prints. At 4 of the 12 points the compression step drives Q1's peak V_CE above its breakdown with the real base network, which signoff/pending lists. The datasheet's maximum input power follows from it.
+What is not met stands in signoff/pending, which CI prints, and it is empty. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
 
 The datasheet is doc/datasheet.md, generated by `make datasheet` from the last sign-off run and the record of `make record`.
 
