@@ -5,9 +5,9 @@
 vsup vdds 0 {vdd}
 
 * source emf envelope: a -40 dBm reference step, then -30 to -10 dBm in 1 dB steps
-* near compression the bias settles with a time constant of 25 to 40 ns (fast, 125 C), so each step
-* lasts 60 ns and the post fits its last 30 ns; the post fails a step whose gain still moves
-.param step=60n
+* near compression the bias settles with a time constant near 70 ns (slow, -40 C), so each step
+* lasts 120 ns and the post fits its last 40 ns; the post fails a step whose gain still moves
+.param step=120n
 .csparam step={step}
 vamp amp 0 pwl(0 6.325m {1*step} 6.325m {1*step+0.5n} 20m {2*step} 20m {2*step+0.5n} 22.44m
 + {3*step} 22.44m {3*step+0.5n} 25.18m {4*step} 25.18m {4*step+0.5n} 28.25m {5*step} 28.25m

@@ -173,7 +173,8 @@ def read_signoff(folder, limits, expected):
 def read_post_log(path):
     figures = {}
     for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip():
+        # the post's own note that pin_bv_dbm is a lower bound, which pin_bv_bound also gives
+        if not line.strip() or line.strip().startswith("rfmeas p1db: note: "):
             continue
         name, equals, value = line.partition("=")
         if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):

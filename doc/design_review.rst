@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 9
      - Stepped-power run too long: 31 steps of 30 ns take 2.4 to 4 minutes each, twelve times.
      - costs CI time
-     - A -40 dBm reference step, then -30 to -10 dBm in 1 dB steps of 60 ns (finding 11), 1.32 us in all with a 4 ps step limit.
-     - One typical p1db run took 2 min 34 s on the extracted core (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 10. The whole ``signoff run signoff/lna.toml`` took 9 min 26 s on 8 cores.
+     - A -40 dBm reference step, then -30 to -10 dBm in 1 dB steps of 120 ns (findings 11 and 23), 2.64 us in all with a 4 ps step limit.
+     - One typical p1db run took P1DBTIME on the extracted core (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 20. The whole ``.ci/run`` took CITIME on 8 cores.
    * - 10
      - Mirror ratio depends on beta: both base currents come from iref, so I_C is low by 3.8 % in stage 1 and 6.1 % in stage 2.
      - cosmetic
@@ -82,7 +82,7 @@ The first circuit was reviewed again before the core was drawn. Unless another r
    * - 11
      - Stepped compression read an unsettled bias: at fast, 125 C, 1.32 V a -15 dBm tone raised the gain from 19.1 dB in the first 10 ns to 20.45 dB at 900 ns, because Q1 avalanched and its base current reversed behind the 2.1 kohm ballast, so b1 floated up.
      - costs the ip1db figure's meaning
-     - R_B1 cut to 540 ohm (reference base resistor 13.5 kohm), so that b1 stays below the reference node at -15 dBm and the gain settles within 100 ns. Each p1db step lasts 60 ns and is fitted over its last 30 ns, and the post fails a step whose gain still drifts by more than 0.05 dB. The ballast costs about 0.35 dB of NF.
+     - R_B1 cut to 540 ohm (reference base resistor 13.5 kohm), so that b1 stays below the reference node at -15 dBm and the gain settles within 100 ns. Each p1db step lasts 120 ns and is fitted over its last 40 ns (60 ns and 30 ns before the collector feeds, doc/notes/settled-steps-after-collector-feeds.md), and the post fails a step whose gain still drifts by more than 0.05 dB. The ballast costs about 0.35 dB of NF.
      - ``make settled`` (doc/settled-compression.txt): the compression step against a 1 us hold at all 12 points; doc/notes/q1-avalanche-base-float.md.
    * - 12
      - The sweep ended 0.06 dB after the fast, 125 C, 1.32 V point compressed.

@@ -66,7 +66,10 @@ def post_log(index, end):
     if end == LOWEST_PIN_BV:
         figures.update(vce1_peak_v=1.85, bv1_v=1.48, pin_bv_dbm=-23.39, pin_bv_bound=0.0)
     figures["soa_margin_db"] = figures["pin_bv_dbm"] - figures["ip1db_dbm"]
-    return "".join(f"{name} = {figures[name]:.6f}\n" for name in P1DB_NAMES)
+    # signoff writes the post's note on stderr ahead of its figures
+    note = ("rfmeas p1db: note: no step reaches breakdown, so pin_bv_dbm is the sweep's end, -10 dBm, a lower bound\n"
+            if figures["pin_bv_bound"] else "")
+    return note + "".join(f"{name} = {figures[name]:.6f}\n" for name in P1DB_NAMES)
 
 
 def powerup_figures(point):
@@ -256,7 +259,8 @@ def garble_values(root):
 def garble_post_log(root):
     path = root / "build/signoff/lna/spec/p1db" / end_folder("typ", 125, 1.08) / "post.log"
     path.write_text(path.read_text().replace("bv1_v = ", "bv1_v "))
-    return path, "line 5: 'bv1_v 1.600000' is not 'name = value'"
+    # line 1 is the post's note at a point where breakdown lies beyond the sweep
+    return path, "line 6: 'bv1_v 1.600000' is not 'name = value'"
 
 
 def garble_sweep(root):
@@ -293,7 +297,7 @@ def garble_bound(root):
 
 def garble_old_post_log(root):
     path = root / "build/signoff/lna/spec/p1db" / end_folder("typ", -40, 1.32) / "post.log"
-    lines = path.read_text().splitlines()[:6] + ["pmax_dbm = -16.000000"]
+    lines = [line for line in path.read_text().splitlines() if " = " in line][:6] + ["pmax_dbm = -16.000000"]
     path.write_text("\n".join(lines) + "\n")
     return path, "no bv_sweep_v, pin_bv_dbm, pin_bv_bound, soa_margin_db"
 
