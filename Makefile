@@ -7,6 +7,8 @@ EXTRACTED := build/extracted/lna_core.spice
 # the drawn core as extracted; NETLIST=build/xschem/lna_core.spice runs the schematic
 NETLIST ?= $(EXTRACTED)
 JOBS ?= 2
+# ngspice runs at once in make settled, each a 2.6 us and a 1 us transient
+SETTLED_JOBS ?= 3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 PYTHON ?= python3
 
@@ -114,7 +116,7 @@ core-png: $(LAYOUT)
 # the p1db compression step against a 1 us hold at each of the 12 points
 .PHONY: settled
 settled: packages $(NETLIST)
-	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled
+	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled --jobs $(SETTLED_JOBS)
 
 # the model bench at typical: block simulations, the model and the transistors side by side
 model: packages $(SCHEMATIC) $(LAYOUT)

@@ -79,7 +79,7 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make crossings | the sp bench at the device, supply and temperature crossings, on the extracted core unless NETLIST names another netlist; record in doc/crossings.txt |
 | make pfsf | the input-stage sweeps behind the PFSF values; record in doc/pfsf-sweep.txt |
 | make tune | the search behind R_FB, C_in, C_12, C_M and the coils; record in doc/tune.txt |
-| make settled | the compression step against a 1 us hold at all 12 points, on the extracted core unless NETLIST names another netlist; record in doc/settled-compression.txt |
+| make settled | the compression step against a 1 us hold at all 12 points, on the extracted core unless NETLIST names another netlist, SETTLED_JOBS runs at once (3); record in doc/settled-compression.txt |
 | make model | the model bench at typ: block simulations, the model and the transistors, printed side by side with the time of one model evaluation against the transistor AC run |
 | make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points; the PFSF values and the compression curve at typ; record in doc/record/ |
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
