@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Stepped-power run too long: 31 steps of 30 ns take 2.4 to 4 minutes each, twelve times.
      - costs CI time
      - A -40 dBm reference step, then -30 to -10 dBm in 1 dB steps of 120 ns (findings 11 and 23), 2.64 us in all with a 4 ps step limit.
-     - One typical p1db run took P1DBTIME on the extracted core (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 20. The whole ``.ci/run`` took CITIME on 8 cores.
+     - One typical p1db run took 5 min 32 s on the extracted core, with ``make record`` running beside it (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 20. The whole ``.ci/run`` on a clean clone with an empty HOME took 15 min 38 s on 8 cores.
    * - 10
      - Mirror ratio depends on beta: both base currents come from iref, so I_C is low by 3.8 % in stage 1 and 6.1 % in stage 2.
      - cosmetic
@@ -143,7 +143,7 @@ The signed-off core was reviewed again before the release and the enable, with t
      - A lower stage-1 tank resistance cannot close the margin, because stage 2 compresses first and sets c1's swing at IP1dB: the margin stays at -9.7 dB at fast, 125 C, 1.32 V whatever G1.
      - blocks soa_margin if chosen
      - Not taken. Both stages have feed resistors instead.
-     - row soa_margin at every point (worst 8.24 dB at slow, 125 C, 1.32 V, a lower bound, and 8.61 dB at fast, -40 C, 1.32 V, the one point whose sweep reaches breakdown).
+     - row soa_margin at every point (worst 8.12 dB at slow, 125 C, 1.32 V, a lower bound, and 8.77 dB at fast, -40 C, 1.32 V, the one point whose sweep reaches breakdown).
    * - 21
      - A turn-on judged against its own final value passes an amplifier that ends up off.
      - cosmetic
@@ -158,12 +158,12 @@ The signed-off core was reviewed again before the release and the enable, with t
      - The input rating lay below the specification's compression point: at 4 of the 12 points the compression step drove Q1 above bv1, worst at fast, 125 C, 1.32 V (1.85 V against 1.48 V at -17 dBm), where Q1 reached breakdown at -26.9 dBm, 9.7 dB below its IP1dB.
      - blocks the release
      - A collector feed resistor of rppd on each stage, from vdd to the coil's supply end, which is decoupled to gnd by 5.4 pF inside the core (R_C1 130 ohm, 10 um wide; R_C2 30 ohm, 20 um wide). The PTAT bias makes the drop largest where bv is lowest: 0.40 V on Q1 at fast, 125 C. L_FB was recomputed for the 3 % larger C_mu and the match was retuned (doc/notes/collector-feed-retune.md). Two rows of the project's own judge the result at every point.
-     - rows soa_input (worst -14.81 dBm at fast, -40 C, 1.32 V, and at least -10 dBm at the other 11 points) and soa_margin (worst 8.24 dB at slow, 125 C, 1.32 V, a lower bound, and 8.61 dB at fast, -40 C, 1.32 V, the one point whose sweep reaches breakdown); ``make settled`` (doc/settled-compression.txt); mu from 1 MHz in doc/notes/mu-from-1-mhz.md.
+     - rows soa_input (worst -14.42 dBm at fast, -40 C, 1.32 V, and at least -10 dBm at the other 11 points) and soa_margin (worst 8.12 dB at slow, 125 C, 1.32 V, a lower bound, and 8.77 dB at fast, -40 C, 1.32 V, the one point whose sweep reaches breakdown); ``make settled`` (doc/settled-compression.txt); mu from 1 MHz in doc/notes/mu-from-1-mhz.md.
    * - 24
      - ``make typ`` on a fresh clone stopped at the missing layout, and the Python packages came only from .ci/run.
      - blocks the first use
      - The netlist, the layout and the extraction are file targets built from their sources, every simulating target depends on the ones that it reads, and ``make packages`` installs the pins of requirements.txt where they are missing. typ and test depend on it.
-     - a fresh clone with an empty HOME running ``make typ`` to its end (FRESHTYP).
+     - a fresh clone with an empty HOME running ``make typ`` to its end (7 min 49 s on 98cb852, every row met at tt, 1.2 V, 27 C, with the pinned packages already installed, so that pip installed nothing).
    * - 25
      - No circuit fault was caught through the model, and the model took its temperature apart from the header that it simulates.
      - blocks a planted fault of the specification

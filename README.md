@@ -25,7 +25,7 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml` on
 | S11, 8.4 to 9.0 GHz | at most -8 dB | -10.69 dB | slow, 125 C, 1.08 V | extracted |
 | mu, 0.1 to 40 GHz | above 1 | 1.0060 (at 0.1 GHz) | fast, -40 C, 1.08 V | extracted |
 | S21 change, -40 to 125 C at 1.2 V | at most 3 dB | 1.99 dB | slow | extracted |
-| input P1dB | at least -25 dBm | -23.42 dBm | fast, -40 C, 1.32 V | extracted |
+| input P1dB | at least -25 dBm | -23.18 dBm | fast, -40 C, 1.32 V | extracted |
 | supply power at typical | at most 13 mW | 10.45 mW | typ | extracted |
 | tone gain, -40 dBm in transient | at least 15 dB | 16.78 dB (20.55 dB at typ) | slow, 125 C, 1.08 V | extracted |
 | ringing after power-up | at most 1 mV | 0.037 mV (bias settling at c1) | slow, -40 C, 1.32 V | extracted |
@@ -39,8 +39,8 @@ Three rows are the project's own, beyond the specification. They sit in signoff/
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.81 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
-| that power less the input P1dB (soa_margin) | at least 0 dB | 8.24 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
+| input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.42 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
+| that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
 | model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
 
 The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 36 devices and 11 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21.
