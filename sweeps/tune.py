@@ -171,10 +171,10 @@ def main():
     folder = ROOT / "build" / "tune"
     loaded_schematic()
 
-    first = {name: knob[2] for name, knob in KNOBS.items()} if args.from_first else design_values()
     if args.check:
         values, evaluations = design_values(), 0
     else:
+        first = {name: knob[2] for name, knob in KNOBS.items()} if args.from_first else design_values()
         values, evaluations = search(args.evaluations, folder, first)
     try:
         rows = figures(values, folder / "result")
