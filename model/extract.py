@@ -10,7 +10,7 @@ from rfmeas.power import measure_iip3
 from rfmeas.touchstone import read_s2p
 from rfmeas.wrdata import column, read_wrdata
 from model.network import FREQUENCY
-from sweeps.run import ROOT, RunError, bench_parts, run
+from sim.run import ROOT, RunError, bench_parts, run
 
 LOW_FREQUENCY = 0.1e9
 SWEEP_V = 0.04

@@ -12,7 +12,7 @@ from rfmeas.files import MeasurementError
 from rfmeas.power import compression_point, step_gains
 from rfmeas.sparam import db20, mu
 from rfmeas.wrdata import column, read_wrdata, scale
-from sweeps.run import CORNERS, ROOT, RunError, deck, header, run
+from sim.run import CORNERS, ROOT, RunError, deck, header, run
 from sweeps.settled import p1db_options, p1db_post
 
 NETLIST = ROOT / "build/extracted/lna_core.spice"

@@ -9,7 +9,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from sweeps.run import ROOT, SCHEMATIC, RunError, deck, run
+from sim.run import ROOT, SCHEMATIC, RunError, deck, run
 
 BENCH = ROOT / "benches/sp.sp"
 LIMITS = ROOT / "signoff/lna.limits.toml"

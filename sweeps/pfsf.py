@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from rfmeas.wrdata import column, read_wrdata, scale
-from sweeps.run import CORNERS, KIT, ROOT, header, loaded_schematic
+from sim.run import CORNERS, KIT, ROOT, header
+from sweeps.loads import loaded_schematic
 
 F_PAR = 8.7e9
 F_SER = 1.1e9

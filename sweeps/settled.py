@@ -14,7 +14,7 @@ from rfmeas.files import MeasurementError
 from rfmeas.power import NS, compression_point, measure_p1db, measure_tone, step_gains
 from rfmeas.wrdata import column, read_wrdata, scale
 
-from .run import CORNERS, ROOT, SCHEMATIC, RunError, deck, run
+from sim.run import CORNERS, ROOT, SCHEMATIC, RunError, deck, run
 
 CONFIG = ROOT / "signoff/lna.toml"
 SOURCES = ["benches/p1db.sp", "benches/supply.spice", "spice/lna.spice", "spice/coil.spice",

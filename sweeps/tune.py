@@ -11,7 +11,8 @@ from rfmeas.files import MeasurementError
 from rfmeas.noise import measure_nf
 from rfmeas.sparam import measure_sp, mu
 from rfmeas.touchstone import read_s2p
-from sweeps.run import CORNERS, LOADED, ROOT, SCHEMATIC, RunError, deck, loaded_schematic, run
+from sim.run import CORNERS, ROOT, SCHEMATIC, RunError, deck, run
+from sweeps.loads import LOADED, loaded_schematic
 
 # the worst points of the specification's rows on the first circuit
 POINTS = {

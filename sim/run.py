@@ -7,8 +7,6 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 SCHEMATIC = ROOT / "build/xschem/lna_core.spice"
-LOADED = ROOT / "build/xschem/lna_core_loaded.spice"
-WIRE_LOADS = ROOT / "sweeps/wire_loads.txt"
 
 # the corners of the specification, and their process, device and supply ends
 CORNERS = {
@@ -20,20 +18,6 @@ CORNERS = {
 
 class RunError(RuntimeError):
     pass
-
-
-def loaded_schematic():
-    """The schematic netlist with the wire loads of the sweeps, each before its subcircuit's .ends."""
-    text = SCHEMATIC.read_text()
-    lines = [line.split() for line in WIRE_LOADS.read_text().splitlines() if line.strip() and line[0] != "#"]
-    for number, (subcircuit, plus, minus, value) in enumerate(lines):
-        block = re.search(rf"^\.subckt {subcircuit} .*?^\.ends", text, re.M | re.S | re.I)
-        if not block:
-            raise RunError(f"{WIRE_LOADS.name}: no subcircuit {subcircuit} in {SCHEMATIC}")
-        load = f"Xwire{number} {plus} {minus} cparasitic C={value}\n"
-        text = text[:block.end() - 5] + load + text[block.end() - 5:]
-    LOADED.write_text(text)
-    return LOADED
 
 
 def header(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.2, temp=27, seed=1, **params):

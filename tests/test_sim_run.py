@@ -1,0 +1,65 @@
+import pytest
+
+from sim import run
+from sweeps import loads
+
+
+def test_header_names_the_corner_models_and_parameters():
+    text = run.header(**run.CORNERS["slow"], seed=7, iref=5e-05)
+    assert f".lib {run.MODELS}/cornerHBT.lib hbt_wcs" in text
+    assert f".lib {run.MODELS}/cornerMOSlv.lib mos_ss" in text
+    assert ".temp -40" in text.splitlines()
+    assert ".param vdd=1.08" in text.splitlines()
+    assert ".option seed=7" in text.splitlines()
+    assert ".param iref=5e-05" in text.splitlines()
+
+
+def test_bench_includes_become_absolute(tmp_path):
+    bench = tmp_path / "benches" / "b.sp"
+    bench.parent.mkdir()
+    bench.write_text("* title\n.include ../spice/lna.spice\nr1 a 0 1k\n")
+    title, body = run.bench_parts(bench)
+    assert title == "* title"
+    assert f".include {(tmp_path / 'spice' / 'lna.spice').resolve()}" in body
+    assert "r1 a 0 1k" in body
+
+
+def test_deck_puts_the_header_and_netlist_after_the_title(tmp_path):
+    bench = tmp_path / "b.sp"
+    bench.write_text("* title\nr1 a 0 1k\n.end\n")
+    netlist = tmp_path / "core.spice"
+    lines = run.deck(bench, netlist=netlist, **run.CORNERS["typ"]).splitlines()
+    assert lines[0] == "* title"
+    assert lines.index(f".include {netlist.resolve()}") < lines.index("r1 a 0 1k")
+
+
+def test_printed_takes_the_last_value():
+    text = "gain = 1.5\nnoise\ngain = 2.25e+00\n"
+    assert run.printed(text, "gain") == 2.25
+    with pytest.raises(run.RunError, match="no value of phase"):
+        run.printed(text, "phase")
+
+
+def test_run_prints_and_fails_on_an_error(tmp_path):
+    good = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    assert run.printed(run.run(good, tmp_path / "good"), "half") == pytest.approx(0.5)
+    bad = "* divider\nv1 a 0 1\nr1 a b 1k\n.control\nop\necho \"error: planted\"\n.endc\n.end\n"
+    with pytest.raises(run.RunError, match="failed"):
+        run.run(bad, tmp_path / "bad")
+
+
+def test_wire_loads_go_before_their_subcircuit_ends(tmp_path, monkeypatch):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text(".subckt lna_in a b\nr1 a b 1k\n.ends\n.subckt lna_out c d\n.ends\n")
+    wire_loads = tmp_path / "wire_loads.txt"
+    wire_loads.write_text("# subcircuit plus minus value\nlna_out c d 5f\n")
+    monkeypatch.setattr(loads, "SCHEMATIC", schematic)
+    monkeypatch.setattr(loads, "WIRE_LOADS", wire_loads)
+    monkeypatch.setattr(loads, "LOADED", tmp_path / "loaded.spice")
+    text = loads.loaded_schematic().read_text()
+    assert ".subckt lna_out c d\nXwire0 c d cparasitic C=5f\n.ends" in text
+    assert ".subckt lna_in a b\nr1 a b 1k\n.ends" in text
+    monkeypatch.setattr(loads, "WIRE_LOADS", tmp_path / "none.txt")
+    (tmp_path / "none.txt").write_text("lna_mid x y 1f\n")
+    with pytest.raises(run.RunError, match="no subcircuit lna_mid"):
+        loads.loaded_schematic()

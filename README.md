@@ -103,7 +103,8 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
 | datasheet/ | the generator of doc/datasheet.md and its plots |
-| sweeps/ | the PFSF sweeps, the tuning search, the crossings and the settled-compression check, with their runner |
+| sim/ | the deck runner that the model and the sweeps share: corner headers, bench decks with absolute includes, ngspice runs in a folder each |
+| sweeps/ | the PFSF sweeps, the tuning search, the crossings and the settled-compression check, and the sweeps' wire loads |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, design review, design notes, the core's picture |
 | tests/ | unit tests, their cases and the planted faults |
