@@ -89,7 +89,8 @@ LAYOUT_SOURCES := $(filter-out layout/drc.tcl layout/picture.py,$(wildcard layou
 # folder of their own, or a run in another checkout on the same machine can delete the file under them.
 $(LAYOUT) core-png: export TMPDIR := $(CURDIR)/build/tmp
 
-$(LAYOUT): $(LAYOUT_SOURCES)
+# the ports come from the netlist
+$(LAYOUT): $(LAYOUT_SOURCES) $(SCHEMATIC)
 	mkdir -p build/layout "$$TMPDIR"
 	$(MAGIC_IHP) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1 || true
 	grep -q '^lna_core written$$' build/layout/lna_core.log || { tail -n 20 build/layout/lna_core.log; exit 1; }

@@ -1,5 +1,29 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
-# from the project's root; writes build/layout/lna_core.gds
+# from the project's root; reads the ports from build/xschem/lna_core.spice, writes build/layout/lna_core.gds
+
+# ports, in the schematic's order
+proc subckt_ports {path cell} {
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set words {}
+    set inside 0
+    foreach line $lines {
+        if {$inside && [regexp {^\+(.*)} $line - rest]} {
+            lappend words {*}[regexp -all -inline {\S+} $rest]
+        } elseif {$inside} {
+            break
+        } elseif {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)" $line - rest]} {
+            set words [regexp -all -inline {\S+} $rest]
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        error "$path: no .subckt $cell"
+    }
+    return [lsearch -all -inline -not $words *=*]
+}
+set ports [subckt_ports build/xschem/lna_core.spice lna_core]
 
 # stage and reference devices, npn13G2 Nx
 set q1_count 5
@@ -121,6 +145,8 @@ proc stack {low high x1 y1 x2 y2} {
 }
 
 proc text {name layer x y} {
+    global labelled
+    set labelled($name) 1
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c $layer
 }
@@ -648,8 +674,8 @@ rect m3 $iref2_left [expr {$iref2_y - 0.5}] $iref2_right [expr {$iref2_y + 0.5}]
 
 rect m5 [expr {min([lindex $cr1_plate 0], $bus_left)}] $top_bus [expr {max([lindex $cr2_plate 2], $bus_right)}] [expr {$top_bus + $bus_width}]
 
-# pins, in the schematic's order, then the probed nets
-proc strap_pin {name col_name side} {
+# port labels
+proc strap_label {name col_name side} {
     upvar #0 $col_name col
     lassign $col($side) x1 y1 x2 y2
     text $name m2 [expr {$x1 + 0.02}] [expr {($y1 + $y2) / 2.0 + 4.0}]
@@ -660,16 +686,25 @@ text iref1 m2 $iref1_x [expr {$iref1_y - 0.48}]
 text iref2 m3 $iref2_x [expr {$iref2_y - 0.48}]
 text inb m5 $cin_x $inb_y
 text fb m1 [expr {([lindex $fb_pin 0] + [lindex $fb_pin 2]) / 2.0}] [expr {[lindex $fb_pin 1] + 0.5}]
-strap_pin c1 q1 collector
-strap_pin c2 q2 collector
+strap_label c1 q1 collector
+strap_label c2 q2 collector
 text out m5 $out_x 0
 text vc1 m7 $cv_x $cv1_y
 text vc2 m7 $cv_x $cv2_y
-strap_pin b1 q1 base
-strap_pin b2 q2 base
+
+# The benches probe b1, b2 and e2, so they are labelled in the top cell, but they are
+# not made ports: Magic's LEF writer publishes every port as a pin.
+strap_label b1 q1 base
+strap_label b2 q2 base
 text e2 m4 $spine_x [expr {$q2(bottom) + 1.0}]
+
+# ports, numbered in the schematic's order
 set order 1
-foreach name {vdd gnd iref1 iref2 inb fb c1 c2 out vc1 vc2 b1 b2 e2} {
+foreach name $ports {
+    if {![info exists labelled($name)]} {
+        puts "lna_core: port $name has no label"
+        quit -noprompt
+    }
     findlabel $name
     port make $order
     incr order
