@@ -3,6 +3,7 @@ BENCHES := sp nf tempco tone p1db powerup
 CORNER ?= typ
 SCHEMATIC := build/xschem/lna_core.spice
 LAYOUT := build/layout/lna_core.gds
+LEF := build/layout/lna_core.lef
 EXTRACTED := build/extracted/lna_core.spice
 # the drawn core as extracted; NETLIST=build/xschem/lna_core.spice runs the schematic
 NETLIST ?= $(EXTRACTED)
@@ -81,7 +82,7 @@ clean:
 
 # drawn core
 MAGIC_IHP := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_SOURCES := $(filter-out layout/drc.tcl layout/picture.py,$(wildcard layout/*.tcl layout/*.py))
+LAYOUT_SOURCES := $(filter-out layout/drc.tcl layout/lef.tcl layout/picture.py,$(wildcard layout/*.tcl layout/*.py))
 
 .PHONY: core core-layout core-png
 
@@ -106,7 +107,16 @@ $(EXTRACTED): $(LAYOUT) $(SCHEMATIC) layout/drc.tcl signoff/lna_core.toml signof
 	grep -q '^DRC clean' build/layout/drc.log
 	signoff extract signoff/lna_core.toml lna_core
 
-core: $(EXTRACTED)
+# Magic's abstract, with a PIN for each port of the subcircuit and no other
+$(LEF): $(LAYOUT) $(SCHEMATIC) layout/lef.tcl
+	rm -f $@
+	$(MAGIC_IHP) layout/lef.tcl < /dev/null > build/layout/lef.log 2>&1 || true
+	test -s $@ || { tail -n 20 build/layout/lef.log; exit 1; }
+	ports="$$(sed -n 's/^\.subckt lna_core //p' $(SCHEMATIC))"; \
+	for port in $$ports; do grep -q "^  PIN $$port$$" $@ || { echo "$@: no PIN $$port"; exit 1; }; done; \
+	test "$$(grep -c '^  PIN ' $@)" -eq "$$(echo $$ports | wc -w)" || { echo "$@: $$(grep -c '^  PIN ' $@) pins for $$(echo $$ports | wc -w) ports"; exit 1; }
+
+core: $(EXTRACTED) $(LEF)
 
 core-png: $(LAYOUT)
 	mkdir -p "$$TMPDIR"
