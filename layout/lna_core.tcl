@@ -692,8 +692,8 @@ text out m5 $out_x 0
 text vc1 m7 $cv_x $cv1_y
 text vc2 m7 $cv_x $cv2_y
 
-# The benches probe b1, b2 and e2, so they are labelled in the top cell, but they are
-# not made ports: Magic's LEF writer publishes every port as a pin.
+# The benches probe b1, b2 and e2, so they are labelled in the top cell. They are not
+# made ports, because Magic's LEF writer publishes every port as a pin.
 strap_label b1 q1 base
 strap_label b2 q2 base
 text e2 m4 $spine_x [expr {$q2(bottom) + 1.0}]
