@@ -43,7 +43,7 @@ Three rows are the project's own, beyond the specification. They sit in signoff/
 | that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
 | model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
 
-The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 36 devices and 11 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21.
+The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 36 devices and 11 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 11 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21.
 
 ![drawn core](doc/lna_core.png)
 
@@ -71,8 +71,8 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 |---|---|
 | make packages | installs the pins of requirements.txt with pip where an installed version is missing or differs |
 | make netlist | xschem netlist of lna_core into build/xschem |
-| make core-layout | layout/lna_core.tcl in Magic and KLayout, into build/layout/lna_core.gds |
-| make core | the layout, Magic's DRC, then extraction and LVS (`signoff extract`) into build/extracted |
+| make core-layout | layout/lna_core.tcl in Magic and KLayout, into build/layout/lna_core.gds, with its ports in the order of the netlist's .subckt line |
+| make core | the layout, Magic's DRC, then extraction and LVS (`signoff extract`) into build/extracted, and the LEF abstract from Magic's LEF writer (layout/lef.tcl) into build/layout/lna_core.lef |
 | make core-png | the picture of the drawn core, doc/lna_core.png |
 | make typ | every bench at tt, 1.2 V and 27 C, on the netlist and the drawn core; results in build/typ |
 | make corners CORNER=slow | every bench at one corner's supply and temperature ends, with its 20 mismatch samples (typ, slow or fast) |
@@ -86,7 +86,7 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner on the extracted core, holds each figure to the specification's limits, and plants the faults listed in signoff/lna.toml. signoff/lna_core.toml holds the drawn core to DRC, LVS and its own row, and plants the layout fault. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner on the extracted core, holds each figure to the specification's limits, and plants the faults listed in signoff/lna.toml. signoff/lna_core.toml holds the drawn core to DRC, LVS, its LEF abstract and its own row, and plants the layout fault. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Tools
 
@@ -97,7 +97,7 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | path | holds |
 |---|---|
 | xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them |
-| layout/ | the Magic script that draws lna_core, and its PCell, DRC and picture helpers |
+| layout/ | the Magic script that draws lna_core, and its PCell, DRC, LEF and picture helpers |
 | spice/lna.spice, spice/coil.spice | hand-written top level with the four coils, and the lumped coil model |
 | benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db and powerup, and the two-tone deck of the model bench |
 | rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB and two-tone IIP3 |
