@@ -3,12 +3,14 @@
 .include supply.spice
 
 vsup vdds 0 {vdd}
+* en held high through its own source
+ven en 0 {vdd}
 vin src 0 dc 0 ac 1
 * source resistor at 290 K and a silent load, as the noise figure defines them
 rsrc src rfin 50
 rload rfout 0 50 noisy=0
 btemp tsense 0 v=temper
-xlna rfin rfout vdd 0 iref1 iref2 lna
+xlna rfin rfout vdd 0 iref1 iref2 en lna
 
 * klu gives wrong noise spectra in this ngspice build
 .options sparse

@@ -3,6 +3,8 @@
 .include supply.spice
 
 vsup vdds 0 {vdd}
+* en held high through its own source
+ven en 0 {vdd}
 
 * source emf envelope: a -40 dBm reference step, then -30 to -10 dBm in 1 dB steps
 * near compression the bias settles with a time constant near 70 ns (slow, -40 C), so each step
@@ -22,7 +24,7 @@ vamp amp 0 pwl(0 6.325m {1*step} 6.325m {1*step+0.5n} 20m {2*step} 20m {2*step+0
 bsrc src 0 v=v(amp)*sin(2*3.14159265*8.7e9*time)
 rsrc src rfin 50
 rload rfout 0 50
-xlna rfin rfout vdd 0 iref1 iref2 lna
+xlna rfin rfout vdd 0 iref1 iref2 en lna
 
 * breakdown sweep source on the coils' supply ends, tied on only for the dc analysis so that the
 * collector feed resistors stay out of the sweep

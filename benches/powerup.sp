@@ -5,13 +5,15 @@ rbond vddr vdd 0.5
 
 * the supply ramps in 1 ns from 10 mV, because the hbt self-heating network stalls at exactly 0 V
 vsup vdds 0 pwl(0 10m 1n 10m 2n {vdd})
+* en is high from the start, so it ramps with the supply
+ven en 0 pwl(0 10m 1n 10m 2n {vdd})
 * the references come up with the supply
 bref1 vdd iref1 i=100u*(temper+273.15)/300.15*v(vdds)/{vdd}
 bref2 vdd iref2 i=100u*(temper+273.15)/300.15*v(vdds)/{vdd}
 
 rsrc rfin 0 50
 rload rfout 0 50
-xlna rfin rfout vdd 0 iref1 iref2 lna
+xlna rfin rfout vdd 0 iref1 iref2 en lna
 
 .control
 save v(vdds) i(vsup) v(vdd) v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch

@@ -3,10 +3,12 @@
 .include supply.spice
 
 vsup vdds 0 {vdd}
+* en held high through its own source
+ven en 0 {vdd}
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
-xlna rfin rfout vdd 0 iref1 iref2 lna
+xlna rfin rfout vdd 0 iref1 iref2 en lna
 
 .control
 foreach t -40 27 125

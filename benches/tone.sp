@@ -3,11 +3,13 @@
 .include supply.spice
 
 vsup vdds 0 {vdd}
+* en held high through its own source
+ven en 0 {vdd}
 * 6.325 mV peak behind 50 ohm is -40 dBm available
 vin src 0 dc 0 sin(0 6.3246m 8.7g)
 rsrc src rfin 50
 rload rfout 0 50
-xlna rfin rfout vdd 0 iref1 iref2 lna
+xlna rfin rfout vdd 0 iref1 iref2 en lna
 
 .control
 save v(rfout) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch

@@ -149,7 +149,7 @@ def operating_point(header, netlist, folder):
     text = (f"* dockradar-lna model: operating point\n.include {Path(header).resolve()}\n"
             f".include {Path(netlist).resolve()}\n.include {ROOT / 'spice/lna.spice'}\n"
             f".include {ROOT / 'benches/supply.spice'}\n"
-            "vsup vdds 0 {vdd}\nrin rfin 0 50\nrout rfout 0 50\nxlna rfin rfout vdd 0 iref1 iref2 lna\n"
+            "vsup vdds 0 {vdd}\nven en 0 {vdd}\nrin rfin 0 50\nrout rfout 0 50\nxlna rfin rfout vdd 0 iref1 iref2 en lna\n"
             ".control\nop\nprint all\n.endc\n.end\n")
     output = simulate(text, folder, "op")
     values = printed_values(output, Path(folder) / "op.log")

@@ -11,7 +11,7 @@
 * shunt arm of the output L-match with C_M, fed from R_C2 and C_V2 in the core
 .param l_c2=1.13n
 
-.subckt lna rfin rfout vdd gnd iref1 iref2
+.subckt lna rfin rfout vdd gnd iref1 iref2 en
 
 * input stage
 xlb rfin inb gnd coil l={l_b}
@@ -21,5 +21,5 @@ xlc1 vc1 c1 gnd coil l={l_c1}
 * output stage
 xlc2 vc2 c2 gnd coil l={l_c2}
 
-xcore vdd gnd iref1 iref2 inb fb c1 c2 rfout vc1 vc2 lna_core
+xcore vdd gnd iref1 iref2 inb fb c1 c2 rfout vc1 vc2 en lna_core
 .ends lna

@@ -18,7 +18,8 @@ xcv1 vc1 0 cap_cmim w=30e-6 l=30e-6 m=4
 xrc1o vdd vc1o 0 rppd w=10e-6 l=4.7e-6 m=1 b=0
 
 * input view: probe at b1, collector on L_C1
-xbias iref1 iref2 b1 b2 0 lna_bias
+ven en 0 {vdd}
+xbias iref1 iref2 b1 b2 0 vdd en lna_bias
 rb2 b2 0 10k
 xin inb b1 c1 fb 0 lna_in
 xlc1 vc1 c1 0 coil l={l_c1}

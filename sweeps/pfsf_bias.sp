@@ -6,7 +6,8 @@
 vsup vdd 0 {vdd}
 bref1 vdd iref1 i=100u*(temper+273.15)/300.15
 bref2 vdd iref2 i=100u*(temper+273.15)/300.15
-xbias iref1 iref2 bias1 bias2 0 lna_bias
+ven en 0 {vdd}
+xbias iref1 iref2 bias1 bias2 0 vdd en lna_bias
 rbias2 bias2 0 10k
 
 * the collector feed resistor as in the core sets V_CE1

@@ -10,6 +10,8 @@ C {ipin.sym} -300 -230 0 0 {name=p2 lab=iref2}
 C {opin.sym} -300 -200 0 0 {name=p3 lab=b1}
 C {opin.sym} -300 -170 0 0 {name=p4 lab=b2}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -300 -110 0 0 {name=p6 lab=vdd}
+C {ipin.sym} -300 -80 0 0 {name=p7 lab=en}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rb1c
 w=0.5e-6
 l=26e-6
@@ -139,3 +141,97 @@ T {590 ohm, low enough to lift
 Q2's breakdown above open-base} 1530 110 0 0 0.25 0.25 {}
 T {decouples the
 reference node} 1810 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 0 0 0 {name=minvp
+l=0.13u
+w=1u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2170 30 2170 50 {lab=enb}
+C {lab_pin.sym} 2170 50 0 0 {name=l40 sig_type=std_logic lab=enb}
+N 2130 0 2110 0 {lab=en}
+C {lab_pin.sym} 2110 0 0 0 {name=l41 sig_type=std_logic lab=en}
+N 2170 -30 2170 -50 {lab=vdd}
+C {lab_pin.sym} 2170 -50 0 0 {name=l42 sig_type=std_logic lab=vdd}
+N 2170 0 2190 0 {lab=vdd}
+C {lab_pin.sym} 2190 0 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 200 0 0 {name=minvn
+l=0.13u
+w=0.5u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2170 170 2170 150 {lab=enb}
+C {lab_pin.sym} 2170 150 0 0 {name=l44 sig_type=std_logic lab=enb}
+N 2130 200 2110 200 {lab=en}
+C {lab_pin.sym} 2110 200 0 0 {name=l45 sig_type=std_logic lab=en}
+N 2170 230 2170 250 {lab=gnd}
+C {lab_pin.sym} 2170 250 0 0 {name=l46 sig_type=std_logic lab=gnd}
+N 2170 200 2190 200 {lab=gnd}
+C {lab_pin.sym} 2190 200 0 1 {name=l47 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 200 0 0 {name=msw1
+l=0.13u
+w=2u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2470 170 2470 150 {lab=iref1}
+C {lab_pin.sym} 2470 150 0 0 {name=l48 sig_type=std_logic lab=iref1}
+N 2430 200 2410 200 {lab=enb}
+C {lab_pin.sym} 2410 200 0 0 {name=l49 sig_type=std_logic lab=enb}
+N 2470 230 2470 250 {lab=gnd}
+C {lab_pin.sym} 2470 250 0 0 {name=l50 sig_type=std_logic lab=gnd}
+N 2470 200 2490 200 {lab=gnd}
+C {lab_pin.sym} 2490 200 0 1 {name=l51 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=msw2
+l=0.13u
+w=2u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 2720 170 2720 150 {lab=iref2}
+C {lab_pin.sym} 2720 150 0 0 {name=l52 sig_type=std_logic lab=iref2}
+N 2680 200 2660 200 {lab=enb}
+C {lab_pin.sym} 2660 200 0 0 {name=l53 sig_type=std_logic lab=enb}
+N 2720 230 2720 250 {lab=gnd}
+C {lab_pin.sym} 2720 250 0 0 {name=l54 sig_type=std_logic lab=gnd}
+N 2720 200 2740 200 {lab=gnd}
+C {lab_pin.sym} 2740 200 0 1 {name=l55 sig_type=std_logic lab=gnd}
+T {enable: en high for on; the inverter
+drives both reference switches} 2080 -180 0 0 0.3 0.3 {}
+T {minimum inverter: its load is two
+switch gates, under 10 fF} 2040 290 0 0 0.25 0.25 {}
+T {2 um holds a reference node within
+about 70 mV of gnd at 130 uA (fast, 125 C),
+so both bases sit far below turn-on} 2400 290 0 0 0.25 0.25 {}
+T {junction areas and perimeters given, so the
+off switches load the decoupled reference
+nodes with their few fF} 2400 370 0 0 0.25 0.25 {}

@@ -16,6 +16,7 @@ C {iopin.sym} -360 -50 0 0 {name=p8 lab=c2}
 C {opin.sym} -360 -20 0 0 {name=p9 lab=out}
 C {iopin.sym} -360 10 0 0 {name=p10 lab=vc1}
 C {iopin.sym} -360 40 0 0 {name=p11 lab=vc2}
+C {ipin.sym} -360 70 0 0 {name=p12 lab=en}
 C {lna_in.sym} 0 0 0 0 {name=xin}
 C {lna_out.sym} 420 0 0 0 {name=xout}
 C {lna_bias.sym} 210 280 0 0 {name=xbias}
@@ -137,3 +138,7 @@ N 1500 170 1500 190 {lab=gnd}
 C {lab_pin.sym} 1500 190 0 0 {name=l35 sig_type=std_logic lab=gnd}
 T {5.4 pF: RF ground at the
 supply end of L_C2} 1440 210 0 0 0.25 0.25 {}
+N 90 330 70 330 {lab=en}
+C {lab_pin.sym} 70 330 0 0 {name=l36 sig_type=std_logic lab=en}
+N 280 200 280 180 {lab=vdd}
+C {lab_pin.sym} 280 180 0 1 {name=l37 sig_type=std_logic lab=vdd}
