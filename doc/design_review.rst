@@ -147,13 +147,13 @@ The signed-off core was reviewed again before the release and the enable, with t
    * - 21
      - A turn-on judged against its own final value passes an amplifier that ends up off.
      - cosmetic
-     - With the enable, whose t_on and t_off are to be judged against the same deck's run with en held high.
-     - with the enable.
+     - The enable bench judges t_on against the gain and phase that it measures with en held high from the start, and t_off against the stage currents over the nanosecond before en falls. ic_off_ua is the figure that catches the wrong-phase fault.
+     - the enable bench's rows off_current, turn_on and turn_off at every point and its planted fault (tests/cases/enable_wrong_phase.patch, caught by off_current) in ``signoff run signoff/lna.toml`` of the clean-clone CI run that the README names; tests/test_rfmeas_enable.py (a gain step, a phase step, a record that ends unsettled and a reference that moves). turn_on is met nowhere yet and stands in signoff/pending (doc/notes/turn-on-path.md).
    * - 22
      - A LEF written from the layout would publish b1, b2 and e2 as pins.
      - cosmetic here
-     - With the enable and the LEF abstract: b1, b2 and e2 are to stay labels.
-     - with the enable.
+     - b1, b2 and e2 are labels and no longer ports, the layout's pin loop takes the port list from the schematic's subcircuit line, and ``make core`` writes build/layout/lna_core.lef with Magic's LEF writer.
+     - the lef check of ``signoff run signoff/lna_core.toml`` in the clean-clone CI run that the README names (12 pins, the en port included); tests/test_lef.py, which compares the LEF's pins with the subcircuit's ports and is checked on a case with an extra pin.
    * - 23
      - The input rating lay below the specification's compression point: at 4 of the 12 points the compression step drove Q1 above bv1, worst at fast, 125 C, 1.32 V (1.85 V against 1.48 V at -17 dBm), where Q1 reached breakdown at -26.9 dBm, 9.7 dB below its IP1dB.
      - blocks the release

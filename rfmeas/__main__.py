@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from .files import MeasurementError
+from .enable import SETTLED_WINDOWS, measure_enable
 from .noise import measure_nf
 from .power import available_power_dbm, measure_p1db, measure_tone
 from .sparam import measure_sp, measure_tempco
@@ -33,6 +34,15 @@ def run_p1db(args):
     if figures.get("pin_bv_bound"):
         print(f"rfmeas p1db: note: no step reaches breakdown, so pin_bv_dbm is the sweep's end,"
               f" {figures['pin_bv_dbm']:g} dBm, a lower bound", file=sys.stderr)
+    return figures
+
+
+def run_enable(args):
+    figures = measure_enable(args.reference, args.on, args.off, args.freq, args.edge_ns, args.from_ns, args.periods,
+                             args.step_ns, args.tolerance_db, args.tolerance_deg, args.currents, args.fraction)
+    if figures["t_on_bound"]:
+        print(f"rfmeas enable: note: the gain left the window within {SETTLED_WINDOWS} windows of the record's end,"
+              f" so t_on_ns, {figures['t_on_ns']:g} ns, is a lower bound", file=sys.stderr)
     return figures
 
 
@@ -91,6 +101,22 @@ def build_parser():
     p1db.add_argument("--max-drift-db", type=float,
                       help="largest gain change allowed between the halves of a step's fit window, dB")
     p1db.set_defaults(run=run_p1db)
+
+    enable = commands.add_parser("enable", help="turn-on and turn-off times from three transient records")
+    enable.add_argument("reference", metavar="REFERENCE", help="wrdata of v(src) and v(rfout) with en held high")
+    enable.add_argument("on", metavar="ON", help="wrdata of v(src) and v(rfout) with en rising at the edge")
+    enable.add_argument("off", metavar="OFF", help="wrdata of the stage currents with en falling at the edge")
+    enable.add_argument("--freq", type=float, default=8.7e9, help="Hz (default 8.7e9)")
+    enable.add_argument("--edge-ns", type=float, required=True, help="time of en's edge in ON and OFF, ns")
+    enable.add_argument("--from-ns", type=float, required=True, help="start of the reference's windows, ns")
+    enable.add_argument("--periods", type=int, default=17, help="periods of the tone in a gain window (default 17)")
+    enable.add_argument("--step-ns", type=float, default=1.0, help="step between gain windows, ns (default 1)")
+    enable.add_argument("--tolerance-db", type=float, default=0.1, help="gain window, dB (default 0.1)")
+    enable.add_argument("--tolerance-deg", type=float, default=1.0, help="phase window, degrees (default 1)")
+    enable.add_argument("--currents", nargs="+", required=True, metavar="COLUMN", help="stage current columns of OFF")
+    enable.add_argument("--fraction", type=float, default=0.01,
+                        help="share of the on current below which a stage is off (default 0.01)")
+    enable.set_defaults(run=run_enable)
 
     tempco = commands.add_parser("tempco", help="spread of S21 over Touchstone files at several temperatures")
     tempco.add_argument("files", nargs="+", metavar="FILE")
