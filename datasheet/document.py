@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import plots
-from .inputs import CORNERS, ENDS, SUPPLIES, TYPICAL, read_inputs
+from .inputs import CORNERS, ENABLE_DIAGRAM, ENDS, SUPPLIES, TYPICAL, read_inputs
 from .pfsf import BARE_STAGE_EDGE, F_PAR, F_SER, pfsf_values
 
 SIGNOFF = "signoff run signoff/lna.toml, extracted core"
@@ -121,6 +121,7 @@ def pins():
     lna = [
         ("rfin", "input", "RF input, 50 ohm, through L_B to inb. It carries no DC, because C_in blocks it."),
         ("rfout", "output", "RF output, 50 ohm, behind the series C_M of the output L-match."),
+        ("en", "input", "Enable, 1.2 V CMOS level, high for on. Low grounds both mirrors' reference nodes."),
         ("vdd", "supply", "1.2 V rail (1.08 to 1.32 V)."),
         ("gnd", "ground", "Ground of every emitter and the substrate."),
         ("iref1", "input", "Reference current of the stage-1 mirror, 100 uA PTAT."),
@@ -450,6 +451,44 @@ def model_section(data):
     return lines
 
 
+def power_down(data, out):
+    (out / "datasheet").mkdir(parents=True, exist_ok=True)
+    figures, records = data["enable"]
+    rows = [("ic_off_ua", "stage collector current with en low (larger of the two)", "uA", 1, max),
+            ("t_on_ns", "turn-on, until the gain stays within 0.1 dB and 1 degree", "ns", 200, max),
+            ("t_off_ns", "turn-off, until both stage currents stay below 1 %", "ns", 50, max)]
+    table = []
+    for name, text, unit, limit, pick in rows:
+        values = {end: figures[end][name] for end in ENDS}
+        worst = pick(values, key=values.get)
+        least = min(values.values())
+        met = values[worst] <= limit
+        digits = 4 if name == "ic_off_ua" else 1
+        table.append((text, f"{least:.{digits}g}" if name == "ic_off_ua" else f"{least:.0f}",
+                      f"{values[worst]:.{digits}g}" if name == "ic_off_ua" else f"{values[worst]:.0f}",
+                      f"{limit:g}", unit, point_text(*worst), "met" if met else "missed"))
+    lines = ["en high turns the amplifier on. With en low an inverter in lna_bias drives two sg13_lv_nmos switches "
+             "that ground both mirrors' reference nodes, so both bases fall to 0 V and the stage currents stop, "
+             "while the reference currents flow on to ground. The enable testbench drives en through 50 ohm with "
+             "100 ps edges under a -40 dBm tone. It takes the off currents from the operating point with en low, "
+             "judges turn-on against the gain and phase that it measures with en held high from the start, and "
+             "judges turn-off against the currents before en falls.", ""]
+    lines += markdown_table(["figure", "least", "worst", "limit", "unit", "worst at", "status"], table)
+    lines += ["", "The limits are the project's own rows in signoff/lna.toml. Turn-on misses its limit at every "
+              "point, because the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, "
+              "behind the mirror's own impedance. The amplifier reaches full gain only after the times listed, so "
+              "a frame must leave that long after en rises.", "",
+              f"Source: {SIGNOFF} (enable testbench at each point).", ""]
+    path = plots.enable_plot(out / "datasheet" / "enable.png", records, point_text(*ENABLE_DIAGRAM),
+                             f"{SIGNOFF}, enable testbench")
+    image = Path(os.path.relpath(path, out)).as_posix()
+    lines += [f"![enable]({image})", "",
+              f"Timing diagram at {point_text(*ENABLE_DIAGRAM)}: the gain after en rises, relative to the gain with "
+              "en held high (the grey band is 0.1 dB), and the collector coil currents after en falls, which "
+              f"carry C_FB's and C_12's displacement current as well. Source: {SIGNOFF}, enable testbench."]
+    return lines
+
+
 def curves(data, out):
     folder = out / "datasheet"
     folder.mkdir(parents=True, exist_ok=True)
@@ -556,6 +595,7 @@ def render(out, data):
         ("Electrical characteristics", characteristics(data)),
         ("Sign-off status", status_tables(data)),
         ("Maximum ratings", maximum_ratings(data)),
+        ("Power-down", power_down(data, out)),
         ("PFSF network", pfsf_section(data)),
         ("Model agreement and IIP3", model_section(data)),
         ("Curves", curves(data, out)),

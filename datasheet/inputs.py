@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas import files
+from rfmeas import files, wrdata
 
 CORNERS = ("typ", "slow", "fast")
 SUPPLIES = (1.08, 1.32)
@@ -24,6 +24,9 @@ PFSF_COLUMNS = ["corner", "c_mu_ff", "g_m_ms", "r_pi_ohm", "c_pi_ff", "l_fb_nh",
 P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "bv_sweep_v", "pin_bv_dbm",
               "pin_bv_bound", "soa_margin_db"]
 POWERUP_NAMES = ["power_mw", "ring_mv", "ic1_ma", "ic2_ma"]
+ENABLE_NAMES = ["t_on_ns", "t_on_bound", "t_off_ns", "gain_on_db"]
+# the point whose waveforms draw the enable timing diagram
+ENABLE_DIAGRAM = ("slow", -40, 1.08)
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 COILS = ("l_b", "l_fb", "l_c1", "l_c2")
 
@@ -57,6 +60,7 @@ ROW_POINTS = {
     "power_mismatch": [f"typ sample {n}" for n in range(1, SAMPLES + 1)],
 }
 CORE_POINTS = {"function_core": list(CORNERS)}
+ENABLE_POINTS = {name: [end_where(*end) for end in ENDS] for name in ("off_current", "turn_on", "turn_off")}
 
 
 def read_text(path):
@@ -215,6 +219,47 @@ def read_run_log(path):
     return figures
 
 
+def read_enable_post(path):
+    figures = {}
+    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
+        # the post's own note that t_on_ns is a lower bound, which t_on_bound also gives
+        if not line.strip() or line.strip().startswith("rfmeas enable: note: "):
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):
+            raise DatasheetError(f"line {line_number}: '{line.strip()}' is not 'name = value'", path)
+        figures[name.strip()] = parse_number(value.strip(), path, f"line {line_number}")
+    missing = [name for name in ENABLE_NAMES if name not in figures]
+    if missing:
+        raise DatasheetError(f"no {', '.join(missing)}", path)
+    return figures
+
+
+def read_enable(folder, rows):
+    """Each point's enable figures, checked against the rows of the same run, and the diagram's records."""
+    figures = {}
+    for end in ENDS:
+        subfolder = Path(folder) / end_folder(*end)
+        figures[end] = read_enable_post(subfolder / "post.log")
+        found = re.findall(r"^\s*ic_off_ua\s*=\s*(\S+)\s*$", read_text(subfolder / "run.log"), re.MULTILINE)
+        if len(found) != 1:
+            raise DatasheetError(f"{len(found)} printed lines 'ic_off_ua = <value>', not one", subfolder / "run.log")
+        figures[end]["ic_off_ua"] = parse_number(found[0], subfolder / "run.log", "ic_off_ua")
+        where = end_where(*end)
+        for name, figure in (("turn_on", "t_on_ns"), ("turn_off", "t_off_ns"), ("off_current", "ic_off_ua")):
+            if rows.get(name) is not None and not same_figure(figures[end][figure], rows[name][where]):
+                raise DatasheetError(f"{figure} {figures[end][figure]:g} differs from the values.csv row {name} at"
+                                     f" '{where}' ({rows[name][where]:g}), so it is not from the same run", subfolder)
+    diagram = Path(folder) / end_folder(*ENABLE_DIAGRAM)
+    records = {}
+    for name in ("enable_ref", "enable_on", "enable_off"):
+        try:
+            records[name] = wrdata.read_wrdata(diagram / f"{name}.dat")
+        except files.MeasurementError as error:
+            raise DatasheetError(error.reason, error.path) from None
+    return figures, records
+
+
 def same_figure(first, second):
     return abs(first - second) <= 1e-5 * max(abs(first), abs(second))
 
@@ -364,6 +409,8 @@ def read_inputs(root):
     signoff = root / "build/signoff"
     rows, status = read_signoff(signoff / "lna/spec", limits, ROW_POINTS)
     core_rows, core_status = read_signoff(signoff / "lna_core/spec", core_limits, CORE_POINTS)
+    enable_limits = read_limits(root / "signoff/lna.toml")
+    enable_rows, _ = read_signoff(signoff / "lna/spec", enable_limits, ENABLE_POINTS)
     return {
         "limits": limits,
         "rows": rows,
@@ -372,6 +419,7 @@ def read_inputs(root):
         "core_status": core_status,
         "p1db": read_p1db(signoff / "lna/spec/p1db", rows["ip1db"]),
         "powerup": read_powerup(signoff / "lna/spec/powerup", rows["power"], rows["stability"]),
+        "enable": read_enable(signoff / "lna/spec/enable", enable_rows),
         "records": read_records(root / "doc/record"),
         "diagram": read_diagram(root / "README.md"),
         "coils": read_coils(root / "spice/lna.spice"),

@@ -123,3 +123,31 @@ def model_plot(path, sweeps, source):
     axes.set_title("S21 of the model (dashed) against the extracted transistors", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     return save(figure, path, source)
+
+
+def enable_plot(path, records, point, source):
+    """Turn-on gain against the gain with en held high, and the stage currents through turn-off."""
+    from rfmeas.enable import reference_gain, windowed_gains
+    from rfmeas.wrdata import column, scale
+
+    reference = reference_gain(records["enable_ref"], 8.7e9, 8.0, 17, 0.1, 1.0)
+    on = records["enable_on"]
+    ends, gains = windowed_gains(scale(on, "time"), column(on, "v(src)"), column(on, "v(rfout)"), 8.7e9,
+                                 2e-9, 17, 1e-9)
+    off = records["enable_off"]
+    time = scale(off, "time")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=DPI)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+    upper.plot((ends - 2e-9) * 1e9, 20 * np.log10(np.abs(gains / reference)), color="black")
+    upper.axhspan(-0.1, 0.1, color="0.85", zorder=0)
+    upper.set_ylim(-3, 0.5)
+    upper.set_xlabel("time after en rises (ns)")
+    upper.set_ylabel("gain change (dB)")
+    upper.set_title(f"Turn-on and turn-off at {point}")
+    for name, label, colour in (("i(l.xlna.xlc1.lcoil)", "I_C1", "tab:blue"), ("i(l.xlna.xlc2.lcoil)", "I_C2", "tab:red")):
+        lower.plot((time - 2e-9) * 1e9, column(off, name) * 1e3, color=colour, label=label, linewidth=0.8)
+    lower.set_xlabel("time after en falls (ns)")
+    lower.set_ylabel("collector coil current (mA)")
+    lower.legend(loc="upper right", fontsize=8)
+    return save(figure, path, source)

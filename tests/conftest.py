@@ -26,7 +26,7 @@ def s2p_text(f, s):
 def wrdata_text(columns):
     names = list(columns)
     rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [" " + "".join(name.ljust(16) for name in names)]
+    lines = [" " + " ".join(name.ljust(15) for name in names)]
     lines += ["".join(f"{value: .8e} " for value in row) for row in rows]
     return "\n".join(lines) + "\n"
 

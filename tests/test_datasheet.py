@@ -8,12 +8,14 @@ from PIL import Image
 
 from datasheet import DatasheetError, build
 from datasheet.__main__ import main
-from datasheet.inputs import (CORNERS, ENDS, P1DB_NAMES, POWERUP_NAMES, ROW_POINTS, TABLE_HEADER, TYPICAL,
-                              end_folder, end_where)
+from datasheet.inputs import (CORNERS, ENABLE_DIAGRAM, ENABLE_POINTS, ENDS, P1DB_NAMES, POWERUP_NAMES, ROW_POINTS,
+                              TABLE_HEADER, TYPICAL, end_folder, end_where)
+from conftest import wrdata_text
 from datasheet.pfsf import design_c_fb, design_l_fb, parallel_resonance, pfsf_values, series_resonance
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["signoff/lna.limits.toml", "signoff/lna_core.limits.toml", "spice/lna.spice", "README.md"]
+SOURCES = ["signoff/lna.limits.toml", "signoff/lna_core.limits.toml", "spice/lna.spice", "README.md",
+           "signoff/lna.toml"]
 WORST_S21 = ("slow", 125, 1.08)
 LOWEST_PIN_BV = ("fast", 125, 1.32)
 HIGHEST_POWER = ("slow", 125, 1.32)
@@ -46,7 +48,7 @@ def row_value(name, index):
     return {"s21": 18.0, "nf": 2.0, "s11": -12.0, "mu": 1.001, "ip1db": -20.0, "function": 18.0,
             "stability": 1e-9, "s21_drift": 1.0, "power": 10.5, "function_typ": 20.0, "nf_typ": 2.1,
             "iip3": -11.0, "model_s21": 0.2, "s21_mismatch": 20.0, "power_mismatch": 10.4,
-            "function_core": 19.0}[name] + 0.01 * index
+            "function_core": 19.0, "off_current": 2e-5, "turn_on": 250.0, "turn_off": 30.0}[name] + 0.01 * index
 
 
 def write_signoff(folder, limits, points, skip=()):
@@ -98,6 +100,25 @@ def write_powerup(folder):
         write(folder / end_folder(*end) / "run.log", run_log(powerup_figures(end)))
 
 
+def enable_records(folder):
+    time = [k * 5e-12 for k in range(int(40e-9 / 5e-12))]
+    tone = [math.sin(2 * math.pi * 8.7e9 * x) for x in time]
+    write(folder / "enable_ref.dat", wrdata_text({"time": time, "v(src)": tone, "v(rfout)": [4 * v for v in tone]}))
+    write(folder / "enable_on.dat", wrdata_text({"time": time, "v(src)": tone,
+                                                  "v(rfout)": [(2 if x < 20e-9 else 4) * v for x, v in zip(time, tone)]}))
+    write(folder / "enable_off.dat", wrdata_text({"time": time, "i(l.xlna.xlc1.lcoil)": [2e-3 * math.exp(-max(x - 2e-9, 0) / 2e-9) for x in time],
+                                                   "i(l.xlna.xlc2.lcoil)": [6e-3 * math.exp(-max(x - 2e-9, 0) / 3e-9) for x in time]}))
+
+
+def write_enable(folder):
+    for index, end in enumerate(ENDS):
+        sub = folder / end_folder(*end)
+        write(sub / "post.log", f"t_on_ns = {row_value('turn_on', index):.6f}\nt_on_bound = 0.000000\n"
+                                f"t_off_ns = {row_value('turn_off', index):.6f}\ngain_on_db = 12.000000\n")
+        write(sub / "run.log", f"Doing analysis at TEMP = 27\nic_off_ua = {row_value('off_current', index):.10e}\n")
+    enable_records(folder / end_folder(*ENABLE_DIAGRAM))
+
+
 def write_records(folder):
     sweep = ["# test sweep", "f_ghz,s11_db,s21_db,s22_db,mu,s11_model_db,s21_model_db,s22_model_db"]
     for f, s21 in ((0.1, -40.0), (8.4, 18.0), (8.6, 19.0), (8.8, 21.0), (9.0, 20.0), (40.0, -10.0)):
@@ -129,12 +150,16 @@ def inputs(tmp_path):
     with open(root / SOURCES[1], "rb") as stream:
         core_limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
 
+    with open(root / SOURCES[4], "rb") as stream:
+        limits.update({row["name"]: row for row in tomllib.load(stream)["spec"] if row["name"] in ENABLE_POINTS})
+
     spec = root / "build/signoff/lna/spec"
-    write_signoff(spec, limits, ROW_POINTS)
+    write_signoff(spec, limits, {**ROW_POINTS, **ENABLE_POINTS})
     write_signoff(root / "build/signoff/lna_core/spec", core_limits, {"function_core": list(CORNERS)})
     for index, end in enumerate(ENDS):
         write(spec / "p1db" / end_folder(*end) / "post.log", post_log(index, end))
     write_powerup(spec / "powerup")
+    write_enable(spec / "enable")
     write_records(root / "doc/record")
     Image.new("RGB", (8, 8), "white").save(root / "doc/lna_core.png")
     return root
@@ -200,7 +225,9 @@ def test_breakdown_beyond_the_sweep_is_a_lower_bound(inputs, tmp_path):
 def test_unmeasured_model_rows_are_printed_as_such(inputs, tmp_path):
     with open(inputs / SOURCES[0], "rb") as stream:
         limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
-    write_signoff(inputs / "build/signoff/lna/spec", limits, ROW_POINTS, skip=("model_s21", "iip3"))
+    with open(inputs / SOURCES[4], "rb") as stream:
+        limits.update({row["name"]: row for row in tomllib.load(stream)["spec"] if row["name"] in ENABLE_POINTS})
+    write_signoff(inputs / "build/signoff/lna/spec", limits, {**ROW_POINTS, **ENABLE_POINTS}, skip=("model_s21", "iip3"))
     text = build(inputs, tmp_path / "out").read_text()
     assert "| model S21 error | not measured | not measured | not measured | dB |" in text
     assert "no iip3 figure at typical (not measured)" in text
@@ -337,3 +364,20 @@ def test_post_log_from_another_run_is_refused(inputs, tmp_path):
     path.write_text(path.read_text().replace("ip1db_dbm = -19.9", "ip1db_dbm = -18.9"))
     with pytest.raises(DatasheetError, match=f"ip1db at '{end_where(*end)}'"):
         build(inputs, tmp_path / "out")
+
+
+def test_enable_figures_and_timing_diagram_land_in_the_datasheet(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "## Power-down" in text
+    # turn-on of 250 ns plus 0.01 ns a point misses 200 ns at every point, worst at the last point
+    assert "| turn-on, until the gain stays within 0.1 dB and 1 degree | 250 | 250 | 200 | ns | fast, 125 C, 1.32 V | missed |" in text
+    assert "| turn-off, until both stage currents stay below 1 % | 30 | 30 | 50 | ns | fast, 125 C, 1.32 V | met |" in text
+    assert (tmp_path / "out/datasheet/enable.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_enable_post_log_from_another_run_is_refused(inputs, tmp_path):
+    path = inputs / "build/signoff/lna/spec/enable" / end_folder("slow", 125, 1.08) / "post.log"
+    path.write_text(path.read_text().replace("t_on_ns = ", "t_on_ns = 1"))
+    with pytest.raises(DatasheetError, match="differs from the values.csv row turn_on"):
+        build(inputs, tmp_path / "out")
+
