@@ -1,6 +1,6 @@
 # dockradar-lna
 
-dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel of an X-band radar sensor in IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C. Both stages are single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the device's breakdown near 1.6 V. The input stage is stabilised and neutralised by passive frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT reference. Each stage's collector is fed from vdd through an rppd resistor (R_C1, R_C2) to the supply end of its coil (vc1, vc2), which is decoupled inside the core, so that V_CE drops by I_C R_C, most where the PTAT bias is highest and the breakdown lowest. Both stages then compress before either reaches breakdown. The four coils are lumped models (Q of 12 at 8.7 GHz) outside the core.
+dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel of an X-band radar sensor in IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C. Both stages are single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the device's breakdown near 1.6 V. The input stage is stabilised and neutralised by passive frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT reference. Each stage's collector is fed from vdd through an rppd resistor (R_C1, R_C2) to the supply end of its coil (vc1, vc2), which is decoupled inside the core, so that V_CE drops by I_C R_C, most where the PTAT bias is highest and the breakdown lowest. Both stages then compress before either reaches breakdown. The four coils are lumped models (Q of 12 at 8.7 GHz) outside the core. An enable input, en (1.2 V CMOS, high for on), drives two sg13_lv_nmos switches through an inverter in the bias block; with en low they ground both mirrors' reference nodes, so both stages stop while the references flow on to ground.
 
 ```
  vdd ────────┬───────────────────────┬──────────────────────┐
@@ -35,13 +35,18 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml` on
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.065 dB | slow | model against extracted |
 | IIP3 at typical (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
 
-Three rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them.
+Six rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on, which stands in signoff/pending.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
 | input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.42 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
 | that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
 | model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
+| larger stage current with en low (off_current) | at most 1 uA | 0.0029 uA | slow, 125 C, 1.08 V | schematic |
+| turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 363 ns, missed at every point | slow, -40 C, 1.32 V | schematic |
+| turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 49.2 ns | slow, -40 C, 1.08 V | schematic |
+
+The enable figures come from `signoff sim signoff/lna.toml enable --corner CORNER --schematic --samples 0` at each corner, run before the enable was drawn; the clean-clone CI run judges them on the extracted core.
 
 The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 36 devices and 11 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 11 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21.
 
@@ -49,7 +54,7 @@ The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/l
 
 The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones in transient in that bench. The stretch row iip3 is judged on the model, which lies within 0.2 dB of the transistors at typical and between 0.03 and 1.27 dB above them over the 12 points of `make record`. It was met before the collector feeds and is now missed by 1.5 dB (doc/notes/iip3-after-collector-feeds.md).
 
-What is not met stands in signoff/pending, which CI prints, and it is empty. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
+What is not met stands in signoff/pending, which CI prints. It holds turn_on: the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, and three turn-on paths tried by hand did not go into the design (doc/notes/turn-on-path.md). Until one does, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
 
 The datasheet is doc/datasheet.md, generated by `make datasheet` from the last sign-off run and the record of `make record`.
 
