@@ -42,7 +42,7 @@ Six rows are the project's own, beyond the specification. They sit in signoff/ln
 | input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.42 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
 | that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
 | model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
-| larger stage current with en low (off_current) | at most 1 uA | 0.0029 uA | slow, 125 C, 1.08 V | schematic |
+| larger stage current with en low (off_current) | at most 1 uA | 0.0030 uA | fast, 125 C, 1.08 V | schematic |
 | turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 363 ns, missed at every point | slow, -40 C, 1.32 V | schematic |
 | turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 49.2 ns | slow, -40 C, 1.08 V | schematic |
 

@@ -1,6 +1,6 @@
 # Turn-on slower than 200 ns without a turn-on path
 
-The enable as built (an inverter and one sg13_lv_nmos switch on each mirror's reference node) turns the stages off within 50 ns and holds them under 3 nA, but the gain comes back too slowly. On the schematic, with the enable bench at the 12 points of `signoff sim signoff/lna.toml enable --corner CORNER --schematic --samples 0`, t_on_ns lies between 232 ns (slow, 125 C, 1.08 V) and 363 ns (slow, -40 C, 1.32 V), against the 200 ns of the turn_on row. Every point misses.
+The enable as built (an inverter and one sg13_lv_nmos switch on each mirror's reference node) turns the stages off within 50 ns and holds them under 3 nA, but the gain comes back too slowly. On the schematic, with the enable bench at the 12 points of `signoff sim signoff/lna.toml enable --corner CORNER --schematic --samples 0`, t_on_ns lies between 201 ns (fast, 125 C, 1.08 V) and 363 ns (slow, -40 C, 1.32 V), against the 200 ns of the turn_on row. Every point misses.
 
 The cause is the stage-1 bias. When en rises, the 77.7 to 130 uA reference first charges about 12 pC into the reference node, b1, C_in and C_FB (C_FB's voltage moves by about vdd), which takes 110 to 150 ns at slow, -40 C. b1 then closes its last tens of millivolts with a time constant of 60 to 75 ns, because below about 200 MHz vc1 follows I_C1 through R_C1 and C_V1, so C_FB is Miller-multiplied at b1 (about 92 pF) behind the mirror's own impedance. The gain is within 0.1 dB once I_C1 is within about 5 %, which is 1 mV at b1.
 
