@@ -19,7 +19,9 @@ set total [expr {[dict exists $counts lna_core] ? [dict get $counts lna_core] : 
 
 # The top cell's count holds every placed cell's own errors. Those of the kit's
 # npn13G2 PCells come from Magic's reading of their contact bars and substrate
-# ring, which the kit's KLayout deck passes; they are listed, not counted.
+# ring, which the kit's KLayout deck passes; they are listed, not counted. The
+# kit's MOS cells alone lack the taps and Metal1 that the core gives them, so their
+# errors vanish in the core, and any that remain are counted there.
 set placed [dict create]
 set file [open lna_core.mag]
 foreach line [split [read $file] \n] {
@@ -36,6 +38,10 @@ dict for {child times} $placed {
     }
     if {[cellname list property $child GDS_FILE] eq ""} {
         puts "DRC $child: $count errors in each of $times, counted"
+        continue
+    }
+    if {![string match npn13G2* $child]} {
+        puts "DRC $child (the kit's, read from GDS): $count errors alone, counted where they remain"
         continue
     }
     puts "DRC $child (the kit's, read from GDS): $count errors in each of $times, not counted"

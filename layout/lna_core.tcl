@@ -75,6 +75,12 @@ set rc1_l 4.7
 set rc2_w 20
 set rc2_l 2
 
+# enable inverter and reference switches, W and L in um
+set switch_w 2
+set inverter_n_w 0.5
+set inverter_p_w 1
+set gate_l 0.13
+
 # floorplan, um
 set tie_gap 2.0
 set strap_width 3.0
@@ -85,6 +91,7 @@ set spine_width 3.0
 set rail_width 2.0
 set bus_width 4.0
 set feed_gap 20.0
+set edge_gap 4.0
 
 # kit devices
 file mkdir build/layout
@@ -109,6 +116,14 @@ foreach nx [lsort -unique -integer [list $q1_nx $q2_nx $qr1_nx $qr2_nx]] {
 lassign $kit(npn13G2_x$q1_nx,E) emitter_left - emitter_right -
 kit_cell ptap1 ptap1_tie [format "w=%.2fu,l=1u" [expr {$emitter_right - $emitter_left + 0.32}]]
 lappend kit_cells ptap1_tie
+foreach {device name width} [list nmos nmos_switch $switch_w nmos nmos_inverter $inverter_n_w pmos pmos_inverter $inverter_p_w] {
+    kit_cell $device $name [format "w=%gu,l=%gu,ng=1" $width $gate_l]
+    lappend kit_cells $name
+}
+# ntap1 draws nBuLay 0.48 um wider than its tap, and NBL.a wants 1 um of it
+kit_cell ntap1 ntap1_well w=1u,l=1u
+kit_cell ptap1 ptap1_mos w=1u,l=1u
+lappend kit_cells ntap1_well ptap1_mos
 
 cd build/layout
 locking disable
@@ -172,6 +187,13 @@ proc cell_box {cell} {
 proc shifted {box dx dy} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# centre line of the top row of plates in a MIM block
+proc mim_top_row {width count block} {
+    global cap_space
+    lassign [mim_plate $width $count] - - plate_l
+    return [expr {[lindex $block 3] - ($plate_l + 1.2 + $cap_space) / 2.0 + $cap_space / 2.0}]
 }
 
 proc pin {nx name} {
@@ -329,7 +351,7 @@ proc column {name x count nx ref_nx} {
     }
 
     # ties
-    lassign $kit(ptap1_tie,sub) tie_left tie_bottom - tie_top
+    lassign $kit(ptap1_tie,tie) tie_left tie_bottom - tie_top
     for {set i 0} {$i <= $count + 1} {incr i} {
         set gap_bottom [expr {$first + $i * $pitch + $bottom - $tie_gap}]
         set tie_y [expr {$gap_bottom + $tie_gap / 2.0 - ($tie_top + $tie_bottom) / 2.0}]
@@ -541,7 +563,7 @@ lassign [mim_size $cd_w $cd_count] cd_size_x cd_size_y
 set cd_top [expr {$bus_bottom - 9.0}]
 set cd_y [expr {$cd_top - $cd_size_y / 2.0}]
 set cd_x [expr {$cfb_left + $cd_size_x / 2.0}]
-place_mim $cd_w $cd_x $cd_y $cd_count
+set cd_plate [place_mim $cd_w $cd_x $cd_y $cd_count]
 rect m5 $cfb_left $cd_top [expr {$cfb_left + $cd_size_x}] [expr {$cd_top + 3.0}]
 lassign [mim_size $cu_w] cu_size -
 set cu_x [expr {$cfb_left + $cd_size_x + 6.0 + $cu_size / 2.0}]
@@ -674,6 +696,129 @@ rect m3 $iref2_left [expr {$iref2_y - 0.5}] $iref2_right [expr {$iref2_y + 0.5}]
 
 rect m5 [expr {min([lindex $cr1_plate 0], $bus_left)}] $top_bus [expr {max([lindex $cr2_plate 2], $bus_right)}] [expr {$top_bus + $bus_width}]
 
+# enable
+# A kit MOS with its active's lower left at x y and its gate upright. Metal1 ears
+# beyond the channel carry the vias, and with contact 1 a poly contact sits off the
+# gate's top end. Returns the left and right ears and the contact's metal1.
+proc mos {cell x y {contact 1}} {
+    global kit
+    place $cell $x $y
+    lassign [shifted $kit($cell,left) $x $y] x1 y1 x2 y2
+    set left [list [expr {$x1 - 0.62}] $y1 $x2 $y2]
+    lassign [shifted $kit($cell,right) $x $y] x1 y1 x2 y2
+    set right [list $x1 $y1 [expr {$x2 + 0.62}] $y2]
+    rect m1 {*}$left
+    rect m1 {*}$right
+    if {!$contact} {
+        return [list $left $right {}]
+    }
+    lassign [shifted $kit($cell,gate) $x $y] x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set contact_y [expr {$y2 + 0.42}]
+    rect poly $x1 [expr {$y2 - 0.08}] $x2 $contact_y
+    rect poly [expr {$middle - 0.15}] [expr {$contact_y - 0.15}] [expr {$middle + 0.15}] [expr {$contact_y + 0.15}]
+    set gate [list [expr {$middle - 0.15}] [expr {$contact_y - 0.13}] [expr {$middle + 0.15}] [expr {$contact_y + 0.13}]]
+    rect m1 {*}$gate
+    rect pc [expr {$middle - 0.08}] [expr {$contact_y - 0.08}] [expr {$middle + 0.08}] [expr {$contact_y + 0.08}]
+    return [list $left $right $gate]
+}
+
+# kit tap with its active's lower left at x y; returns its metal1
+proc tap {cell x y} {
+    global kit
+    place $cell $x $y
+    return [shifted $kit($cell,tie) $x $y]
+}
+
+# A reference switch at x, its ptap1 on side (left or right) away from the reference
+# tab. The source ear and the tie drop on metal5 to the top bus, and the gate rises
+# on metal1 to the gate line. Returns the drain ear and the ground's metal1.
+proc reference_switch {x side} {
+    global kit enable_y gate_line top_bus bus_width switch_w
+    lassign $kit(nmos_switch,box) x1 - x2 -
+    lassign [mos nmos_switch $x $enable_y] left right gate
+    set tie_y [expr {$enable_y + ($switch_w - 1.0) / 2.0}]
+    if {$side eq "right"} {
+        set tie [tap ptap1_mos [expr {$x + $x2 + 1.2}] $tie_y]
+        set drain $left
+        set ground [list [lindex $right 0] [expr {$enable_y - 1.5}] [lindex $tie 2] [lindex $tie 3]]
+    } else {
+        set tie [tap ptap1_mos [expr {$x + $x1 - 2.2}] $tie_y]
+        set drain $right
+        set ground [list [lindex $tie 0] [expr {$enable_y - 1.5}] [lindex $left 2] [lindex $tie 3]]
+    }
+    lassign $ground gx1 gy1 gx2 gy2
+    rect m1 $gx1 $gy1 $gx2 $gy2
+    stack 1 5 $gx1 $gy1 $gx2 [expr {$gy1 + 1.2}]
+    rect m5 $gx1 [expr {$top_bus + $bus_width - 0.5}] $gx2 [expr {$gy1 + 1.2}]
+    lassign $gate - gate_bottom - -
+    lassign $gate_line line_bottom line_top
+    rect m1 [expr {$x + $x1}] $gate_bottom [expr {$x + $x2}] $line_top
+    stack 1 3 [expr {$x + $x1}] $line_bottom [expr {$x + $x2}] $line_top
+    return [list $drain $ground]
+}
+
+# Switch 1 sits right of C_R1's tab with the inverter beside it, and switch 2 left
+# of C_R2's tab, all above the first resistor row. enb reaches both switch gates on
+# a metal3 gate line, and en rises on metal2 to the top edge.
+set enable_y [expr {$row1_y + 2.6}]
+set gate_line [list [expr {$enable_y + $switch_w + 1.7}] [expr {$enable_y + $switch_w + 2.5}]]
+set core_top [lindex $cr1_plate 3]
+
+# switch 1, drain to iref1's tab on metal2
+set switch1_x [expr {$iref1_x + 1.0 + 0.62 - [lindex $kit(nmos_switch,left) 0]}]
+lassign [reference_switch $switch1_x right] drain switch1_ground
+lassign $drain x1 - - -
+stack 1 2 $x1 [expr {$enable_y + 0.6}] [expr {$x1 + 0.5}] [expr {$enable_y + 1.4}]
+rect m2 [expr {$iref1_x - 0.5}] [expr {$enable_y + 0.6}] [expr {$x1 + 0.5}] [expr {$enable_y + 1.4}]
+
+# switch 2, drain to iref2's tab on metal3
+set switch2_x [expr {$iref2_x - 1.0 - 0.62 - [lindex $kit(nmos_switch,right) 2]}]
+lassign [reference_switch $switch2_x left] drain -
+lassign $drain - - x2 -
+stack 1 3 [expr {$x2 - 0.5}] [expr {$enable_y + 0.6}] $x2 [expr {$enable_y + 1.4}]
+rect m3 [expr {$x2 - 0.5}] [expr {$enable_y + 0.6}] [expr {$iref2_x + 0.5}] [expr {$enable_y + 1.4}]
+
+lassign $gate_line line_bottom line_top
+rect m3 $switch1_x $line_bottom [expr {$switch2_x + [lindex $kit(nmos_switch,box) 2]}] $line_top
+
+# inverter: nmos source to switch 1's ground, pmos above it in its own well with
+# an ntap1, the two gates on one poly
+set inverter_x [expr {$switch1_x + 7.5}]
+lassign [mos nmos_inverter $inverter_x $enable_y] source drain gate
+rect m1 [lindex $switch1_ground 2] [lindex $source 1] [lindex $source 0] [lindex $source 3]
+lassign $gate - contact_bottom - -
+set pmos_y [expr {$contact_bottom + 0.88}]
+lassign [mos pmos_inverter $inverter_x $pmos_y 0] supply -
+lassign [shifted $kit(pmos_inverter,gate) $inverter_x $pmos_y] x1 y1 x2 -
+rect poly $x1 [expr {$contact_bottom + 0.2}] $x2 [expr {$y1 + 0.08}]
+tap ntap1_well [expr {$inverter_x - 2.3}] $pmos_y
+rect nwell [expr {$inverter_x - 3.3}] [expr {$pmos_y - 0.7}] [expr {$inverter_x + 1.25}] [expr {$pmos_y + 1.9}]
+
+# en from the gate contact
+rect m1 [expr {$inverter_x - 0.6}] $contact_bottom [lindex $gate 2] [expr {$contact_bottom + 0.5}]
+stack 1 2 [expr {$inverter_x - 0.6}] $contact_bottom [expr {$inverter_x - 0.1}] [expr {$contact_bottom + 0.5}]
+rect m2 [expr {$inverter_x - 0.6}] $contact_bottom [expr {$inverter_x - 0.1}] $core_top
+
+# enb from both drains onto the gate line
+set enb_x [expr {$inverter_x + 0.95}]
+rect m1 $enb_x $enable_y [lindex $drain 2] $line_top
+stack 1 3 $enb_x $line_bottom [expr {$enb_x + 0.8}] $line_top
+
+# vdd: from C_D's top row of plates up the left edge on metal4, clear of C_FB,
+# then under the top bus to the pmos source and the ntap1
+set vdd_row [mim_top_row $cd_w $cd_count $cd_plate]
+set edge_x [expr {$cfb_left - $edge_gap}]
+set vdd_line [list [expr {$top_bus + 1.0}] [expr {$top_bus + 2.0}]]
+set supply_x [expr {$inverter_x - 3.4}]
+rect m7 $edge_x [expr {$vdd_row - $half}] [expr {$cfb_left + 2.0}] [expr {$vdd_row + $half}]
+stack 4 7 $edge_x [expr {$vdd_row - 1.0}] [expr {$edge_x + 2.0}] [expr {$vdd_row + 1.0}]
+rect m4 $edge_x $vdd_row [expr {$edge_x + 1.0}] [lindex $vdd_line 1]
+rect m4 $edge_x [lindex $vdd_line 0] [expr {$supply_x + 1.0}] [lindex $vdd_line 1]
+rect m4 $supply_x [lindex $vdd_line 0] [expr {$supply_x + 1.0}] [lindex $supply 3]
+rect m1 $supply_x [lindex $supply 1] [lindex $supply 0] [lindex $supply 3]
+stack 1 4 $supply_x [lindex $supply 1] [expr {$supply_x + 0.9}] [lindex $supply 3]
+
 # port labels
 proc strap_label {name col_name side} {
     upvar #0 $col_name col
@@ -691,6 +836,7 @@ strap_label c2 q2 collector
 text out m5 $out_x 0
 text vc1 m7 $cv_x $cv1_y
 text vc2 m7 $cv_x $cv2_y
+text en m2 [expr {$inverter_x - 0.35}] [expr {$core_top - 0.5}]
 
 # The benches probe b1, b2 and e2, so they are labelled in the top cell. They are not
 # made ports, because Magic's LEF writer publishes every port as a pin.
