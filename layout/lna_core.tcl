@@ -800,9 +800,11 @@ rect m1 [expr {$inverter_x - 0.6}] $contact_bottom [lindex $gate 2] [expr {$cont
 stack 1 2 [expr {$inverter_x - 0.6}] $contact_bottom [expr {$inverter_x - 0.1}] [expr {$contact_bottom + 0.5}]
 rect m2 [expr {$inverter_x - 0.6}] $contact_bottom [expr {$inverter_x - 0.1}] $core_top
 
-# enb from both drains onto the gate line
+# enb from both drains
 set enb_x [expr {$inverter_x + 0.95}]
 rect m1 $enb_x $enable_y [lindex $drain 2] $line_top
+
+# switch gates on enb
 stack 1 3 $enb_x $line_bottom [expr {$enb_x + 0.8}] $line_top
 
 # vdd: from C_D's top row of plates up the left edge on metal4, clear of C_FB,
