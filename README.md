@@ -43,7 +43,7 @@ Three rows are the project's own, beyond the specification. They sit in signoff/
 | that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
 | model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
 
-The drawn core measures 274.5 um x 270.4 um (74,232 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 36 devices and 11 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 11 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21.
+The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it and only a bench can catch it. It is not yet listed in a configuration.
 
 ![drawn core](doc/lna_core.png)
 
