@@ -174,19 +174,25 @@ def read_signoff(folder, limits, expected):
     return rows, list(table.values())
 
 
-def read_post_log(path):
+def read_post_figures(path, names, note):
+    """The 'name = value' lines of a post, past the post's own note lines, with every name of names."""
     figures = {}
     for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        # the post's own note that pin_bv_dbm is a lower bound, which pin_bv_bound also gives
-        if not line.strip() or line.strip().startswith("rfmeas p1db: note: "):
+        if not line.strip() or line.strip().startswith(note):
             continue
         name, equals, value = line.partition("=")
         if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):
             raise DatasheetError(f"line {line_number}: '{line.strip()}' is not 'name = value'", path)
         figures[name.strip()] = parse_number(value.strip(), path, f"line {line_number}")
-    missing = [name for name in P1DB_NAMES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"no {', '.join(missing)}", path)
+    return figures
+
+
+# the post's own note that pin_bv_dbm is a lower bound, which pin_bv_bound also gives
+def read_post_log(path):
+    figures = read_post_figures(path, P1DB_NAMES, "rfmeas p1db: note: ")
     if figures["pin_bv_bound"] not in (0, 1):
         raise DatasheetError(f"pin_bv_bound is {figures['pin_bv_bound']:g}, not 0 or 1", path)
     return figures
@@ -219,20 +225,9 @@ def read_run_log(path):
     return figures
 
 
+# the post's own note that t_on_ns is a lower bound, which t_on_bound also gives
 def read_enable_post(path):
-    figures = {}
-    for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        # the post's own note that t_on_ns is a lower bound, which t_on_bound also gives
-        if not line.strip() or line.strip().startswith("rfmeas enable: note: "):
-            continue
-        name, equals, value = line.partition("=")
-        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):
-            raise DatasheetError(f"line {line_number}: '{line.strip()}' is not 'name = value'", path)
-        figures[name.strip()] = parse_number(value.strip(), path, f"line {line_number}")
-    missing = [name for name in ENABLE_NAMES if name not in figures]
-    if missing:
-        raise DatasheetError(f"no {', '.join(missing)}", path)
-    return figures
+    return read_post_figures(path, ENABLE_NAMES, "rfmeas enable: note: ")
 
 
 def read_enable(folder, rows):
