@@ -5,9 +5,11 @@ rbond vddr vdd 0.5
 
 * the supply ramps in 1 ns from 10 mV, because the hbt self-heating network stalls at exactly 0 V
 vsup vdds 0 pwl(0 10m 1n 10m 2n {vdd})
-* the references come up with the supply
-bref1 vdd iref1 i=100u*(temper+273.15)/300.15*v(vdds)/{vdd}
-bref2 vdd iref2 i=100u*(temper+273.15)/300.15*v(vdds)/{vdd}
+* the references come up with the supply, from the same iref at 27 C as supply.spice
+.param iref=100u
+.param ref_ratio={iref/100u}
+bref1 vdd iref1 i=100u*{ref_ratio}*(temper+273.15)/300.15*v(vdds)/{vdd}
+bref2 vdd iref2 i=100u*{ref_ratio}*(temper+273.15)/300.15*v(vdds)/{vdd}
 
 rsrc rfin 0 50
 rload rfout 0 50

@@ -12,7 +12,7 @@ xlna rfin rfout vdd 0 iref1 iref2 lna
 op
 let ic1 = i(l.xlna.xlc1.lcoil)
 let ic2 = i(l.xlna.xlc2.lcoil)
-if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
+if ic1 < 1m*ref_ratio or ic1 > 5m*ref_ratio or ic2 < 3m*ref_ratio or ic2 > 12m*ref_ratio
   echo "error: operating point out of range"
   quit 1
 end

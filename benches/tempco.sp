@@ -14,7 +14,7 @@ foreach t -40 27 125
   op
   let ic1 = i(l.xlna.xlc1.lcoil)
   let ic2 = i(l.xlna.xlc2.lcoil)
-  if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
+  if ic1 < 1m*ref_ratio or ic1 > 5m*ref_ratio or ic2 < 3m*ref_ratio or ic2 > 12m*ref_ratio
     echo "error: operating point out of range at $t C"
     quit 1
   end

@@ -17,7 +17,7 @@ let ic1 = -1
 let ic2 = -1
 meas tran ic1 avg i(l.xlna.xlc1.lcoil) from=6n to=12n
 meas tran ic2 avg i(l.xlna.xlc2.lcoil) from=6n to=12n
-if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
+if ic1 < 1m*ref_ratio or ic1 > 5m*ref_ratio or ic2 < 3m*ref_ratio or ic2 > 12m*ref_ratio
   echo "error: operating point out of range"
   quit 1
 end

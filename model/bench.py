@@ -10,16 +10,17 @@ from model import cascade, extract, stage
 from model.extract import ModelError
 
 
-def evaluate(header, netlist, folder, temp_c, nf_sweep=None):
-    """Block simulations and the whole amplifier on the transistors, then the model beside them."""
+def evaluate(header, netlist, folder, temp_c, nf_sweep=None, overrides=None):
+    """Block simulations and the whole amplifier on the transistors, then the model beside them.
+    overrides replace the benches' own parameters (iref) in every deck that reads them."""
     folder = Path(folder)
     core = extract.read_core(netlist)
     top, supply = extract.read_top(), extract.read_supply()
-    voltages = extract.operating_point(header, netlist, folder)
+    voltages = extract.operating_point(header, netlist, folder, overrides)
     blocks = extract.blocks(header, core, voltages, folder)
     transfers = {base: extract.transfer(header, core, voltages, base, folder / base) for base in ("b1", "b2")}
-    transistors = extract.transistors(header, netlist, folder, nf_sweep)
-    iip3_transistor = extract.two_tones(header, netlist, folder)
+    transistors = extract.transistors(header, netlist, folder, nf_sweep, overrides)
+    iip3_transistor = extract.two_tones(header, netlist, folder, overrides)
     values = cascade.corner_values(core, top, supply, blocks, transfers, voltages, temp_c)
 
     start = time.perf_counter()

@@ -10,7 +10,7 @@ from rfmeas.power import measure_iip3
 from rfmeas.touchstone import read_s2p
 from rfmeas.wrdata import column, read_wrdata
 from model.network import FREQUENCY
-from sim.run import ROOT, RunError, bench_parts, run
+from sim.run import ROOT, RunError, bench_parts, overridden, run
 
 LOW_FREQUENCY = 0.1e9
 SWEEP_V = 0.04
@@ -110,18 +110,23 @@ def read_supply(path=ROOT / "benches/supply.spice"):
         kind = fields[0][0].lower()
         if kind in "lrc" and len(fields) == 4:
             elements.append((kind, fields[1], fields[2], number(fields[3], f"{path}:{count}")))
-        elif kind != "b":
+        elif kind != "b" and fields[0].lower() not in (".param", ".csparam"):
             raise ModelError(f"{path}:{count}: cannot read '{line}'")
     return elements
 
 
-def bench_deck(bench, header, netlist, replace=()):
-    """A bench deck behind a header file, with some of its lines replaced."""
+def bench_deck(bench, header, netlist, replace=(), overrides=None):
+    """A bench deck behind a header file, with some of its lines replaced and some of its
+    parameters overridden."""
     title, body = bench_parts(bench)
     for old, new in replace:
         if old not in body:
             raise ModelError(f"{bench}: no '{old}' to replace")
         body = body.replace(old, new)
+    try:
+        body = overridden(body, overrides)
+    except RunError as error:
+        raise ModelError(f"{bench}: {error}") from None
     return f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}"
 
 
@@ -144,14 +149,14 @@ def printed_values(text, source):
     return values
 
 
-def operating_point(header, netlist, folder):
+def operating_point(header, netlist, folder, overrides=None):
     """Node voltages of the whole amplifier on the core as drawn."""
     text = (f"* dockradar-lna model: operating point\n.include {Path(header).resolve()}\n"
             f".include {Path(netlist).resolve()}\n.include {ROOT / 'spice/lna.spice'}\n"
             f".include {ROOT / 'benches/supply.spice'}\n"
             "vsup vdds 0 {vdd}\nrin rfin 0 50\nrout rfout 0 50\nxlna rfin rfout vdd 0 iref1 iref2 lna\n"
             ".control\nop\nprint all\n.endc\n.end\n")
-    output = simulate(text, folder, "op")
+    output = simulate(overridden(text, overrides), folder, "op")
     values = printed_values(output, Path(folder) / "op.log")
     voltages = {"gnd": 0.0, **{name: values[name] for name in ("vdd", "iref1", "iref2") if name in values}}
     for key, value in values.items():
@@ -167,13 +172,13 @@ def operating_point(header, netlist, folder):
     return voltages
 
 
-def transistors(header, netlist, folder, nf_sweep=None):
+def transistors(header, netlist, folder, nf_sweep=None, overrides=None):
     """S-parameters and noise figure of the whole amplifier from the sp and nf benches."""
     start = time.perf_counter()
-    simulate(bench_deck(ROOT / "benches/sp.sp", header, netlist), folder, "sp")
+    simulate(bench_deck(ROOT / "benches/sp.sp", header, netlist, overrides=overrides), folder, "sp")
     seconds = time.perf_counter() - start
     replace = [("noise v(rfout) vin lin 1 8.7g 8.7g", f"noise v(rfout) vin {nf_sweep}")] if nf_sweep else []
-    simulate(bench_deck(ROOT / "benches/nf.sp", header, netlist, replace), folder, "nf")
+    simulate(bench_deck(ROOT / "benches/nf.sp", header, netlist, replace, overrides), folder, "nf")
     try:
         network = read_s2p(Path(folder) / "lna.s2p")
         table = read_wrdata(Path(folder) / "nf.dat")
@@ -184,9 +189,9 @@ def transistors(header, netlist, folder, nf_sweep=None):
     return {"f": network.f, "s": network.s, "nf_f": frequency, "nf_db": nf, "seconds": seconds}
 
 
-def two_tones(header, netlist, folder):
+def two_tones(header, netlist, folder, overrides=None):
     """IIP3 of the whole amplifier from -35 dBm tones at 8.6 and 8.8 GHz, over the last 10 ns."""
-    simulate(bench_deck(ROOT / "benches/twotone.sp", header, netlist), folder, "twotone")
+    simulate(bench_deck(ROOT / "benches/twotone.sp", header, netlist, overrides=overrides), folder, "twotone")
     try:
         return measure_iip3(Path(folder) / "twotone.dat", 8.6e9, 8.8e9, -35.0, 15, 25)["iip3_dbm"]
     except MeasurementError as error:

@@ -45,10 +45,25 @@ def bench_parts(bench):
     return title, re.sub(r"^(\.include)\s+(\S+)", absolute, body, flags=re.M | re.I)
 
 
-def deck(bench, netlist=SCHEMATIC, **corner):
-    """A bench deck with the corner's models and the core netlist in front of its circuit."""
+def overridden(text, params):
+    """The deck with .param lines after its circuit, just ahead of .control or .end.
+
+    ngspice keeps the last of two .param lines of one name wherever it is used, so these replace the
+    defaults that a bench sets itself (benches/supply.spice sets iref), which a header's .param cannot."""
+    if not params:
+        return text
+    lines = "".join(f".param {name}={value}\n" for name, value in params.items())
+    match = re.search(r"^\.control\b", text, re.M | re.I) or re.search(r"^\.end\s*$", text, re.M | re.I)
+    if not match:
+        raise RunError("the deck has neither .control nor .end, so there is no place for " + lines.strip())
+    return text[:match.start()] + lines + text[match.start():]
+
+
+def deck(bench, netlist=SCHEMATIC, overrides=None, **corner):
+    """A bench deck with the corner's models and the core netlist in front of its circuit, and
+    overrides of the bench's own parameters after it."""
     title, body = bench_parts(bench)
-    return f"{title}\n{header(**corner)}.include {Path(netlist).resolve()}\n{body}"
+    return f"{title}\n{header(**corner)}.include {Path(netlist).resolve()}\n{overridden(body, overrides)}"
 
 
 def run(text, folder, name="run", timeout=1800):

@@ -63,3 +63,25 @@ def test_wire_loads_go_before_their_subcircuit_ends(tmp_path, monkeypatch):
     (tmp_path / "none.txt").write_text("lna_mid x y 1f\n")
     with pytest.raises(run.RunError, match="no subcircuit lna_mid"):
         loads.loaded_schematic()
+
+
+def test_overrides_go_after_the_circuit():
+    text = "* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    lines = run.overridden(text, {"iref": "50u"}).splitlines()
+    assert lines.index(".param iref=50u") == lines.index(".control") - 1
+    assert run.overridden(text, None) == text
+    assert run.overridden("* title\nr1 a 0 1k\n.end\n", {"iref": "50u"}).endswith(".param iref=50u\n.end\n")
+    with pytest.raises(run.RunError, match="no place for .param iref=50u"):
+        run.overridden("* title\nr1 a 0 1k\n", {"iref": "50u"})
+
+
+def test_ngspice_keeps_the_last_param(tmp_path):
+    # the bench's default follows a header's .param, so the header loses and only an override after it wins
+    bench = tmp_path / "b.sp"
+    bench.write_text("* title\n.param iref=100u\ni1 0 a {iref}\nr1 a 0 1k\n.control\nop\nlet ua = v(a)*1e3\n"
+                     "print ua\n.endc\n.end\n")
+    header_only = run.deck(bench, tmp_path / "none.spice", **run.CORNERS["typ"], iref="50u")
+    overridden = run.deck(bench, tmp_path / "none.spice", {"iref": "50u"}, **run.CORNERS["typ"])
+    (tmp_path / "none.spice").write_text("* no core\n")
+    assert run.printed(run.run(header_only, tmp_path / "header"), "ua") == pytest.approx(100, rel=1e-9)
+    assert run.printed(run.run(overridden, tmp_path / "override"), "ua") == pytest.approx(50, rel=1e-9)
