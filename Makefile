@@ -130,3 +130,12 @@ record: packages $(NETLIST)
 # from the last signoff run of the LNA and the record
 datasheet: packages
 	$(PYTHON) -m datasheet
+
+# S21, NF, IP1dB, IIP3 and supply power against the reference current at typ, and their plot
+.PHONY: bias-curve bias-curve-png
+bias-curve: packages $(NETLIST)
+	$(PYTHON) -m sweeps.bias_curve --netlist $(NETLIST) --out doc/record/bias_curve_typ.csv --build build/bias-curve --jobs $(JOBS)
+	$(PYTHON) -m datasheet.bias_curve
+
+bias-curve-png: packages
+	$(PYTHON) -m datasheet.bias_curve

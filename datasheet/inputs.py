@@ -20,6 +20,8 @@ SWEEP_COLUMNS = ["f_ghz", "s11_db", "s21_db", "s22_db", "mu", "s11_model_db", "s
 NF_COLUMNS = ["f_ghz", "nf_db", "nf_model_db"]
 IIP3_COLUMNS = ["corner", "vdd", "temp", "iip3_dbm", "iip3_transistor_dbm", "s21_model_db", "s21_db"]
 COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
+BIAS_CURVE_COLUMNS = ["iref_ua", "s21_db", "nf_db", "ip1db_dbm", "iip3_dbm", "iip3_transistor_dbm", "power_mw",
+                      "ic1_ma", "ic2_ma", "pin_bv_dbm", "pin_bv_bound"]
 PFSF_COLUMNS = ["corner", "c_mu_ff", "g_m_ms", "r_pi_ohm", "c_pi_ff", "l_fb_nh", "r_lfb_ohm", "c_fb_pf", "r_fb_ohm"]
 P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "bv_sweep_v", "pin_bv_dbm",
               "pin_bv_bound", "soa_margin_db"]
@@ -321,6 +323,18 @@ def read_records(folder):
             raise DatasheetError(f"{corner}: {negative[0]} is {row[negative[0]]:g}, not a positive value", path)
         records["pfsf"][corner] = row
     return records
+
+
+def read_bias_curve(path):
+    table, comments = read_record(path, BIAS_CURVE_COLUMNS)
+    iref = table["iref_ua"]
+    if len(iref) < 2:
+        raise DatasheetError(f"{len(iref)} point, so there is no curve", path)
+    if np.any(np.diff(iref) <= 0) or iref[0] <= 0:
+        raise DatasheetError("iref_ua is not positive and rising from line to line", path)
+    if not set(table["pin_bv_bound"]) <= {0.0, 1.0}:
+        raise DatasheetError("pin_bv_bound is not 0 or 1 on every line", path)
+    return table, comments
 
 
 def read_diagram(path):

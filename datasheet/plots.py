@@ -123,3 +123,29 @@ def model_plot(path, sweeps, source):
     axes.set_title("S21 of the model (dashed) against the extracted transistors", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     return save(figure, path, source)
+
+
+def bias_curve_plot(path, curve, source):
+    iref = curve["iref_ua"]
+    figure, axes = plt.subplots(2, 2, sharex=True, figsize=(SIZE[0], 5.2), dpi=DPI)
+    panels = [
+        (axes[0, 0], "S21 at 8.7 GHz (dB)", [("s21_db", "S21", "black", "-")]),
+        (axes[0, 1], "NF at 8.7 GHz (dB)", [("nf_db", "NF", "black", "-")]),
+        (axes[1, 0], "input power (dBm)", [("ip1db_dbm", "IP1dB", "black", "-"),
+                                            ("iip3_dbm", "IIP3, model", "tab:blue", "-"),
+                                            ("iip3_transistor_dbm", "IIP3, transistors", "tab:blue", "--")]),
+        (axes[1, 1], "supply power (mW)", [("power_mw", "supply power", "black", "-")]),
+    ]
+    for panel, ylabel, lines in panels:
+        panel.grid(True, linewidth=0.4, alpha=0.6)
+        panel.axvline(100, color="0.5", linestyle=":", linewidth=1.0)
+        for column, label, colour, style in lines:
+            panel.plot(iref, curve[column], color=colour, linestyle=style, marker=".", markersize=5,
+                       linewidth=1.2, label=label)
+        panel.set_ylabel(ylabel, fontsize=9)
+        if len(lines) > 1:
+            panel.legend(fontsize=7)
+    for panel in axes[1]:
+        panel.set_xlabel("reference current at 27 C (uA)", fontsize=9)
+    figure.suptitle(f"Against the reference current (iref1 and iref2) at {corner_label('typ')}", fontsize=10)
+    return save(figure, path, source)
