@@ -16,7 +16,8 @@ from sweeps.settled import p1db_options, p1db_post
 NETLIST = ROOT / "build/extracted/lna_core.spice"
 SOURCE = "make bias-curve (sweeps/bias_curve.py)"
 CORNER = "typ"
-POINTS_UA = (50, 75, 100, 125, 150)
+# the input P1dB moves by 6 dB between 50 and 75 uA, so that span has 5 uA steps
+POINTS_UA = (50, 55, 60, 65, 70, 75, 100, 125, 150)
 FREQUENCY = 8.7e9
 # benches that hold the reference sources and their iref default
 REFERENCES = ("benches/supply.spice", "benches/powerup.sp")
