@@ -101,12 +101,12 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them |
 | layout/ | the Magic script that draws lna_core, and its PCell, DRC and picture helpers |
 | spice/lna.spice, spice/coil.spice | hand-written top level with the four coils, and the lumped coil model |
-| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db and powerup, and the two-tone deck of the model bench |
+| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db and powerup, the two-tone deck of the model bench, and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
 | rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
-| datasheet/ | the generator of doc/datasheet.md and its plots |
+| datasheet/ | the generator of doc/datasheet.md and its plots, and of the bias-curve plot |
 | sim/ | the deck runner that the model and the sweeps share: corner headers, bench decks with absolute includes, ngspice runs in a folder each |
 | sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check and the bias curve, and the sweeps' wire loads |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, design review, design notes, the core's picture |
+| doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, the bias-curve note, design review, design notes, the core's picture |
 | tests/ | unit tests, their cases and the planted faults |
