@@ -150,6 +150,7 @@ def enable_plot(path, records, point, source):
     lower.set_xlabel("time after en falls (ns)")
     lower.set_ylabel("collector coil current (mA)")
     lower.legend(loc="upper right", fontsize=8)
+    return save(figure, path, source)
 
 
 def bias_curve_plot(path, curve, source):
