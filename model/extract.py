@@ -215,6 +215,11 @@ def arrays(core):
     return groups
 
 
+# The enable's inverter and reference switches are off while en is high, as in every model deck, and
+# their junctions load only the decoupled reference nodes and the en net, so the model leaves them out.
+ENABLE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
 def passive_kinds(core):
     """Each drawn size of cap_cmim, rppd and rsil, with the instances of that size."""
     kinds = {}
@@ -224,6 +229,8 @@ def passive_kinds(core):
                 raise ModelError(f"{device['name']}: body of a {device['model']} not on gnd")
             key = (device["model"],) + tuple(sorted(device["params"].items()))
             kinds.setdefault(key, []).append(device)
+        elif device["model"] in ENABLE_MODELS:
+            continue
         elif device["model"] != "npn13g2":
             raise ModelError(f"{device['name']}: no model for {device['model']}")
     return kinds

@@ -282,3 +282,14 @@ def test_header_temperature_passes_through(tmp_path, monkeypatch):
     assert bench.main(["--header", str(header), "--netlist", "core.spice", "--dir", str(tmp_path)]) == 1
     assert passed == [-40.0]
     assert bench.header_temperature(header) == -40.0
+
+
+def test_enable_switches_are_left_out_and_unknown_devices_fail():
+    device = lambda name, model, params: {"name": name, "nodes": ["a", "b", "gnd"], "model": model, "params": params}
+    core = {"devices": [device("X1", "rppd", {"w": 1e-6, "l": 2e-6}),
+                        {"name": "X2", "nodes": ["iref1", "enb", "gnd", "gnd"], "model": "sg13_lv_nmos",
+                         "params": {"w": 2e-6, "l": 0.13e-6}}]}
+    assert list(extract.passive_kinds(core).values()) == [[core["devices"][0]]]
+    core["devices"].append({"name": "X3", "nodes": ["a", "b"], "model": "dantenna", "params": {}})
+    with pytest.raises(ModelError, match="X3: no model for dantenna"):
+        extract.passive_kinds(core)
