@@ -43,6 +43,9 @@ def run_enable(args):
     if figures["t_on_bound"]:
         print(f"rfmeas enable: note: the gain left the window within {SETTLED_WINDOWS} windows of the record's end,"
               f" so t_on_ns, {figures['t_on_ns']:g} ns, is a lower bound", file=sys.stderr)
+    if figures["t_off_bound"]:
+        print(f"rfmeas enable: note: a stage current is still over its share of the on current at the record's end,"
+              f" so t_off_ns, {figures['t_off_ns']:g} ns, is a lower bound", file=sys.stderr)
     return figures
 
 

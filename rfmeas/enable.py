@@ -75,24 +75,22 @@ def smoothed(time, values, width):
 
 def turn_off(table, currents, freq, edge_ns, fraction):
     """Time from the edge until every stage current stays below fraction of its mean over the
-    nanosecond before the edge; each current is averaged over one period of the tone."""
+    nanosecond before the edge, each current averaged over one period of the tone, and whether a
+    current is still above it at the record's end."""
     time = scale(table, "time")
     edge = edge_ns * NS
     before = window(time, edge - 1 * NS, edge)
     after = time >= edge
-    last_above = edge
+    last_above, unsettled = edge, False
     for name in currents:
         current = column(table, name)
         level = abs(current[before].mean())
-        if level == 0:
-            raise MeasurementError(f"{name} is zero before the edge")
         mean = np.abs(smoothed(time, current, 1 / freq))
         above = after & (mean >= fraction * level)
-        if above[-1]:
-            raise MeasurementError(f"{name} is still at {mean[-1] / level:.1%} of its on value at the record's end")
+        unsettled |= bool(above[-1])
         if above.any():
             last_above = max(last_above, time[np.flatnonzero(above)[-1]])
-    return last_above - edge
+    return last_above - edge, unsettled
 
 
 def measure_enable(reference_path, on_path, off_path, freq, edge_ns, from_ns, periods, step_ns,
@@ -105,6 +103,6 @@ def measure_enable(reference_path, on_path, off_path, freq, edge_ns, from_ns, pe
         t_on, bound = turn_on(on_table, reference, freq, edge_ns, periods, step_ns, tolerance_db, tolerance_deg)
     off_table = read_wrdata(off_path)
     with about(off_path):
-        t_off = turn_off(off_table, currents, freq, edge_ns, fraction)
+        t_off, off_bound = turn_off(off_table, currents, freq, edge_ns, fraction)
     return {"t_on_ns": t_on / NS, "t_on_bound": 1.0 if bound else 0.0, "t_off_ns": t_off / NS,
-            "gain_on_db": 20 * np.log10(abs(reference))}
+            "t_off_bound": 1.0 if off_bound else 0.0, "gain_on_db": 20 * np.log10(abs(reference))}

@@ -4,6 +4,7 @@ import pytest
 from rfmeas import MeasurementError
 from rfmeas.__main__ import main
 from rfmeas.enable import measure_enable, phasor, turn_off
+from rfmeas.wrdata import read_wrdata
 
 FREQ = 8.7e9
 STEP = 5e-12
@@ -76,10 +77,19 @@ def test_exponential_turn_off(write_wrdata):
     assert figures["t_off_ns"] == pytest.approx(2 * 2 * np.log(100), abs=0.15)
 
 
-def test_current_still_flowing_fails(write_wrdata):
+def test_current_still_flowing_is_a_bound(write_wrdata):
     path = write_wrdata("off.dat", off_record(100e-9))
-    with pytest.raises(MeasurementError, match="still at"):
-        turn_off(__import__("rfmeas.wrdata", fromlist=["read_wrdata"]).read_wrdata(path), CURRENTS, FREQ, 2.0, 0.01)
+    t_off, bound = turn_off(read_wrdata(path), CURRENTS, FREQ, 2.0, 0.01)
+    assert bound and t_off == pytest.approx(58e-9, abs=0.01e-9)
+
+
+def test_stages_that_were_off_before_the_edge_never_turn_off(write_wrdata):
+    # the wrong-phase fault: nothing flows before en falls, and the stages come on after it
+    time = np.arange(0, 60e-9, STEP)
+    rising = np.where(time < 2e-9, 0.0, 2e-3 * (1 - np.exp(-(time - 2e-9) / 5e-9)))
+    path = write_wrdata("off.dat", {"time": time, "ic1": rising, "ic2": rising})
+    t_off, bound = turn_off(read_wrdata(path), CURRENTS, FREQ, 2.0, 0.01)
+    assert bound and t_off == pytest.approx(58e-9, abs=0.01e-9)
 
 
 def test_command_line_prints_the_figures(write_wrdata, capsys):
@@ -91,3 +101,4 @@ def test_command_line_prints_the_figures(write_wrdata, capsys):
     printed = capsys.readouterr().out
     assert f"t_on_ns = {50 + WIDTH_NS:.6f}" in printed
     assert "t_off_ns = " in printed
+    assert "t_off_bound = 0.000000" in printed
