@@ -14,6 +14,8 @@ SIGNOFF_CORE = "signoff run signoff/lna_core.toml, extracted core"
 SIGNOFF_MODEL = "signoff run signoff/lna.toml, model"
 RECORD = "make record, extracted core"
 MODEL = "make record, model"
+BIAS_CURVE = "make bias-curve, extracted core (IIP3 from the model)"
+POWER_LIMIT_MW = 13
 CITATION = ('Gerlich, "Fully Monolithically Integrated X-Band Amplifiers with Frequency Selective Feedback", '
             "doctoral thesis, 2016, section 3.3")
 COIL_Q = 12
@@ -508,6 +510,9 @@ def curves(data, out):
         (plots.compression_plot(folder / "compression.png", records["compression"], RECORD),
          "Output power and gain against available input power at typ, 1.2 V, 27 C, with the input P1dB marked.",
          RECORD),
+        (plots.bias_curve_plot(folder / "bias_curve.png", data["bias_curve"], BIAS_CURVE),
+         "S21, NF, input P1dB, IIP3 and supply power against both reference currents together at typ, 1.2 V, 27 C.",
+         BIAS_CURVE),
         (plots.model_plot(folder / "model_s21.png", sweep, "make record, model and extracted core"),
          "S21 of the model (dashed) against the extracted transistors (solid) at the three nominal corners.",
          "make record, model and extracted core"),
@@ -554,7 +559,52 @@ def application_notes(data):
               "to ground is not included in any figure.",
               "", "### Input power", ""]
     lines.append(input_power_note(data["p1db"]))
+    lines += ["", "### Bias against the reference current", ""] + reference_note(data["bias_curve"])
     return lines
+
+
+def crossing(x, y, level):
+    """First x at which y, interpolated linearly, reaches level, or None."""
+    for k in range(len(x) - 1):
+        if (y[k] - level) * (y[k + 1] - level) <= 0 and y[k + 1] != y[k]:
+            return x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    return None
+
+
+def reference_note(curve):
+    iref = list(curve["iref_ua"])
+    at = {value: k for k, value in enumerate(iref)}
+    nominal, low = at.get(100.0), at.get(75.0)
+    rows = [(f"{curve['iref_ua'][k]:g}", f"{curve['power_mw'][k]:.2f}", f"{curve['s21_db'][k]:.2f}",
+             f"{curve['nf_db'][k]:.2f}", f"{curve['ip1db_dbm'][k]:.2f}", f"{curve['iip3_dbm'][k]:.2f}",
+             f"{curve['iip3_transistor_dbm'][k]:.2f}") for k in range(len(iref))]
+    lines = ["Both mirrors follow their references, so iref1 and iref2 moved together set the gain, noise figure, "
+             "linearity and supply power. The table is the record of `make bias-curve` at typ, 1.2 V, 27 C on the "
+             "extracted core, with both references PTAT and given at 27 C.", ""]
+    lines += markdown_table(["iref (uA)", "supply power (mW)", "S21 (dB)", "NF (dB)", "input P1dB (dBm)",
+                             "IIP3, model (dBm)", "IIP3, transistors (dBm)"], rows)
+    if nominal is None or low is None:
+        return lines
+    power = crossing(iref, curve["power_mw"], POWER_LIMIT_MW)
+    stretch = crossing(iref, curve["iip3_dbm"], -12.0)
+    above = [k for k in range(len(iref)) if iref[k] >= 100]
+    p1db_span = [curve["ip1db_dbm"][k] for k in above]
+    text = (f"Where less power is wanted, 75 uA saves {1 - curve['power_mw'][low] / curve['power_mw'][nominal]:.0%} "
+            f"of it ({curve['power_mw'][low]:.2f} mW) for {curve['s21_db'][nominal] - curve['s21_db'][low]:.2f} dB "
+            f"of gain and {curve['nf_db'][low] - curve['nf_db'][nominal]:.2f} dB of noise figure. Below that the gain "
+            f"falls faster, to {curve['s21_db'][0]:.2f} dB at {iref[0]:g} uA, close to the 15 dB limit even at "
+            "typical, so a lower reference must be run through the sign-off corners before it is used. ")
+    text += (f"Above 100 uA the input P1dB stays between {min(p1db_span):.2f} and {max(p1db_span):.2f} dBm, so a "
+             "higher reference buys gain, noise figure and IIP3 but no compression headroom. ")
+    if power is not None:
+        text += f"The supply power reaches the {POWER_LIMIT_MW} mW limit of the specification near {power:.0f} uA"
+        text += (f", and the model's IIP3 reaches -12 dBm only near {stretch:.0f} uA. " if stretch is not None
+                 else ". ")
+    text += (f"More compression headroom comes only from a lower reference ({curve['ip1db_dbm'][0]:.2f} dBm at "
+             f"{iref[0]:g} uA), where IIP3 falls, so the compression point must then be simulated at the chosen "
+             "reference rather than read from this table. Only the typical corner was simulated at references "
+             f"other than 100 uA. Source: {BIAS_CURVE}.")
+    return lines + ["", text]
 
 
 def input_power_note(p1db):

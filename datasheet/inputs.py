@@ -433,4 +433,5 @@ def read_inputs(root):
         "diagram": read_diagram(root / "README.md"),
         "coils": read_coils(root / "spice/lna.spice"),
         "core_png": check_png(root / "doc/lna_core.png"),
+        "bias_curve": read_bias_curve(root / "doc/record/bias_curve_typ.csv")[0],
     }

@@ -161,6 +161,7 @@ def inputs(tmp_path):
     write_powerup(spec / "powerup")
     write_enable(spec / "enable")
     write_records(root / "doc/record")
+    shutil.copy(ROOT / "tests/cases/bias_curve.csv", root / "doc/record/bias_curve_typ.csv")
     Image.new("RGB", (8, 8), "white").save(root / "doc/lna_core.png")
     return root
 
@@ -380,4 +381,13 @@ def test_enable_post_log_from_another_run_is_refused(inputs, tmp_path):
     path.write_text(path.read_text().replace("t_on_ns = ", "t_on_ns = 1"))
     with pytest.raises(DatasheetError, match="differs from the values.csv row turn_on"):
         build(inputs, tmp_path / "out")
+
+
+def test_reference_current_note_comes_from_the_record(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "### Bias against the reference current" in text
+    assert "![bias_curve](datasheet/bias_curve.png)" in text
+    # 1 - 7.9 / 10.45, 20.5 - 19.4 and 2.3 - 2.15 from the case; 13 mW at 125 uA; -12 dBm at 125 + 25 x 0.6 / 0.7
+    assert "75 uA saves 24% of it (7.90 mW) for 1.10 dB of gain and 0.15 dB of noise figure" in text
+    assert "13 mW limit of the specification near 125 uA, and the model's IIP3 reaches -12 dBm only near 146 uA" in text
 
