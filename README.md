@@ -87,7 +87,7 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make settled | the compression step against a 1 us hold at all 12 points, on the extracted core unless NETLIST names another netlist, SETTLED_JOBS runs at once (3); record in doc/settled-compression.txt |
 | make model | the model bench at typ: block simulations, the model and the transistors, printed side by side with the time of one model evaluation against the transistor AC run |
 | make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points; the PFSF values and the compression curve at typ; record in doc/record/ |
-| make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png |
+| make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png; `make datasheet` writes the application note from the record |
 | make bias-curve-png | the plot of that record alone |
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
 
@@ -113,5 +113,5 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | sim/ | the deck runner that the model and the sweeps share: corner headers, bench decks with absolute includes, ngspice runs in a folder each |
 | sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check and the bias curve, and the sweeps' wire loads |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, the bias-curve note, design review, design notes, the core's picture |
+| doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, design review, design notes, the core's picture |
 | tests/ | unit tests, their cases and the planted faults |
