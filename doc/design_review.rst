@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 9
      - Stepped-power run too long: 31 steps of 30 ns take 2.4 to 4 minutes each, twelve times.
      - costs CI time
-     - A -40 dBm reference step, then -30 to -10 dBm in 1 dB steps of 120 ns (findings 11 and 23), 2.64 us in all with a 4 ps step limit.
+     - A -40 dBm reference step, then -30 to -10 dBm in 1 dB steps of 120 ns (findings 11 and 23), 2.64 us in all with a 4 ps step limit. With the enable drawn the sweep starts at -26 dBm, one step below the -25 dBm limits, for 2.16 us (doc/notes/ci-time-with-the-enable.md).
      - One typical p1db run took 5 min 32 s on the extracted core, with ``make record`` running beside it (``signoff sim signoff/lna.toml p1db --corner typ --at vdd=1.2 --at temp=27``); the bench's minutes is 20. The whole ``.ci/run`` on a clean clone with an empty HOME took 15 min 38 s on 8 cores.
    * - 10
      - Mirror ratio depends on beta: both base currents come from iref, so I_C is low by 3.8 % in stage 1 and 6.1 % in stage 2.
