@@ -48,7 +48,7 @@ Six rows are the project's own, beyond the specification. They sit in signoff/ln
 
 The enable figures come from `signoff sim signoff/lna.toml enable --corner CORNER --schematic --samples 0` at each corner, run before the enable was drawn; the clean-clone CI run judges them on the extracted core.
 
-The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it and only a bench can catch it. It is not yet listed in a configuration.
+The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
 
 ![drawn core](doc/lna_core.png)
 
