@@ -89,6 +89,8 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points; the PFSF values and the compression curve at typ; record in doc/record/ |
 | make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png; `make datasheet` writes the application note from the record |
 | make bias-curve-png | the plot of that record alone |
+
+The enable toggled at 10 MHz under a -20 dBm tone and a power-up with en low were run once, outside CI, with `python3 -m sweeps.enable_once` on the extracted core at slow and fast; the record is doc/enable-toggle.txt and the reading is in doc/notes/enable-toggle-and-power-up.md.
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
 
 ## Sign-off
