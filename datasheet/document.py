@@ -465,9 +465,8 @@ def power_down(data, out):
         worst = pick(values, key=values.get)
         least = min(values.values())
         met = values[worst] <= limit
-        digits = 4 if name == "ic_off_ua" else 1
-        table.append((text, f"{least:.{digits}g}" if name == "ic_off_ua" else f"{least:.0f}",
-                      f"{values[worst]:.{digits}g}" if name == "ic_off_ua" else f"{values[worst]:.0f}",
+        table.append((text, f"{least:.4g}" if name == "ic_off_ua" else f"{least:.1f}",
+                      f"{values[worst]:.4g}" if name == "ic_off_ua" else f"{values[worst]:.1f}",
                       f"{limit:g}", unit, point_text(*worst), "met" if met else "missed"))
     lines = ["en high turns the amplifier on. With en low an inverter in lna_bias drives two sg13_lv_nmos switches "
              "that ground both mirrors' reference nodes, so both bases fall to 0 V and the stage currents stop, "

@@ -371,8 +371,8 @@ def test_enable_figures_and_timing_diagram_land_in_the_datasheet(inputs, tmp_pat
     text = build(inputs, tmp_path / "out").read_text()
     assert "## Power-down" in text
     # turn-on of 250 ns plus 0.01 ns a point misses 200 ns at every point, worst at the last point
-    assert "| turn-on, until the gain stays within 0.1 dB and 1 degree | 250 | 250 | 200 | ns | fast, 125 C, 1.32 V | missed |" in text
-    assert "| turn-off, until both stage currents stay below 1 % | 30 | 30 | 50 | ns | fast, 125 C, 1.32 V | met |" in text
+    assert "| turn-on, until the gain stays within 0.1 dB and 1 degree | 250.0 | 250.1 | 200 | ns | fast, 125 C, 1.32 V | missed |" in text
+    assert "| turn-off, until both stage currents stay below 1 % | 30.0 | 30.1 | 50 | ns | fast, 125 C, 1.32 V | met |" in text
     assert (tmp_path / "out/datasheet/enable.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 

@@ -16,21 +16,21 @@ dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/lna.toml` on the extracted core: Magic's capacitance-only extraction of the drawn lna_core, with the four coils as lumped models around it. Each binding row is judged at the typical, slow and fast corners, each at both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 125 C), so "worst" is the worst of 12 points. The specification asks for input P1dB on schematic transistors at least, and it is measured on the extracted core too.
+Every figure below comes from one whole run of `signoff run signoff/lna.toml`, in the clean-clone `.ci/run` of commit ad9471e, on the extracted core: Magic's capacitance-only extraction of the drawn lna_core, with the four coils as lumped models around it. Each binding row is judged at the typical, slow and fast corners, each at both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 125 C), so "worst" is the worst of 12 points. The specification asks for input P1dB on schematic transistors at least, and it is measured on the extracted core too.
 
 | figure | specification | worst | where | source |
 |---|---|---|---|---|
 | S21 at 8.7 GHz | at least 15 dB | 16.80 dB | slow, 125 C, 1.08 V | extracted |
 | NF at 8.7 GHz | at most 4.5 dB | 3.04 dB | slow, 125 C, 1.08 V | extracted |
-| S11, 8.4 to 9.0 GHz | at most -8 dB | -10.69 dB | slow, 125 C, 1.08 V | extracted |
+| S11, 8.4 to 9.0 GHz | at most -8 dB | -10.68 dB | slow, 125 C, 1.08 V | extracted |
 | mu, 0.1 to 40 GHz | above 1 | 1.0060 (at 0.1 GHz) | fast, -40 C, 1.08 V | extracted |
 | S21 change, -40 to 125 C at 1.2 V | at most 3 dB | 1.99 dB | slow | extracted |
 | input P1dB | at least -25 dBm | -23.18 dBm | fast, -40 C, 1.32 V | extracted |
 | supply power at typical | at most 13 mW | 10.45 mW | typ | extracted |
-| tone gain, -40 dBm in transient | at least 15 dB | 16.78 dB (20.55 dB at typ) | slow, 125 C, 1.08 V | extracted |
+| tone gain, -40 dBm in transient | at least 15 dB | 16.77 dB (20.54 dB at typ) | slow, 125 C, 1.08 V | extracted |
 | ringing after power-up | at most 1 mV | 0.037 mV (bias settling at c1) | slow, -40 C, 1.32 V | extracted |
-| S21, 20 mismatch samples | at least 15 dB | 19.84 dB | typ | extracted |
-| supply power, 20 mismatch samples | at most 13 mW | 11.63 mW | typ | extracted |
+| S21, 20 mismatch samples | at least 15 dB | 18.55 dB | typ | extracted |
+| supply power, 20 mismatch samples | at most 13 mW | 11.65 mW | typ | extracted |
 | NF at typical (stretch) | at most 3.5 dB | 2.15 dB | typ | extracted |
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.065 dB | slow | model against extracted |
 | IIP3 at typical (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
@@ -42,11 +42,11 @@ Six rows are the project's own, beyond the specification. They sit in signoff/ln
 | input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.42 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
 | that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
 | model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
-| larger stage current with en low (off_current) | at most 1 uA | 0.0030 uA | fast, 125 C, 1.08 V | schematic |
-| turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 363 ns, missed at every point | slow, -40 C, 1.32 V | schematic |
-| turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 49.2 ns | slow, -40 C, 1.08 V | schematic |
+| larger stage current with en low (off_current) | at most 1 uA | 0.0030 uA | fast, 125 C, 1.08 V | extracted |
+| turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 376 ns, missed at every point (201 ns at best) | slow, -40 C, 1.32 V | extracted |
+| turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 49.7 ns | slow, -40 C, 1.08 V | extracted |
 
-The enable figures come from `signoff sim signoff/lna.toml enable --corner CORNER --schematic --samples 0` at each corner, run before the enable was drawn; the clean-clone CI run judges them on the extracted core.
+The enable's four MOS devices draw mismatch of their own, so the 20 fixed-seed samples are not the release's, and the least S21 over them moved from 19.84 to 18.55 dB (sample 7). Turn-off at slow, -40 C, 1.08 V is as slow as it is for the same reason as turn-on: b1 falls through R_B1 while C_FB is Miller-multiplied, and it leaves 0.3 ns of margin.
 
 The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
 
