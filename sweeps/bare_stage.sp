@@ -29,7 +29,7 @@ xlfb fb c1 0 coil l={l_fb}
 iin 0 b1 dc 0 ac 1
 
 * output view: probe at c1, base on L_B and the 50 ohm source, collector fed by a choke
-xbiaso iref1o iref2o b1o b2o 0 lna_bias
+xbiaso iref1o iref2o b1o b2o 0 vdd en lna_bias
 rb2o b2o 0 10k
 xino inbo b1o c1o fbo 0 lna_in
 rsrc rfin 0 50
