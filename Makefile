@@ -150,3 +150,8 @@ bias-curve: packages $(NETLIST)
 
 bias-curve-png: packages
 	$(PYTHON) -m datasheet.bias_curve
+
+# noise budget by block at typ and at the worst NF of the 12 points; rewrites doc/record/noise_budget.csv
+.PHONY: noise
+noise: packages $(NETLIST)
+	$(PYTHON) -m sweeps.noise_budget --netlist $(NETLIST) --out doc/record/noise_budget.csv --build build/noise --jobs $(JOBS)

@@ -24,9 +24,16 @@ TOLERANCE_DB = 0.1
 POINTS = [(corner, vdd, temp) for corner in CORNERS for vdd in (1.08, 1.32) for temp in (-40, 125)]
 
 
-def p1db_post(config=CONFIG):
+def bench_post(name, config=CONFIG):
     benches = tomllib.loads(Path(config).read_text())["bench"]
-    return next(bench["post"] for bench in benches if bench["name"] == "p1db")
+    posts = [bench["post"] for bench in benches if bench["name"] == name and "post" in bench]
+    if len(posts) != 1:
+        raise RunError(f"{config}: {len(posts)} benches named {name} with a post, not one")
+    return posts[0]
+
+
+def p1db_post(config=CONFIG):
+    return bench_post("p1db", config)
 
 
 def p1db_options(post, folder):
