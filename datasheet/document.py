@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rfmeas.budget import NF_TOLERANCE_DB
+
 from . import plots
 from .inputs import CORNERS, ENABLE_DIAGRAM, ENDS, SUPPLIES, TYPICAL, read_inputs
 from .pfsf import BARE_STAGE_EDGE, F_PAR, F_SER, pfsf_values
@@ -15,6 +17,7 @@ SIGNOFF_MODEL = "signoff run signoff/lna.toml, model"
 RECORD = "make record, extracted core"
 MODEL = "make record, model"
 BIAS_CURVE = "make bias-curve, extracted core (IIP3 from the model)"
+NOISE = "make noise, extracted core"
 POWER_LIMIT_MW = 13
 CITATION = ('Gerlich, "Fully Monolithically Integrated X-Band Amplifiers with Frequency Selective Feedback", '
             "doctoral thesis, 2016, section 3.3")
@@ -453,6 +456,43 @@ def model_section(data):
     return lines
 
 
+def noise_section(data):
+    budget = data["records"]["noise_budget"]
+    blocks, totals, points = budget["blocks"], budget["totals"], budget["points"]
+    q1 = [block for block in blocks if block.startswith("Q1 ")]
+    shares = {block: row["share_typ_pct"] for block, row in blocks.items() if block not in q1}
+    if q1:
+        shares["Q1"] = sum(blocks[block]["share_typ_pct"] for block in q1)
+    largest = sorted(shares, key=shares.get, reverse=True)[:3]
+    lines = ["The noise figure is divided among the blocks with ngspice's .noise at 8.7 GHz, which gives the output "
+             "noise of every device of the whole LNA in the nf testbench. A block's share is its output noise over "
+             "that of the 50 ohm source at 290 K, as a part of F - 1, and the NF added is the figure that the block "
+             f"alone would give. F - 1 is {budget['f_minus_1']['typ']:.3f} at typical ({points['typ']}) and "
+             f"{budget['f_minus_1']['worst']:.3f} at {points['worst']}, the point of the worst NF of the 12 points. "
+             "The largest shares at typical are "
+             + ", ".join(f"{block} ({shares[block]:.1f} %)" for block in largest[:-1])
+             + f" and {largest[-1]} ({shares[largest[-1]]:.1f} %).", ""]
+    rows = [(block, f"{row['share_typ_pct']:.1f}", f"{row['nf_added_typ_db']:.3f}", f"{row['share_worst_pct']:.1f}",
+             f"{row['nf_added_worst_db']:.3f}") for block, row in blocks.items()]
+    if q1:
+        rows.append(("Q1, the rows above together", f"{shares['Q1']:.1f}", "",
+                     f"{sum(blocks[block]['share_worst_pct'] for block in q1):.1f}", ""))
+    rows += [("NF, sum of the blocks", "", f"{totals['sum of blocks']['nf_added_typ_db']:.3f}", "",
+              f"{totals['sum of blocks']['nf_added_worst_db']:.3f}"),
+             ("NF, nf testbench", "", f"{totals['nf bench']['nf_added_typ_db']:.3f}", "",
+              f"{totals['nf bench']['nf_added_worst_db']:.3f}")]
+    lines += markdown_table(["block", "share at typical (%)", "NF added at typical (dB)",
+                             f"share at {points['worst']} (%)", f"NF added at {points['worst']} (dB)"], rows)
+    lines += ["", "Q1 is divided by the noise sources of its VBIC model. Its other sources are the parasitic "
+              "substrate transistor, the collector resistances, flicker noise and the kit's substrate resistor. "
+              "Stage 2 holds Q2, R_E, R_F with C_F, C_12 and mirror 2, the output match holds L_C2, C_M and R_C2 "
+              "with C_V2, and other holds the enable's MOS devices and the extraction's ties of floating metal. "
+              "The load is noiseless, as the noise figure defines it. The blocks must sum to the nf testbench's "
+              f"figure within {NF_TOLERANCE_DB:g} dB at both points, or the budget is not written.", "",
+              f"Source: {NOISE} (doc/record/noise_budget.csv)."]
+    return lines
+
+
 def power_down(data, out):
     (out / "datasheet").mkdir(parents=True, exist_ok=True)
     figures, records = data["enable"]
@@ -646,6 +686,7 @@ def render(out, data):
         ("Maximum ratings", maximum_ratings(data)),
         ("Power-down", power_down(data, out)),
         ("PFSF network", pfsf_section(data)),
+        ("Noise budget", noise_section(data)),
         ("Model agreement and IIP3", model_section(data)),
         ("Curves", curves(data, out)),
         ("Application notes", application_notes(data)),

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas import files, wrdata
+from rfmeas.budget import NF_TOLERANCE_DB
 
 CORNERS = ("typ", "slow", "fast")
 SUPPLIES = (1.08, 1.32)
@@ -22,6 +23,8 @@ IIP3_COLUMNS = ["corner", "vdd", "temp", "iip3_dbm", "iip3_transistor_dbm", "s21
 COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
 BIAS_CURVE_COLUMNS = ["iref_ua", "s21_db", "nf_db", "ip1db_dbm", "iip3_dbm", "iip3_transistor_dbm", "power_mw",
                       "ic1_ma", "ic2_ma", "pin_bv_dbm", "pin_bv_bound"]
+NOISE_BUDGET_COLUMNS = ["block", "share_typ_pct", "nf_added_typ_db", "share_worst_pct", "nf_added_worst_db"]
+NOISE_BUDGET_TOTALS = ("sum of blocks", "nf bench")
 PFSF_COLUMNS = ["corner", "c_mu_ff", "g_m_ms", "r_pi_ohm", "c_pi_ff", "l_fb_nh", "r_lfb_ohm", "c_fb_pf", "r_fb_ohm"]
 P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "bv_sweep_v", "pin_bv_dbm",
               "pin_bv_bound", "soa_margin_db"]
@@ -343,13 +346,13 @@ def read_records(folder):
     records["comments"][path.name] = comments
     if np.any(np.diff(table["pin_dbm"]) <= 0):
         raise DatasheetError("pin_dbm does not rise from line to line", path)
-    stated = [line.partition("=")[2].strip() for line in comments if line.partition("=")[0].strip() == "ip1db_dbm"]
-    if len(stated) != 1:
-        raise DatasheetError("no single comment line '# ip1db_dbm = <value>'", path)
-    ip1db = parse_number(stated[0], path, "comment ip1db_dbm")
+    ip1db = parse_number(comment_value(comments, "ip1db_dbm", path), path, "comment ip1db_dbm")
     if not table["pin_dbm"][0] <= ip1db <= table["pin_dbm"][-1]:
         raise DatasheetError(f"ip1db_dbm {ip1db:g} lies outside the swept input power", path)
     records["compression"] = dict(table, ip1db_dbm=ip1db)
+
+    path = folder / "noise_budget.csv"
+    records["noise_budget"], records["comments"][path.name] = read_noise_budget(path)
 
     path = folder / "pfsf.csv"
     table, records["comments"][path.name] = read_record(path, PFSF_COLUMNS, ("corner",))
@@ -363,6 +366,43 @@ def read_records(folder):
             raise DatasheetError(f"{corner}: {negative[0]} is {row[negative[0]]:g}, not a positive value", path)
         records["pfsf"][corner] = row
     return records
+
+
+def comment_value(comments, name, path):
+    stated = [line.partition("=")[2].strip() for line in comments if line.partition("=")[0].strip() == name]
+    if len(stated) != 1:
+        raise DatasheetError(f"no single comment line '# {name} = <value>'", path)
+    return stated[0]
+
+
+def read_noise_budget(path):
+    """The blocks' shares of F - 1 and their totals at typical and at the worst point, with the budget's own
+    check that the blocks sum to the nf testbench."""
+    table, comments = read_record(path, NOISE_BUDGET_COLUMNS, ("block",))
+    rows = {}
+    for index, block in enumerate(table["block"]):
+        if block in rows:
+            raise DatasheetError(f"block '{block}' is given twice", path)
+        rows[block] = {name: float(table[name][index]) for name in NOISE_BUDGET_COLUMNS[1:]}
+    missing = [name for name in NOISE_BUDGET_TOTALS if name not in rows]
+    if missing:
+        raise DatasheetError(f"no row '{missing[0]}'", path)
+    blocks = {block: row for block, row in rows.items() if block not in NOISE_BUDGET_TOTALS}
+    if not blocks:
+        raise DatasheetError("no block rows", path)
+    for point in ("typ", "worst"):
+        share = sum(row[f"share_{point}_pct"] for row in blocks.values())
+        if abs(share - 100) > 0.01:
+            raise DatasheetError(f"the blocks' shares at {point} sum to {share:.4g} %, not 100 %", path)
+        summed, bench = rows["sum of blocks"][f"nf_added_{point}_db"], rows["nf bench"][f"nf_added_{point}_db"]
+        if abs(summed - bench) > NF_TOLERANCE_DB:
+            raise DatasheetError(f"the blocks sum to {summed:g} dB at {point} and the nf testbench gives {bench:g} dB",
+                                 path)
+    points = {point: comment_value(comments, point, path) for point in ("typ", "worst")}
+    excess = {point: parse_number(comment_value(comments, f"f_minus_1_{point}", path), path, f"f_minus_1_{point}")
+              for point in ("typ", "worst")}
+    return {"blocks": blocks, "totals": {name: rows[name] for name in NOISE_BUDGET_TOTALS}, "points": points,
+            "f_minus_1": excess}, comments
 
 
 def read_bias_curve(path):

@@ -27,6 +27,14 @@ L_FB = 1 / ((2 * math.pi * 1e9) ** 2 * C_FB)
 PFSF_ROW = dict(c_mu_ff=100.0, g_m_ms=100.0, r_pi_ohm=1000.0, c_pi_ff=300.0, l_fb_nh=L_FB * 1e9,
                 r_lfb_ohm=20.0, c_fb_pf=10.0, r_fb_ohm=30.0)
 
+# F - 1 of 0.6 at typical and 1.0 at the worst point
+NOISE_BUDGET = ["# test noise budget", "# typ = typ, 27 C, 1.2 V", "# worst = slow, 125 C, 1.08 V",
+                "# f_minus_1_typ = 0.6", "# f_minus_1_worst = 1.0",
+                "block,share_typ_pct,nf_added_typ_db,share_worst_pct,nf_added_worst_db",
+                "L_B,10,0.253,10,0.414", "R_B1 and mirror 1,20,0.492,15,0.607", "Q1 collector shot,30,0.719,40,1.461",
+                "Q1 base resistance,10,0.253,5,0.212", "stage 2,30,0.719,30,1.139", "sum of blocks,100,2.041,100,3.010",
+                "nf bench,100.1,2.045,99.9,3.008"]
+
 
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -133,6 +141,7 @@ def write_records(folder):
     compression = ["# test compression", "# ip1db_dbm = -18.5", "pin_dbm,pout_dbm,gain_db",
                    "-30,-10,20", "-20,-0.2,19.8", "-15,3.5,18.5", "-10,6,16"]
     write(folder / "compression_typ.csv", "\n".join(compression) + "\n")
+    write(folder / "noise_budget.csv", "\n".join(NOISE_BUDGET) + "\n")
     columns = list(PFSF_ROW)
     pfsf = ["# test pfsf", "corner," + ",".join(columns)]
     pfsf += [corner + "," + ",".join(f"{PFSF_ROW[name]:.9g}" for name in columns) for corner in CORNERS]
@@ -330,8 +339,21 @@ def garble_old_post_log(root):
     return path, "no bv_sweep_v, pin_bv_dbm, pin_bv_bound, soa_margin_db"
 
 
+def garble_noise_budget(root):
+    path = root / "doc/record/noise_budget.csv"
+    path.write_text(path.read_text().replace("nf bench,100.1,2.045,99.9,3.008", "nf bench,100.1,2.045,99.9,3.1"))
+    return path, "the blocks sum to 3.01 dB at worst and the nf testbench gives 3.1 dB"
+
+
+def garble_noise_shares(root):
+    path = root / "doc/record/noise_budget.csv"
+    path.write_text(path.read_text().replace("stage 2,30,", "stage 2,29,"))
+    return path, "the blocks' shares at typ sum to 99 %, not 100 %"
+
+
 @pytest.mark.parametrize("garble", [garble_values, garble_post_log, garble_sweep, garble_compression, garble_iip3,
-                                    garble_run_log, garble_bound, garble_old_post_log])
+                                    garble_run_log, garble_bound, garble_old_post_log, garble_noise_budget,
+                                    garble_noise_shares])
 def test_garbled_or_missing_figure_stops_the_generator(inputs, tmp_path, garble):
     path, reason = garble(inputs)
     with pytest.raises(DatasheetError) as error:
@@ -391,3 +413,15 @@ def test_reference_current_note_comes_from_the_record(inputs, tmp_path):
     assert "75 uA saves 24% of it (7.90 mW) for 1.10 dB of gain and 0.15 dB of noise figure" in text
     assert "13 mW limit of the specification near 125 uA, and the model's IIP3 reaches -12 dBm only near 146 uA" in text
 
+
+
+def test_noise_budget_lands_in_the_datasheet(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    section = text.split("## Noise budget\n", 1)[1].split("\n## ", 1)[0]
+
+    assert "F - 1 is 0.600 at typical (typ, 27 C, 1.2 V) and 1.000 at slow, 125 C, 1.08 V" in section
+    assert "The largest shares at typical are Q1 (40.0 %), stage 2 (30.0 %) and R_B1 and mirror 1 (20.0 %)." in section
+    assert "| Q1 collector shot | 30.0 | 0.719 | 40.0 | 1.461 |" in section
+    assert "| Q1, the rows above together | 40.0 |  | 45.0 |  |" in section
+    assert "| NF, nf testbench |  | 2.045 |  | 3.008 |" in section
+    assert "Source: make noise, extracted core (doc/record/noise_budget.csv)." in section
