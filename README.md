@@ -89,6 +89,7 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points; the PFSF values and the compression curve at typ; record in doc/record/ |
 | make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png; `make datasheet` writes the application note from the record |
 | make bias-curve-png | the plot of that record alone |
+| make noise | the nf bench at the 12 points and at typ, then .noise with every device's contribution at 8.7 GHz at typ and at the point of the worst NF, grouped by block, on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); fails unless the blocks sum to the nf bench's own figure within 0.01 dB at both points; record in doc/record/noise_budget.csv, the block of every device in build/noise/blocks.txt |
 
 The enable toggled at 10 MHz under a -20 dBm tone and a power-up with en low were run once, outside CI, with `python3 -m sweeps.enable_once` on the extracted core at slow and fast; the record is doc/enable-toggle.txt and the reading is in doc/notes/enable-toggle-and-power-up.md.
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
@@ -109,11 +110,11 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | layout/ | the Magic script that draws lna_core, and its PCell, DRC, LEF and picture helpers |
 | spice/lna.spice, spice/coil.spice | hand-written top level with the four coils, and the lumped coil model |
 | benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db and powerup, the two-tone deck of the model bench, and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
-| rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB and two-tone IIP3 |
+| rfmeas/ | measurement code: Touchstone, K and mu, NF and its budget by block, tone gain, P1dB and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
 | datasheet/ | the generator of doc/datasheet.md and its plots, and of the bias-curve plot |
 | sim/ | the deck runner that the model and the sweeps share: corner headers, bench decks with absolute includes, ngspice runs in a folder each |
-| sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check and the bias curve, and the sweeps' wire loads |
+| sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check, the bias curve and the noise budget, and the sweeps' wire loads |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, design review, design notes, the core's picture |
 | tests/ | unit tests, their cases and the planted faults |
