@@ -272,6 +272,8 @@ def main(argv=None):
 
     try:
         devices = core_devices(args.netlist)
+        for device in devices:
+            rule_of(device, RULES)
         with ThreadPoolExecutor(args.jobs) as pool:
             search = [TYPICAL] + POINTS
             bench = dict(zip(search, pool.map(lambda point: nf_point(point, args.netlist, args.build), search)))
