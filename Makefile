@@ -1,5 +1,5 @@
 CONFIG := signoff/lna.toml
-BENCHES := sp nf tempco tone p1db powerup
+BENCHES := sp nf tempco tone p1db powerup onset
 CORNER ?= typ
 SCHEMATIC := build/xschem/lna_core.spice
 LAYOUT := build/layout/lna_core.gds

@@ -4,7 +4,7 @@ import sys
 from .files import MeasurementError
 from .enable import SETTLED_WINDOWS, measure_enable
 from .noise import measure_nf
-from .power import available_power_dbm, measure_p1db, measure_tone
+from .power import available_power_dbm, measure_onset, measure_p1db, measure_tone
 from .sparam import measure_sp, measure_tempco
 
 
@@ -35,6 +35,10 @@ def run_p1db(args):
         print(f"rfmeas p1db: note: no step reaches breakdown, so pin_bv_dbm is the sweep's end,"
               f" {figures['pin_bv_dbm']:g} dBm, a lower bound", file=sys.stderr)
     return figures
+
+
+def run_onset(args):
+    return measure_onset(args.file, args.breakdown, args.vce, args.amplitude, args.rs)
 
 
 def run_enable(args):
@@ -104,6 +108,17 @@ def build_parser():
     p1db.add_argument("--max-drift-db", type=float,
                       help="largest gain change allowed between the halves of a step's fit window, dB")
     p1db.set_defaults(run=run_p1db)
+
+    onset = commands.add_parser("onset", help="breakdown margin under a tone switched on within the record")
+    onset.add_argument("file", metavar="FILE", help="wrdata of the tone's source envelope and each stage's V_CE")
+    onset.add_argument("--breakdown", metavar="FILE", required=True,
+                       help="wrdata file of a collector sweep with columns vceN and driveN for each stage")
+    onset.add_argument("--vce", nargs="+", action="extend", required=True, metavar="COLUMN",
+                       help="V_CE column of each stage in order")
+    onset.add_argument("--amplitude", default="v(amp)",
+                       help="column of the source EMF's envelope, zero before the onset (default v(amp))")
+    onset.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm (default 50)")
+    onset.set_defaults(run=run_onset)
 
     enable = commands.add_parser("enable", help="turn-on and turn-off times from three transient records")
     enable.add_argument("reference", metavar="REFERENCE", help="wrdata of v(src) and v(rfout) with en held high")

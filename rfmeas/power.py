@@ -188,6 +188,52 @@ def measure_p1db(path, freq, powers, step_ns, settle_ns, start_ns=0.0, rl=50.0,
         return check_finite(figures)
 
 
+def onset_time(time, amplitude):
+    """Time of the last sample before the tone's envelope leaves zero."""
+    on = np.flatnonzero(amplitude > 0)
+    if not on.size:
+        raise MeasurementError("the tone is never switched on")
+    if on[0] == 0:
+        raise MeasurementError("the tone is on from the record's start, so there is no onset")
+    if amplitude[-1] < amplitude.max():
+        raise MeasurementError(f"the tone is not held to the record's end, {time[-1] / NS:g} ns")
+    return time[on[0] - 1]
+
+
+def time_over(time, values, limit):
+    """Time from the first to the last sample at or above limit, zero where none is."""
+    over = np.flatnonzero(values >= limit)
+    if not over.size:
+        return 0.0
+    return time[over[-1]] - time[over[0]]
+
+
+def measure_onset(path, breakdown, vce, amplitude="v(amp)", rs=50.0):
+    """Least margin over the record between each stage's breakdown and its peak V_CE, for a tone
+    switched on within the record; peak and time over breakdown are timed from the onset."""
+    if not vce:
+        raise MeasurementError("the onset margin needs the V_CE columns of the stages")
+    limits, reach = read_breakdown(breakdown, len(vce))
+
+    table = read_wrdata(path)
+    with about(path):
+        time = scale(table, "time")
+        envelope = column(table, amplitude)
+        start = onset_time(time, envelope)
+        stages, margins = {}, []
+        for n, (name, limit) in enumerate(zip(vce, limits), 1):
+            values = column(table, name)
+            i = int(np.argmax(values))
+            stages[f"bv{n}_v"] = limit
+            stages[f"vce{n}_peak_v"] = values[i]
+            stages[f"vce{n}_peak_ns"] = (time[i] - start) / NS
+            stages[f"vce{n}_over_ns"] = time_over(time, values, limit) / NS
+            margins.append(limit - values[i])
+        figures = {"onset_margin_v": min(margins), **stages, "bv_sweep_v": reach,
+                   "pin_dbm": available_power_dbm(envelope.max(), rs)}
+        return check_finite(figures)
+
+
 def tone_amplitudes(time, v, freqs):
     """Peak amplitude of each tone by a joint least-squares fit over the record."""
     span = time[-1] - time[0]

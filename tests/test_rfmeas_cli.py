@@ -136,3 +136,35 @@ def test_p1db_cli_without_compression(capsys, stepped_record):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert f"{path}: no 1 dB compression" in captured.err
+
+
+def onset_files(write_wrdata, reversal2):
+    time = np.arange(15001) * 4e-12
+    on = time > 10e-9
+    envelope = np.where(on, 0.063246, 0.0)
+    tone = np.where(on, np.cos(2 * np.pi * 8.7e9 * time), 0.0)
+    record = write_wrdata("onset.dat", {"time": time, "v(amp)": envelope, "vce1": 1.0 + 0.3 * tone,
+                                        "vce2": 1.1 + 0.2 * tone})
+    sweep = np.linspace(0.8, 2.2, 141)
+    breakdown = write_wrdata("onset_bv.dat", {"v-sweep": sweep, "vce1": sweep, "drive1": 1.5 - sweep,
+                                              "vce2": sweep, "drive2": reversal2 - sweep})
+    return record, breakdown
+
+
+def test_onset_cli(capsys, write_wrdata):
+    record, breakdown = onset_files(write_wrdata, 1.45)
+    assert main(["onset", str(record), "--breakdown", str(breakdown), "--vce", "vce1", "vce2"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    # stage 1 crests near 1.3 V under 1.5 V, stage 2 near 1.3 V under 1.45 V
+    assert figures["onset_margin_v"] == pytest.approx(0.15, abs=2e-3)
+    assert figures["bv1_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["bv2_v"] == pytest.approx(1.45, abs=1e-6)
+    assert figures["pin_dbm"] == pytest.approx(-20.0, abs=1e-3)
+
+
+def test_onset_cli_with_a_stage_that_never_reverses(capsys, write_wrdata):
+    record, breakdown = onset_files(write_wrdata, 2.5)
+    assert main(["onset", str(record), "--breakdown", str(breakdown), "--vce", "vce1", "vce2"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.strip() == f"rfmeas onset: {breakdown}: base current does not reverse up to 2.2 V"

@@ -5,7 +5,7 @@ import pytest
 
 from rfmeas import MeasurementError
 from rfmeas.power import (available_power_dbm, measure_iip3, breakdown_voltage, breakdown_power, load_power_dbm,
-                          measure_p1db, measure_tone)
+                          measure_onset, measure_p1db, measure_tone, time_over)
 
 FREQ = 8.7e9
 POWERS = [-40] + list(range(-30, -14))
@@ -298,3 +298,85 @@ def test_two_tone_window_too_short_fails(write_wrdata):
     path = two_tone_record(write_wrdata, 10.0, -40.0, -35.0)
     with pytest.raises(MeasurementError, match="does not resolve tones"):
         measure_iip3(path, 8.6e9, 8.8e9, -35.0, 20, 22)
+
+
+# -20 dBm available behind 50 ohm
+ONSET_EMF = math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10))
+
+
+def onset_record(write_wrdata, stage1, stage2, onset_ns=10.0, stop_ns=60.0, name="onset.dat"):
+    # 4 ps samples put the onset and every spike on a sample
+    sample = np.arange(int(round(stop_ns / 0.004)) + 1)
+    time = sample * 4e-12
+    since = sample - int(round(onset_ns / 0.004))
+    envelope = ONSET_EMF * np.clip(since / 25, 0, 1)
+    tone = np.where(since > 0, np.cos(2 * np.pi * FREQ * time), 0)
+    return write_wrdata(name, {"time": time, "v(amp)": envelope, "vce1": stage1(time, tone),
+                               "vce2": stage2(time, tone)})
+
+
+def spike(base, swing, peak, at_ns):
+    def stage(time, tone):
+        values = base + swing * tone
+        values[np.argmin(np.abs(time - at_ns * 1e-9))] = peak
+        return values
+    return stage
+
+
+def test_onset_margin_of_known_peaks(write_wrdata):
+    # breakdown 1.62 V and 1.46 V; stage 1 peaks at 1.50 V 4 ns after the onset, stage 2 at 1.40 V 30 ns after
+    record = onset_record(write_wrdata, spike(1.0, 0.2, 1.50, 14.0), spike(1.1, 0.2, 1.40, 40.0))
+    figures = measure_onset(record, breakdown_sweep(write_wrdata), ["vce1", "vce2"])
+
+    assert list(figures) == ["onset_margin_v", "bv1_v", "vce1_peak_v", "vce1_peak_ns", "vce1_over_ns", "bv2_v",
+                             "vce2_peak_v", "vce2_peak_ns", "vce2_over_ns", "bv_sweep_v", "pin_dbm"]
+    assert figures["bv1_v"] == pytest.approx(1.62, abs=2e-4)
+    assert figures["bv2_v"] == pytest.approx(1.46, abs=2e-4)
+    assert figures["onset_margin_v"] == pytest.approx(1.46 - 1.40, abs=2e-4)
+    assert (figures["vce1_peak_v"], figures["vce2_peak_v"]) == pytest.approx((1.50, 1.40), abs=1e-9)
+    assert (figures["vce1_peak_ns"], figures["vce2_peak_ns"]) == pytest.approx((4.0, 30.0), abs=1e-6)
+    assert (figures["vce1_over_ns"], figures["vce2_over_ns"]) == (0, 0)
+    assert figures["pin_dbm"] == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_onset_over_breakdown_gives_negative_margin_and_its_time(write_wrdata):
+    # stage 1 swings to 1.70 V from 20 to 32 ns, 0.08 V over its 1.62 V; a sample falls within 2 ps of each crest
+    def stage1(time, tone):
+        burst = (time >= 20e-9) & (time <= 32e-9)
+        return 1.0 + np.where(burst, 0.7, 0.2) * tone
+
+    record = onset_record(write_wrdata, stage1, spike(1.1, 0.2, 1.2, 30.0))
+    figures = measure_onset(record, breakdown_sweep(write_wrdata), ["vce1", "vce2"])
+    assert figures["onset_margin_v"] == pytest.approx(1.62 - 1.70, abs=5e-3)
+    assert figures["vce1_over_ns"] == pytest.approx(12.0, abs=0.12)
+    assert figures["vce2_over_ns"] == 0
+
+
+def test_time_over_spans_first_to_last_sample_over():
+    time = np.arange(10) * 1.0
+    values = np.array([0, 2, 0, 0, 2, 2, 0, 1, 0, 0], dtype=float)
+    assert time_over(time, values, 2.0) == 4.0
+    assert time_over(time, values, 2.5) == 0.0
+
+
+def test_onset_with_a_stage_that_never_reverses_fails(write_wrdata):
+    record = onset_record(write_wrdata, spike(1.0, 0.2, 1.5, 14.0), spike(1.1, 0.2, 1.4, 40.0))
+    # stage 2's base current would reverse only at 2.5 V, beyond the sweep's 2.2 V
+    path = breakdown_sweep(write_wrdata, reversals=(1.62, 2.5))
+    with pytest.raises(MeasurementError) as caught:
+        measure_onset(record, path, ["vce1", "vce2"])
+    assert str(caught.value) == f"{path}: base current does not reverse up to 2.18 V"
+
+
+@pytest.mark.parametrize("envelope, reason", [
+    (lambda time: np.zeros_like(time), "the tone is never switched on"),
+    (lambda time: np.full_like(time, ONSET_EMF), "the tone is on from the record's start, so there is no onset"),
+    (lambda time: ONSET_EMF * ((time > 10e-9) & (time < 50e-9)), "the tone is not held to the record's end, 60 ns"),
+])
+def test_onset_without_a_held_tone_fails(write_wrdata, envelope, reason):
+    time = np.linspace(0, 60e-9, 15001)
+    record = write_wrdata("onset.dat", {"time": time, "v(amp)": envelope(time), "vce1": np.ones_like(time),
+                                        "vce2": np.ones_like(time)})
+    with pytest.raises(MeasurementError) as caught:
+        measure_onset(record, breakdown_sweep(write_wrdata), ["vce1", "vce2"])
+    assert str(caught.value) == f"{record}: {reason}"
