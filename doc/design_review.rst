@@ -169,3 +169,8 @@ The signed-off core was reviewed again before the release and the enable, with t
      - blocks a planted fault of the specification
      - tests/cases/c12_slip.patch draws C_12 with 6 um plates instead of 16 um in the schematic and the layout, and row model_gain (the model's S21 at least 15 dB at every corner) catches it. The model reads .temp from its header and fails where a temperature given beside it disagrees.
      - the fault in signoff/lna.toml (at typ in a hand run of the model bench under the patch, the model gives 7.22 dB against the transistors' 7.19 dB); tests/test_model.py::test_given_temperature_against_the_header_fails and test_header_without_temperature_fails.
+   * - 26
+     - A tone switched on abruptly overshoots the settled input rating before the stage-1 bias follows: at fast, -40 C, 1.32 V a tone switched on at the rated -14.42 dBm takes V_CE1 over bv1 for about 85 ns, and at fast, 125 C, 1.32 V -10 dBm takes it over for about 12 ns.
+     - costs margin
+     - The onset bench sweeps bv1 and bv2 as the p1db bench does, then switches on a -20 dBm tone within one period and holds it for four time constants of the stage-1 bias. Its row onset holds the least breakdown margin at 0 V or more, and the datasheet rates abrupt onset apart from the settled rating.
+     - row onset (0.122 V at worst, at fast, -40 C, 1.32 V, from ``signoff sim`` at each corner, not yet from a whole run); tests/test_rfmeas_power.py and tests/test_rfmeas_cli.py (known margins, and a stage that never reverses); the overshoot at the settled rating in doc/onset-overshoot.csv from ``python3 -m sweeps.onset_once`` and doc/notes/abrupt-onset-overshoot.md.
