@@ -27,6 +27,10 @@ P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "
               "pin_bv_bound", "soa_margin_db"]
 POWERUP_NAMES = ["power_mw", "ring_mv", "ic1_ma", "ic2_ma"]
 ENABLE_NAMES = ["t_on_ns", "t_on_bound", "t_off_ns", "gain_on_db"]
+ONSET_NAMES = ["onset_margin_v", "bv1_v", "vce1_peak_v", "vce1_peak_ns", "vce1_over_ns", "bv2_v", "vce2_peak_v",
+               "vce2_peak_ns", "vce2_over_ns", "bv_sweep_v", "pin_dbm"]
+OVERSHOOT_COLUMNS = ["corner", "vdd", "temp", "pin_dbm", "bv1_v", "vce1_peak_v", "vce1_peak_ns", "vce1_over_ns",
+                     "bv2_v", "vce2_peak_v", "vce2_peak_ns", "vce2_over_ns", "onset_margin_v"]
 # the point whose waveforms draw the enable timing diagram
 ENABLE_DIAGRAM = ("slow", -40, 1.08)
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -63,6 +67,7 @@ ROW_POINTS = {
 }
 CORE_POINTS = {"function_core": list(CORNERS)}
 ENABLE_POINTS = {name: [end_where(*end) for end in ENDS] for name in ("off_current", "turn_on", "turn_off")}
+ONSET_POINTS = {"onset": [end_where(*end) for end in ENDS]}
 
 
 def read_text(path):
@@ -176,11 +181,11 @@ def read_signoff(folder, limits, expected):
     return rows, list(table.values())
 
 
-def read_post_figures(path, names, note):
+def read_post_figures(path, names, note=None):
     """The 'name = value' lines of a post, past the post's own note lines, with every name of names."""
     figures = {}
     for line_number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip() or line.strip().startswith(note):
+        if not line.strip() or (note and line.strip().startswith(note)):
             continue
         name, equals, value = line.partition("=")
         if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):
@@ -257,6 +262,29 @@ def read_enable(folder, rows):
     return figures, records
 
 
+def read_onset(folder, margins):
+    """Each point's onset figures, checked against the onset row of the same run."""
+    figures = {}
+    for end in ENDS:
+        path = Path(folder) / end_folder(*end) / "post.log"
+        figures[end] = read_post_figures(path, ONSET_NAMES)
+        where = end_where(*end)
+        if margins is not None and not same_figure(figures[end]["onset_margin_v"], margins[where]):
+            raise DatasheetError(f"onset_margin_v {figures[end]['onset_margin_v']:g} differs from the values.csv row"
+                                 f" onset at '{where}' ({margins[where]:g}), so it is not from the same run", path)
+    powers = [figures[end]["pin_dbm"] for end in ENDS]
+    if max(powers) - min(powers) > 0.005:
+        raise DatasheetError(f"the tone runs at {min(powers):g} to {max(powers):g} dBm, not one power at every point",
+                             folder)
+    return figures
+
+
+def read_overshoot(path):
+    """The once-only record of a tone switched on at the settled rating, a row for each point it ran."""
+    table, comments = read_record(path, OVERSHOOT_COLUMNS, ("corner",))
+    return rows_by_point(table, OVERSHOOT_COLUMNS[3:], path), comments
+
+
 def same_figure(first, second):
     return abs(first - second) <= 1e-5 * max(abs(first), abs(second))
 
@@ -312,6 +340,19 @@ def check_frequencies(table, path, start, stop):
         raise DatasheetError(f"spans {f[0]:g} to {f[-1]:g} GHz, not {start:g} to {stop:g} GHz", path)
 
 
+def rows_by_point(table, names, path):
+    """A record's lines keyed by (corner, temp, vdd), each one of the 12 points and given once."""
+    rows = {}
+    for index, corner in enumerate(table["corner"]):
+        end = (corner, float(table["temp"][index]), float(table["vdd"][index]))
+        if end not in ENDS:
+            raise DatasheetError(f"{corner}, {end[2]:g} V, {end[1]:g} C is not one of the 12 points", path)
+        if end in rows:
+            raise DatasheetError(f"{corner}, {end[2]:g} V, {end[1]:g} C is given twice", path)
+        rows[end] = {name: float(table[name][index]) for name in names}
+    return rows
+
+
 def read_records(folder):
     folder = Path(folder)
     records = {"sweep": {}, "nf": {}, "comments": {}}
@@ -325,14 +366,7 @@ def read_records(folder):
 
     path = folder / "iip3.csv"
     table, records["comments"][path.name] = read_record(path, IIP3_COLUMNS, ("corner",))
-    records["iip3"] = {}
-    for index, corner in enumerate(table["corner"]):
-        end = (corner, float(table["temp"][index]), float(table["vdd"][index]))
-        if end not in ENDS:
-            raise DatasheetError(f"{corner}, {end[2]:g} V, {end[1]:g} C is not one of the 12 points", path)
-        if end in records["iip3"]:
-            raise DatasheetError(f"{corner}, {end[2]:g} V, {end[1]:g} C is given twice", path)
-        records["iip3"][end] = {name: float(table[name][index]) for name in IIP3_COLUMNS[3:]}
+    records["iip3"] = rows_by_point(table, IIP3_COLUMNS[3:], path)
     if len(records["iip3"]) != len(ENDS):
         missing = next(end for end in ENDS if end not in records["iip3"])
         raise DatasheetError(f"{len(records['iip3'])} of the 12 points (missing {missing[0]},"
@@ -418,8 +452,8 @@ def read_inputs(root):
     signoff = root / "build/signoff"
     rows, status = read_signoff(signoff / "lna/spec", limits, ROW_POINTS)
     core_rows, core_status = read_signoff(signoff / "lna_core/spec", core_limits, CORE_POINTS)
-    enable_limits = read_limits(root / "signoff/lna.toml")
-    enable_rows, _ = read_signoff(signoff / "lna/spec", enable_limits, ENABLE_POINTS)
+    own_limits = read_limits(root / "signoff/lna.toml")
+    own_rows, _ = read_signoff(signoff / "lna/spec", own_limits, {**ENABLE_POINTS, **ONSET_POINTS})
     return {
         "limits": limits,
         "rows": rows,
@@ -428,7 +462,10 @@ def read_inputs(root):
         "core_status": core_status,
         "p1db": read_p1db(signoff / "lna/spec/p1db", rows["ip1db"]),
         "powerup": read_powerup(signoff / "lna/spec/powerup", rows["power"], rows["stability"]),
-        "enable": read_enable(signoff / "lna/spec/enable", enable_rows),
+        "enable": read_enable(signoff / "lna/spec/enable", own_rows),
+        "onset": read_onset(signoff / "lna/spec/onset", own_rows["onset"]),
+        "onset_limit": own_limits["onset"]["min"],
+        "overshoot": read_overshoot(root / "doc/onset-overshoot.csv"),
         "records": read_records(root / "doc/record"),
         "diagram": read_diagram(root / "README.md"),
         "coils": read_coils(root / "spice/lna.spice"),

@@ -35,7 +35,7 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml`, i
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.065 dB | slow | model against extracted |
 | IIP3 at typical (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
 
-Six rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on, which stands in signoff/pending.
+Seven rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on, which stands in signoff/pending.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
@@ -45,6 +45,7 @@ Six rows are the project's own, beyond the specification. They sit in signoff/ln
 | larger stage current with en low (off_current) | at most 1 uA | 0.0030 uA | fast, 125 C, 1.08 V | extracted |
 | turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 376 ns, missed at every point (201 ns at best) | slow, -40 C, 1.32 V | extracted |
 | turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 49.7 ns | slow, -40 C, 1.08 V | extracted |
+| least breakdown less peak V_CE of either stage after a -20 dBm tone is switched on within one period (onset) | at least 0 V | 0.122 V, from `signoff sim` at each corner and not yet from a CI run | fast, -40 C, 1.32 V | extracted |
 
 The enable's four MOS devices draw mismatch of their own, so the 20 fixed-seed samples are not the release's, and the least S21 over them moved from 19.84 to 18.55 dB (sample 7). Turn-off at slow, -40 C, 1.08 V is as slow as it is for the same reason as turn-on: b1 falls through R_B1 while C_FB is Miller-multiplied, and it leaves 0.3 ns of margin.
 
@@ -93,6 +94,8 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 The enable toggled at 10 MHz under a -20 dBm tone and a power-up with en low were run once, outside CI, with `python3 -m sweeps.enable_once` on the extracted core at slow and fast; the record is doc/enable-toggle.txt and the reading is in doc/notes/enable-toggle-and-power-up.md.
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
 
+A tone switched on abruptly at the settled input rating (-14.42 dBm at fast, -40 C, 1.32 V) and at -10 dBm (fast, 125 C, 1.32 V) was run once, outside CI, with `python3 -m sweeps.onset_once` on the extracted core. The record is doc/onset-overshoot.csv, and the reading is in doc/notes/abrupt-onset-overshoot.md.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner on the extracted core, holds each figure to the specification's limits, and plants the faults listed in signoff/lna.toml. signoff/lna_core.toml holds the drawn core to DRC, LVS, its LEF abstract and its own row, and plants the layout fault. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -108,12 +111,12 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them |
 | layout/ | the Magic script that draws lna_core, and its PCell, DRC, LEF and picture helpers |
 | spice/lna.spice, spice/coil.spice | hand-written top level with the four coils, and the lumped coil model |
-| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db and powerup, the two-tone deck of the model bench, and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
-| rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB and two-tone IIP3 |
+| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db, onset and powerup, the two-tone deck of the model bench, and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
+| rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB, the onset margin and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
 | datasheet/ | the generator of doc/datasheet.md and its plots, and of the bias-curve plot |
 | sim/ | the deck runner that the model and the sweeps share: corner headers, bench decks with absolute includes, ngspice runs in a folder each |
-| sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check and the bias curve, and the sweeps' wire loads |
+| sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check, the bias curve and the once-only runs, and the sweeps' wire loads |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the model, PFSF values, sweep and model records, design review, design notes, the core's picture |
 | tests/ | unit tests, their cases and the planted faults |
