@@ -8,7 +8,7 @@ ven en 0 {vdd}
 
 * 63.25 mV peak behind 50 ohm is -20 dBm available
 .param emf=63.246m
-* the tone is switched on at a zero crossing within one period and held
+* the tone is switched on within one period and held; 10 ns is 87 periods, so it starts at a zero crossing
 .param onset=10n
 * four time constants of the stage-1 bias, which is about 75 ns at slow, -40 C, 1.08 V; size it again from the
 * new time constant whenever the bias network changes
