@@ -129,6 +129,11 @@ core-png: $(LAYOUT)
 settled: packages $(NETLIST)
 	$(PYTHON) -m sweeps.settled --netlist $(NETLIST) --out doc/settled-compression.txt --build build/settled --jobs $(SETTLED_JOBS)
 
+# the stage-1 bias time constant at each corner, which sizes the p1db steps and the onset hold
+.PHONY: tau
+tau: packages $(NETLIST)
+	$(PYTHON) -m sweeps.bias_tau --netlist $(NETLIST)
+
 # the model bench at typical: block simulations, the model and the transistors side by side
 model: packages $(SCHEMATIC) $(LAYOUT)
 	signoff sim $(CONFIG) model --corner typ --out build/model

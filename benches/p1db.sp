@@ -8,9 +8,9 @@ ven en 0 {vdd}
 
 * source emf envelope: a -40 dBm reference step, then -26 to -10 dBm in 1 dB steps; the sweep starts one
 * step below the -25 dBm limit of the compression and breakdown rows, so every judged point is swept
-* near compression the bias settles with a time constant near 70 ns (slow, -40 C), so each step
-* lasts 120 ns and the post fits its last 40 ns; the post fails a step whose gain still moves
-.param step=120n
+* near compression the bias settles with the stage-1 time constant, 82 ns at slow, -40 C, 1.08 V,
+* so each step lasts 130 ns and the post fits its last 40 ns; the post fails a step whose gain still moves
+.param step=130n
 .csparam step={step}
 vamp amp 0 pwl(0 6.325m {1*step} 6.325m {1*step+0.5n} 31.7m {2*step} 31.7m {2*step+0.5n} 35.57m
 + {3*step} 35.57m {3*step+0.5n} 39.91m {4*step} 39.91m {4*step+0.5n} 44.77m {5*step} 44.77m

@@ -34,11 +34,11 @@ set qr1_nx 2
 set qr2_nx 1
 
 # MIM sides, um
-set cin_w 48
+set cin_w 50
 set cfb_w 30
-set cfb_count 4
+set cfb_count 2
 set c12_w 16
-set cm_w 46
+set cm_w 48
 set cf_w 17
 set cr1_w 30
 set cr2_w 30
@@ -50,24 +50,24 @@ set cv_count 4
 
 # resistor widths and lengths, um
 set rfb_w 10
-set rfb_l 1.88
+set rfb_l 0.96
 set re_w 10
-set re_l 1
+set re_l 2.2
 set re_count 4
 set rf_w 1
 set rf_l 0.5
 set rb1_w 2
-set rb1_l 3.9
+set rb1_l 12.2
 set rb1c_w 0.5
-set rb1c_l 26
+set rb1c_l 79
 set r1_w 2
 set r1_l 1.7
 set rb2_w 1
 set rb2_l 2
 set rb2c_w 0.5
 set rb2c_l 70
-set re2_w 1
-set re2_l 1.9
+set re2_w 0.5
+set re2_l 1.8
 set rd_w 30
 set rd_l 0.5
 set rc1_w 10

@@ -3,13 +3,13 @@
 
 * coils, outside the drawn core
 * noise and input match with C_in and C_pi
-.param l_b=0.53n
-* parallel resonance with 93 fF of C_mu at 8.7 GHz, series resonance with C_FB at 1.1 GHz
-.param l_fb=3.66n
+.param l_b=0.578n
+* parallel resonance with 93 fF of C_mu at 8.7 GHz, series resonance with C_FB at 1.6 GHz
+.param l_fb=3.73n
 * stage-1 tank with the interstage load, fed from R_C1 and C_V1 in the core
-.param l_c1=1.29n
+.param l_c1=1.38n
 * shunt arm of the output L-match with C_M, fed from R_C2 and C_V2 in the core
-.param l_c2=1.13n
+.param l_c2=1.04n
 
 .subckt lna rfin rfout vdd gnd iref1 iref2 en
 

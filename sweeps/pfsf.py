@@ -10,7 +10,7 @@ from sim.run import CORNERS, KIT, ROOT, header
 from sweeps.loads import loaded_schematic
 
 F_PAR = 8.7e9
-F_SER = 1.1e9
+F_SER = 1.6e9
 BAND_TOP = 8e9
 
 

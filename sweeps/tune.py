@@ -21,13 +21,14 @@ POINTS = {
     "slow": dict(CORNERS["slow"]),
     "fast": dict(CORNERS["fast"]),
     "fast_cold": dict(CORNERS["fast"], vdd=1.08, temp=-40),
+    "fast_cold_high": dict(CORNERS["fast"], temp=-40),
 }
 
 # name: (kind, netlist instance or top-level parameter, first circuit's value, low, high)
 KNOBS = {
     "l_b": ("param", "l_b", 0.5e-9, 0.2e-9, 2e-9),
     "c_in": ("mim", "Xcin", 34e-6, 15e-6, 60e-6),
-    "r_fb": ("rppd", "Xrfb", 2.1e-6, 1e-6, 5e-6),
+    "r_fb": ("rppd", "Xrfb", 2.1e-6, 0.5e-6, 5e-6),
     "l_c1": ("param", "l_c1", 1.3e-9, 0.8e-9, 2.2e-9),
     "c_12": ("mim", "Xc12", 14e-6, 8e-6, 30e-6),
     "l_c2": ("param", "l_c2", 2.15e-9, 1e-9, 3.5e-9),
@@ -35,13 +36,18 @@ KNOBS = {
 }
 SUFFIX = {"n": 1e-9, "u": 1e-6}
 
-# soft targets inside the specification's limits, from the plan's budget for the worst corner;
-# S21 is capped because more gain costs IP1dB, and mu is judged above 1 GHz because below
-# that it tends to 1/|S22| of a nearly lossless output whatever the tuning
-S21_TARGET = 16.5
-S21_CAP = 23.0
-S11_TARGET = -10.0
-NF_TARGET = 4.0
+# soft targets inside the limits, from the plan's budget for the worst corner, and the noise goals;
+# mu is judged above 1 GHz because below that it tends to 1/|S22| of a nearly lossless output
+# whatever the tuning
+S21_TARGET = 15.5
+S11_TARGET = -9.0
+NF_TARGET = 2.7
+NF_TYP_TARGET = 1.8
+# the input P1dB is least at fast, -40 C, 1.32 V, where stage 2 compresses first, and falls dB for dB
+# with the gain there: -23.85 dBm at 22.14 dB of S21, from a p1db run on the schematic with the
+# retuned R_FB, R_B1 and R_E before this search
+IP1DB_REFERENCE = (-23.85, 22.14)
+IP1DB_TARGET = -24.0
 MU_TARGET = 1.05
 MU_FROM = 1e9
 
@@ -111,13 +117,18 @@ def mu_above(path, start):
 
 def margin(rows):
     s21 = min(row["s21_db"] for row in rows.values()) - S21_TARGET
-    cap = S21_CAP - max(row["s21_db"] for row in rows.values())
+    ip1db = ip1db_estimate(rows["fast_cold_high"]["s21_db"]) - IP1DB_TARGET
     s11 = S11_TARGET - max(row["s11_db"] for row in rows.values())
     nf = NF_TARGET - max(row["nf_db"] for row in rows.values())
+    nf_typ = NF_TYP_TARGET - rows["typ"]["nf_db"]
     stability = 10 * (min(row["mu_high"] for row in rows.values()) - MU_TARGET)
     if min(row["mu_min"] for row in rows.values()) <= 1:
         stability = min(stability, -10)
-    return min(s21, cap, s11, nf, stability)
+    return min(s21, ip1db, s11, nf, nf_typ, stability)
+
+
+def ip1db_estimate(s21_db):
+    return IP1DB_REFERENCE[0] + IP1DB_REFERENCE[1] - s21_db
 
 
 def to_values(x):
@@ -157,8 +168,9 @@ def report(values, rows, evaluations, start):
     for point, row in rows.items():
         lines.append(f"{point:<10} {POINTS[point]['vdd']:5.2f} {POINTS[point]['temp']:6g}  {row['s21_db']:6.2f}"
                      f"  {row['s11_db']:6.2f}  {row['mu_min']:8.5f}  {row['mu_high']:14.3f}  {row['nf_db']:5.2f}")
-    lines.append(f"\nleast margin to S21 from {S21_TARGET} to {S21_CAP} dB, S11 {S11_TARGET} dB, NF {NF_TARGET} dB"
-                 f" and 10 x (mu above 1 GHz - {MU_TARGET}): {margin(rows):.2f}")
+    lines.append(f"\ninput P1dB at fast, -40 C, 1.32 V from the gain there: {ip1db_estimate(rows['fast_cold_high']['s21_db']):.2f} dBm")
+    lines.append(f"least margin to S21 {S21_TARGET} dB, input P1dB {IP1DB_TARGET} dBm, S11 {S11_TARGET} dB, NF {NF_TARGET} dB"
+                 f" ({NF_TYP_TARGET} dB at typ) and 10 x (mu above 1 GHz - {MU_TARGET}): {margin(rows):.2f}")
     return "\n".join(lines) + "\n"
 
 

@@ -14,7 +14,7 @@ C {iopin.sym} -300 -110 0 0 {name=p6 lab=vdd}
 C {ipin.sym} -300 -80 0 0 {name=p7 lab=en}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rb1c
 w=0.5e-6
-l=26e-6
+l=79e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -43,7 +43,7 @@ N 180 120 180 170 {lab=r1c}
 C {lab_pin.sym} 180 145 0 0 {name=l9 sig_type=std_logic lab=r1c}
 C {sg13g2_pr/rppd.sym} 440 20 0 0 {name=rb1
 w=2e-6
-l=3.9e-6
+l=12.2e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -72,9 +72,11 @@ T {25 x R_B1 in the base lead
 matches the ballast drop} -250 -20 0 0 0.25 0.25 {}
 T {10 ohm sets the ratio up by
 4 % for the base currents} 320 180 0 0 0.25 0.25 {}
-T {ballast R_B1 540 ohm from the decoupled
-reference node, low enough that Q1's base
-does not float up in avalanche near P1dB} 380 110 0 0 0.25 0.25 {}
+T {ballast R_B1 1.35 kohm from the decoupled
+reference node: high for its noise at b1, low
+enough that Q1's base does not float up in
+avalanche near P1dB and that the bias settles
+within 75 ns at slow, -40 C} 380 110 0 0 0.25 0.25 {}
 T {decouples the
 reference node} 660 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1150 0 0 0 {name=rb2c
@@ -95,8 +97,8 @@ N 1150 30 1150 90 {lab=r2b}
 N 1150 90 1290 90 {lab=r2b}
 C {lab_pin.sym} 1150 90 0 0 {name=l14 sig_type=std_logic lab=r2b}
 C {sg13g2_pr/rppd.sym} 1330 200 0 0 {name=re2
-w=1e-6
-l=1.9e-6
+w=0.5e-6
+l=1.8e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -135,7 +137,7 @@ C {lab_pin.sym} 1150 -80 0 0 {name=l19 sig_type=std_logic lab=iref2}
 T {mirror 2: Nx=1 reference, ratio 60 to Q2} 1110 -180 0 0 0.3 0.3 {}
 T {60 x R_B2 in the
 reference base lead} 900 -20 0 0 0.25 0.25 {}
-T {560 ohm is 60 x R_E, raised
+T {910 ohm is 60 x R_E, raised
 7 % for the base currents} 1470 180 0 0 0.25 0.25 {}
 T {590 ohm, low enough to lift
 Q2's breakdown above open-base} 1530 110 0 0 0.25 0.25 {}

@@ -79,8 +79,8 @@ T {50 emitters at 50 uA each (2.5 mA)
 keep C_pi near 150 fF} 60 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=cin
 model=cap_cmim
-w=48e-6
-l=48e-6
+w=50e-6
+l=50e-6
 m=1
 spiceprefix=X}
 N 0 10 0 -10 {lab=b1}
@@ -93,13 +93,13 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=cfb
 model=cap_cmim
 w=30e-6
 l=30e-6
-m=4
+m=2
 spiceprefix=X}
 N 800 -30 800 -50 {lab=b1}
 C {lab_pin.sym} 800 -50 0 0 {name=l36 sig_type=std_logic lab=b1}
 C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=rfb
 w=10e-6
-l=1.88e-6
+l=0.96e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -109,7 +109,9 @@ N 800 130 800 150 {lab=fb}
 C {lab_pin.sym} 800 150 0 0 {name=l37 sig_type=std_logic lab=fb}
 N 800 30 800 70 {lab=fbm}
 C {lab_pin.sym} 800 50 0 0 {name=l38 sig_type=std_logic lab=fbm}
-T {sets f_ser to 1.1 GHz with L_FB,
-below the 2.7 GHz unstable band} 900 -40 0 0 0.25 0.25 {}
-T {56 ohm plus 17 ohm of L_FB damp f_ser,
+T {sets f_ser to 1.6 GHz with L_FB,
+below the 2.3 GHz unstable band;
+kept small, since R_C1 makes it
+Miller-multiplied in the bias loop} 900 -40 0 0 0.25 0.25 {}
+T {31 ohm plus 17 ohm of L_FB damp f_ser,
 keep Re Z(b1) > 0 from 0.1 to 8 GHz} 740 190 0 0 0.25 0.25 {}

@@ -92,7 +92,7 @@ C {lab_pin.sym} 1025 -150 0 1 {name=l29 sig_type=std_logic lab=gnd}
 T {60 emitters at 100 uA each (6 mA)} 60 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=re
 w=10e-6
-l=1e-6
+l=2.2e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -102,8 +102,9 @@ N 1200 -230 1200 -250 {lab=e2}
 C {lab_pin.sym} 1200 -250 0 0 {name=l30 sig_type=std_logic lab=e2}
 N 1200 -170 1200 -150 {lab=gnd}
 C {lab_pin.sym} 1200 -150 0 0 {name=l31 sig_type=std_logic lab=gnd}
-T {8.2 ohm: gm R_E near 2 for
-linearity and mirror matching} 1140 -120 0 0 0.25 0.25 {}
+T {13.4 ohm: gm R_E near 2.6 gives back
+the gain that stage 1 took from R_FB and
+R_B1, for linearity and mirror matching} 1140 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=c12
 model=cap_cmim
 w=16e-6
@@ -118,8 +119,8 @@ T {interstage coupling, sets the
 stage-1 tank with L_C1} -60 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 300 40 0 0 {name=cm
 model=cap_cmim
-w=46e-6
-l=46e-6
+w=48e-6
+l=48e-6
 m=1
 spiceprefix=X}
 N 300 10 300 -10 {lab=c2}
