@@ -18,7 +18,7 @@ rload rfout 0 50
 xlna rfin rfout vdd 0 iref1 iref2 en lna
 
 .control
-save v(vdds) i(vsup) v(vdd) v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
+save v(vdds) i(vsup) v(vdd) v(iref1) v(iref2) v(rfout) v(xlna.c1) v(xlna.c2) v(xlna.xcore.e2) l.xlna.xlc1.lcoil#branch l.xlna.xlc2.lcoil#branch
 tran 10p 1u 0 50p
 let supply_power = -v(vdds)*i(vsup)
 let vce1 = v(xlna.c1)
@@ -34,6 +34,9 @@ let vce1_peak = -1
 let vce2_peak = -1
 let ic1 = -1
 let ic2 = -1
+let vdd_chip = -1
+let v_iref1 = -1
+let v_iref2 = -1
 meas tran power avg supply_power from=0.9u to=1u
 meas tran ring_rfout pp v(rfout) from=0.8u to=1u
 meas tran ring_vdd pp v(vdd) from=0.8u to=1u
@@ -43,7 +46,10 @@ meas tran vce1_peak max vce1
 meas tran vce2_peak max vce2
 meas tran ic1 avg i(l.xlna.xlc1.lcoil) from=0.9u to=1u
 meas tran ic2 avg i(l.xlna.xlc2.lcoil) from=0.9u to=1u
-if power < 0 or ring_rfout < 0 or ring_vdd < 0 or ring_c1 < 0 or vdd_peak < 0 or vce1_peak < 0 or vce2_peak < 0 or ic1 < 0 or ic2 < 0
+meas tran vdd_chip avg v(vdd) from=0.9u to=1u
+meas tran v_iref1 avg v(iref1) from=0.9u to=1u
+meas tran v_iref2 avg v(iref2) from=0.9u to=1u
+if power < 0 or ring_rfout < 0 or ring_vdd < 0 or ring_c1 < 0 or vdd_peak < 0 or vce1_peak < 0 or vce2_peak < 0 or ic1 < 0 or ic2 < 0 or vdd_chip < 0 or v_iref1 < 0 or v_iref2 < 0
   echo "error: a measure failed"
   quit 1
 end
@@ -65,6 +71,9 @@ let vdd_peak_v = vdd_peak
 let vce_peak_v = vce_peak
 let ic1_ma = ic1*1e3
 let ic2_ma = ic2*1e3
-print power_mw ring_mv vdd_peak_v vce_peak_v ic1_ma ic2_ma
+let vdd_chip_v = vdd_chip
+let v_iref1_v = v_iref1
+let v_iref2_v = v_iref2
+print power_mw ring_mv vdd_peak_v vce_peak_v ic1_ma ic2_ma vdd_chip_v v_iref1_v v_iref2_v
 .endc
 .end
