@@ -138,6 +138,11 @@ model: packages $(SCHEMATIC) $(LAYOUT)
 record: packages $(NETLIST)
 	$(PYTHON) -m model.record --netlist $(NETLIST) --out doc/record --build build/record
 
+# current density of the core's high-current paths at fast, 125 C, 1.32 V against the process ratings
+.PHONY: em
+em: packages $(EXTRACTED)
+	$(PYTHON) -m datasheet.electromigration --netlist $(EXTRACTED)
+
 # from the last signoff run of the LNA and the record
 datasheet: packages
 	$(PYTHON) -m datasheet

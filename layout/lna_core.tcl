@@ -339,7 +339,7 @@ proc column {name x count nx ref_nx} {
     lassign $kit(npn13G2_x$nx,box) left bottom right top
     lassign [pin $nx E] emitter_left - emitter_right -
     lassign [pin $nx B] base_left base_bottom - base_top
-    lassign [pin $nx C] - collector_bottom collector_right collector_top
+    lassign [pin $nx C] collector_left collector_bottom collector_right collector_top
     set pitch [expr {$top - $bottom + $tie_gap}]
     set first [expr {-($top + $bottom) / 2.0 - ($count - 1) / 2.0 * $pitch}]
     set col(x) $x
@@ -386,6 +386,10 @@ proc column {name x count nx ref_nx} {
         rect m1 [expr {$x + $base_left}] [expr {$y + $base_bottom}] [expr {$x + $base_left + 0.3}] [expr {$y + $base_top}]
         rect m1 [expr {$x + $collector_right}] [expr {$y + $collector_bottom}] [lindex $col(collector) 0] [expr {$y + $collector_top + 0.5}]
         rect m1 [expr {$x + $collector_right - 0.3}] [expr {$y + $collector_bottom}] [expr {$x + $collector_right}] [expr {$y + $collector_top}]
+        # The kit's collector line is 0.44 um of metal1 and gathers the whole device's current
+        # toward the bar, over its rating, so line and bar are widened away from the emitter to
+        # 2 um. Metal2 over the line would couple the collector to the emitter plate beside it.
+        rect m1 [expr {$x + $collector_left}] [expr {$y + $collector_bottom}] [lindex $col(collector) 0] [expr {$y + $collector_bottom + 2.0}]
         lassign [shifted [pin $nx E] $x $y] x1 y1 x2 y2
         rect m3 $x1 $y1 $x2 $y2
         rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
@@ -393,7 +397,7 @@ proc column {name x count nx ref_nx} {
     }
     set first_e [lindex [shifted [pin $nx E] $x [lindex $col(origins) 0]] 1]
     set last_e [lindex [shifted [pin $nx E] $x [lindex $col(origins) [expr {$count - 1}]]] 3]
-    rect m4 [lindex $col(spine) 0] $first_e [lindex $col(spine) 1] $last_e
+    rect {m3 m4} [lindex $col(spine) 0] $first_e [lindex $col(spine) 1] $last_e
     set col(spine_bottom) $first_e
 }
 
@@ -536,8 +540,8 @@ set first [lindex $re_heads 0]
 set last [lindex $re_heads end]
 set e2_low [lindex $first 1 1]
 rect m1 [lindex $first 1 0] $e2_low [lindex $last 1 2] [expr {$e2_low + 2.0}]
-stack 1 4 [lindex $q2(spine) 0] [expr {$e2_low + 0.5}] [lindex $q2(spine) 1] [expr {$e2_low + 2.0}]
-rect m4 [lindex $q2(spine) 0] [expr {$e2_low + 0.5}] [lindex $q2(spine) 1] $q2(spine_bottom)
+stack 1 4 [lindex $first 1 0] [expr {$e2_low + 0.5}] [lindex $last 1 2] [expr {$e2_low + 2.0}]
+rect {m3 m4} [lindex $q2(spine) 0] [expr {$e2_low + 0.5}] [lindex $q2(spine) 1] $q2(spine_bottom)
 set gnd_top [expr {[lindex $first 0 1] - 0.3}]
 rect m1 [lindex $first 0 0] [expr {$gnd_top - 2.2}] [lindex $last 0 2] [lindex $first 0 3]
 
@@ -584,6 +588,9 @@ set bus_left $cfb_left
 # the row above it is
 lassign [mim_size $cv_w $cv_count] cv_size -
 set bus_right [expr {max([lindex $cm_plate 2] + 4.0, [lindex $cu_plate 2] + $feed_gap + $cv_size)}]
+# the bus is doubled on metal4, its vias kept 1 um inside the edge where C_U and C_V1 hang
+rect m4 $bus_left $bus_bottom $bus_right $bus_top
+stack 4 5 $bus_left [expr {$bus_bottom + 1.0}] $bus_right $bus_top
 rect m5 $bus_left $bus_bottom $bus_right $bus_top
 
 # collector feeds: C_V1 hung from the bus at the right edge, C_V2 below it, bottom
@@ -599,19 +606,22 @@ proc collector_feed {width length x y spine_x vc_x} {
     global half
     lassign [place_resistor rppd $width $length $x $y 1] low high
     set pad [head_pad $low left 3.0]
-    lassign [pad_end $pad left 2.0] x1 y1 x2 y2
+    set low_end [pad_end $pad left 2.0]
+    lassign $low_end x1 y1 x2 y2
     stack 1 7 $x1 $y1 $x2 $y2
     rect m7 [expr {$spine_x - $half}] [expr {$y - $half}] $x2 [expr {$y + $half}]
     set pad [head_pad $high right 3.0]
-    lassign [pad_end $pad right 2.0] x1 y1 x2 y2
+    set high_end [pad_end $pad right 2.0]
+    lassign $high_end x1 y1 x2 y2
     stack 1 7 $x1 $y1 $x2 $y2
     rect m7 $x1 [expr {$y - $half}] $vc_x [expr {$y + $half}]
+    return [list $low_end $high_end]
 }
 set rc_x [expr {([lindex $cu_plate 2] + [lindex $cv1_plate 0]) / 2.0}]
 set rc1_y [expr {[lindex $cu_plate 1] - 12.0}]
 rect m7 [expr {$cu_x - $half}] $cv2_y [expr {$cu_x + $half}] $cd_y
-collector_feed $rc1_w $rc1_l $rc_x $rc1_y $cu_x $cv_x
-collector_feed $rc2_w $rc2_l $rc_x $cv2_y $cu_x $cv_x
+set rc1_stacks [collector_feed $rc1_w $rc1_l $rc_x $rc1_y $cu_x $cv_x]
+set rc2_stacks [collector_feed $rc2_w $rc2_l $rc_x $cv2_y $cu_x $cv_x]
 
 # top ground bus, with the rails up to it
 set top_bus [expr {max($cfb_top, $q1(top), $q2(top), [lindex $cf_plate 3]) + 6.0}]
@@ -845,6 +855,44 @@ text en m2 [expr {$inverter_x - 0.35}] [expr {$core_top - 0.5}]
 strap_label b1 q1 base
 strap_label b2 q2 base
 text e2 m4 $spine_x [expr {$q2(bottom) + 1.0}]
+
+# cross-sections of the high-current paths, read with the GDS by datasheet.electromigration:
+# a line crosses the path on the layers that carry it, a box holds a via stack
+set cuts [open lna_core.cuts w]
+proc cut {kind name x1 y1 x2 y2 {layers {}}} {
+    global cuts
+    puts $cuts [string trimright [format "%s %s %.3f %.3f %.3f %.3f %s" $kind $name $x1 $y1 $x2 $y2 $layers]]
+}
+foreach {name nx} [list q1 $q1_nx q2 $q2_nx] {
+    upvar #0 $name col
+    lassign [pin $nx C] - collector_bottom collector_right -
+    set x [expr {$col(x) + $collector_right}]
+    set y [lindex $col(origins) 0]
+    cut line ${name}_collector_device [expr {$x - 0.15}] [expr {$y + $collector_bottom - 0.1}] \
+        [expr {$x - 0.15}] [expr {$y + $collector_bottom + 2.1}] {Metal1 Metal2}
+    cut line ${name}_collector_device [expr {$x + 0.3}] [expr {$y + $collector_bottom - 0.1}] \
+        [expr {$x + 0.3}] [expr {$y + $collector_bottom + 2.1}] {Metal1 Metal2}
+    lassign $col(collector) x1 - x2 -
+    cut line ${name}_collector_strap [expr {$x1 - 0.1}] [expr {$half + 1.0}] [expr {$x2 + 0.1}] [expr {$half + 1.0}] \
+        {Metal1 Metal2 Metal3}
+}
+lassign $q1(spine) x1 x2
+set y [expr {($q1(bottom) + $bus_top) / 2.0}]
+cut line q1_emitter_spine [expr {$x1 - 0.1}] $y [expr {$x2 + 0.1}] $y {Metal3 Metal4}
+lassign $q2(spine) x1 x2
+set y [expr {($q2(bottom) + $e2_low + 2.0) / 2.0}]
+cut line q2_emitter_spine [expr {$x1 - 0.1}] $y [expr {$x2 + 0.1}] $y {Metal3 Metal4}
+cut line q2_emitter_bar [expr {$x2 + 1.0}] [expr {$e2_low - 0.1}] [expr {$x2 + 1.0}] [expr {$e2_low + 2.1}] \
+    {Metal1 Metal2 Metal3 Metal4}
+foreach name {rc1 rc2} {
+    foreach box [set ${name}_stacks] {
+        cut box ${name}_vias {*}$box
+    }
+}
+cut line vdd_line $vdd_x [expr {$cd_y - $half - 0.1}] $vdd_x [expr {$cd_y + $half + 0.1}] TopMetal2
+cut line gnd_bus [expr {$bus_left + 2.0}] [expr {$bus_bottom - 0.1}] [expr {$bus_left + 2.0}] [expr {$bus_top + 0.1}] \
+    {Metal4 Metal5}
+close $cuts
 
 # ports, numbered in the schematic's order
 set order 1
