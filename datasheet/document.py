@@ -13,6 +13,9 @@ SIGNOFF = "signoff run signoff/lna.toml, extracted core"
 SIGNOFF_CORE = "signoff run signoff/lna_core.toml, extracted core"
 SIGNOFF_MODEL = "signoff run signoff/lna.toml, model"
 RECORD = "make record, extracted core"
+TONE_SPACING_MHZ = 200
+EM_POINT = ("fast", 125, 1.32)
+ELECTROMIGRATION = "make em, extracted core and drawn layout"
 MODEL = "make record, model"
 BIAS_CURVE = "make bias-curve, extracted core (IIP3 from the model)"
 POWER_LIMIT_MW = 13
@@ -21,6 +24,14 @@ CITATION = ('Gerlich, "Fully Monolithically Integrated X-Band Amplifiers with Fr
 COIL_Q = 12
 COIL_END_FF_PER_NH = 5
 BOND_WIRE = (1e-9, 0.5)
+
+
+def close_tones(close):
+    """The record's last window at close spacing, and its condition."""
+    last = int(np.argmax(close["from_ns"]))
+    spacing = close["spacing_mhz"][last]
+    text = f"tones {spacing:g} MHz apart at 8.7 GHz, reltol 1e-4"
+    return float(close["iip3_transistor_dbm"][last]), text
 
 
 def point_text(corner, temp, vdd):
@@ -119,15 +130,36 @@ def block_diagram(data, out):
     ]
 
 
-def pins():
+def reference_pins(powerup):
+    """Each reference pin's voltage range over the 12 points, and the least headroom that a source
+    feeding it from vdd gets, with its pin and point."""
+    ranges = {}
+    headroom = {}
+    for pin in ("iref1", "iref2"):
+        volts = [powerup[end][f"v_{pin}_v"] for end in ENDS]
+        ranges[pin] = (min(volts), max(volts))
+        for end in ENDS:
+            headroom[pin, end] = powerup[end]["vdd_chip_v"] - powerup[end][f"v_{pin}_v"]
+    pin, end = min(headroom, key=headroom.get)
+    return ranges, (headroom[pin, end], pin, end, powerup[end]["vdd_chip_v"])
+
+
+def pins(data):
+    ranges, (compliance, pin, end, vdd_chip) = reference_pins(data["powerup"])
+
+    def reference(stage, name):
+        low, high = ranges[name]
+        return (f"Reference current of the stage-{stage} mirror, 100 uA PTAT, fed from a source tied to vdd. "
+                f"The pin sits at {low:.2f} to {high:.2f} V.")
+
     lna = [
         ("rfin", "input", "RF input, 50 ohm, through L_B to inb. It carries no DC, because C_in blocks it."),
         ("rfout", "output", "RF output, 50 ohm, behind the series C_M of the output L-match."),
         ("en", "input", "Enable, 1.2 V CMOS level, high for on. Low grounds both mirrors' reference nodes."),
         ("vdd", "supply", "1.2 V rail (1.08 to 1.32 V)."),
         ("gnd", "ground", "Ground of every emitter and the substrate."),
-        ("iref1", "input", "Reference current of the stage-1 mirror, 100 uA PTAT."),
-        ("iref2", "input", "Reference current of the stage-2 mirror, 100 uA PTAT."),
+        ("iref1", "input", reference(1, "iref1")),
+        ("iref2", "input", reference(2, "iref2")),
     ]
     core = [
         ("inb", "L_B from rfin. C_in leads on to the stage-1 base (b1)."),
@@ -140,6 +172,10 @@ def pins():
     ]
     lines = ["### Pins of the LNA", ""]
     lines += markdown_table(["pin", "type", "description"], lna)
+    lines += ["", f"A reference source must deliver its current with {compliance:.3f} V across it, the least of vdd on "
+              f"chip less the pin voltage over the 12 points ({pin} at {point_text(*end)}, where vdd on chip is "
+              f"{vdd_chip:.3f} V). The pin voltages are the means from 0.9 to 1 us after power-up with no input. "
+              f"Source: {SIGNOFF}, powerup testbench at each point."]
     lines += ["", "### Coil ports of the core", "",
               "The core (lna_core) has vdd, gnd, iref1 and iref2 as above, and the following ports for the coils "
               "that are placed outside it.", ""]
@@ -178,6 +214,7 @@ def characteristics(data):
     op1db = [figures["op1db_dbm"] for figures in p1db.values()]
     s22 = {corner: band_worst(sweep[corner], "s22_db") for corner in CORNERS}
     iip3 = [point["iip3_dbm"] for point in records["iip3"].values()]
+    close_iip3, close_text = close_tones(records["iip3_close"])
 
     def mean(values):
         return None if values is None else float(np.mean(list(values.values())))
@@ -207,8 +244,9 @@ def characteristics(data):
         ("output P1dB", min(op1db), float(np.interp(compression["ip1db_dbm"], compression["pin_dbm"],
                                                     compression["pout_dbm"])),
          max(op1db), 2, "dBm", "8.7 GHz, at the input P1dB", from_record),
-        ("IIP3", min(iip3), single(rows["iip3"], "typ"), max(iip3), 2, "dBm", "8.7 GHz",
-         f"{MODEL} (typ: {SIGNOFF_MODEL})"),
+        ("IIP3", min(iip3), single(rows["iip3"], "typ"), max(iip3), 2, "dBm",
+         f"tones at 8.6 and 8.8 GHz, {TONE_SPACING_MHZ} MHz apart", f"{MODEL} (typ: {SIGNOFF_MODEL})"),
+        ("IIP3, close tones", "-", close_iip3, "-", 2, "dBm", f"{close_text}, typ only, transistors", RECORD),
         ("tone gain", least(rows["function"]), single(rows["function_typ"], "typ"), greatest(rows["function"]),
          2, "dB", "8.7 GHz tone at -40 dBm, transient", SIGNOFF),
         ("tone gain, core's own sign-off", least(core), single(core, "typ"), greatest(core), 2, "dB",
@@ -268,6 +306,9 @@ def status_tables(data):
                                 [(row["Row"], row["Limit"], row["Worst"] or "-", row["Unit"] or "-",
                                   where_text(row["Where"]) or "-", row["Status"]) for row in rows])
         lines.append("")
+    if "iip3" in data["limits"]:
+        lines.append(f"The iip3 row takes the model's IIP3 with two tones {TONE_SPACING_MHZ} MHz apart.")
+        return lines
     return lines[:-1]
 
 
@@ -350,6 +391,42 @@ def maximum_ratings(data):
     lines += markdown_table(["point", "input P1dB (dBm)", "pin_bv (dBm)", "SOA margin (dB)", "Q1 peak V_CE (V)",
                              "bv1 (V)", "Q2 peak V_CE (V)", "bv2 (V)", "below breakdown at P1dB"], table)
     lines += ["", f"Source: {SIGNOFF} (p1db testbench at each point)."]
+    return lines
+
+
+def current_density(data):
+    table = data["records"]["electromigration"]
+    corner, temp, vdd = EM_POINT
+    rows = []
+    for k, path in enumerate(table["path"]):
+        size = table["size"][k]
+        size_text = f"{size:.2f} um" if table["unit"][k] == "um" else f"{size:.0f}"
+        rows.append((path, table["element"][k].replace("+", ", "), f"{table['current_ma'][k]:.2f}", size_text,
+                     f"{table['rating_ma'][k]:.2f}", f"{table['ratio'][k]:.2f}"))
+    worst = int(np.argmax(table["ratio"]))
+    over = [path for path, ratio in zip(table["path"], table["ratio"]) if ratio > 1]
+    powerup = data["powerup"]
+    highest = all(max(ENDS, key=lambda end: powerup[end][name]) == EM_POINT for name in ("ic1_ma", "ic2_ma"))
+    where = ", where both stage currents are highest" if highest else ""
+    lines = [f"Every high-current path of the core is held to the current ratings of the SG13G2 Process "
+             f"Specification (section 2.8 for rppd, section 2.15 for metal, contacts and vias) at the DC operating "
+             f"point of {point_text(corner, temp, vdd)}{where}, with no input. A "
+             "collector carries its coil's current and an emitter its collector's and at most its reference "
+             "current. The vdd line carries both collector currents and the gnd bus the whole supply current, as "
+             "if each were connected at one end. Stacked layers joined by vias share the current by their sheet "
+             "resistance (section 2.13). The rating is the path current at which its most loaded layer, or the most "
+             "loaded level of a via stack, reaches its rated density. The size is the width of the narrowest layer "
+             "or of the rppd body, or the count of contacts or of vias in that level.", ""]
+    lines += markdown_table(["path", "element", "current (mA)", "width or count", "rating (mA)", "ratio"], rows)
+    lines += ["", "The ratings hold for 11 years at 105 C (SG13G2 Process Specification, section 4, measurement "
+              "condition A.v). The document gives none at 125 C, so the table judges the 105 C rating, and a part "
+              "that spends its life at 125 C has less margin than the ratio shows."]
+    if over:
+        lines += ["", f"{len(over)} paths are over their rating: {', '.join(over)}."]
+    else:
+        lines += ["", f"Every path is within its rating. The highest ratio is {table['ratio'][worst]:.2f} "
+                  f"({table['path'][worst]})."]
+    lines += ["", f"Source: {ELECTROMIGRATION} (doc/record/electromigration.csv)."]
     return lines
 
 
@@ -438,12 +515,26 @@ def model_section(data):
     iip3 = records["iip3"]
     lines += ["IIP3 is a figure of the model, which predicts it from the third-order coefficients of both "
               "stages at each point. Beside it stands the transistors' IIP3 from two -35 dBm tones at 8.6 and "
-              "8.8 GHz in transient on the extracted core.", ""]
-    lines += markdown_table(["point", "IIP3 model (dBm)", "IIP3 transistors (dBm)", "S21 model (dB)", "S21 (dB)"],
+              f"8.8 GHz ({TONE_SPACING_MHZ} MHz apart) in transient on the extracted core. Every IIP3 figure of "
+              f"this datasheet is taken at this spacing unless it names another.", ""]
+    lines += markdown_table(["point", f"IIP3 model, {TONE_SPACING_MHZ} MHz (dBm)",
+                             f"IIP3 transistors, {TONE_SPACING_MHZ} MHz (dBm)", "S21 model (dB)", "S21 (dB)"],
                             [(point_text(*end), f"{iip3[end]['iip3_dbm']:.2f}",
                               f"{iip3[end]['iip3_transistor_dbm']:.2f}", f"{iip3[end]['s21_model_db']:.2f}",
                               f"{iip3[end]['s21_db']:.2f}") for end in ENDS])
-    lines += ["", f"Source: {MODEL} and {RECORD} (doc/record/iip3.csv)."]
+    lines += ["", f"Source: {MODEL} and {RECORD} (doc/record/iip3.csv).", ""]
+    close = records["iip3_close"]
+    figure, _ = close_tones(close)
+    spacing = close["spacing_mhz"][-1]
+    windows = ", ".join(f"{start:g} to {stop:g} ns" for start, stop in zip(close["from_ns"], close["to_ns"]))
+    spread = float(np.ptp(close["iip3_transistor_dbm"]))
+    tones = f"{8.7 - spacing / 2000:.3f} and {8.7 + spacing / 2000:.3f} GHz"
+    lines += [f"IIP3 depends on the tone spacing, because the difference frequency meets the collector feeds' "
+              f"decoupling. With two -35 dBm tones {spacing:g} MHz apart at {tones} the transistors give "
+              f"{figure:.2f} dBm at typ, 1.2 V, 27 C. That run uses reltol 1e-4 and a 1 nV vntol, because the "
+              "default tolerances leave a numerical floor beside the tones at close spacing. Its fit windows "
+              f"({windows}) are whole periods of the spacing, and their figures differ by {spread:.3f} dB, so the "
+              f"bias had settled. Source: {RECORD} (doc/record/iip3_10mhz_typ.csv)."]
     typ = rows["iip3"]
     if typ is None:
         lines += ["", "The sign-off run has no iip3 figure at typical (not measured)."]
@@ -581,7 +672,8 @@ def reference_note(curve):
              "linearity and supply power. The table is the record of `make bias-curve` at typ, 1.2 V, 27 C on the "
              "extracted core, with both references PTAT and given at 27 C.", ""]
     lines += markdown_table(["iref (uA)", "supply power (mW)", "S21 (dB)", "NF (dB)", "input P1dB (dBm)",
-                             "IIP3, model (dBm)", "IIP3, transistors (dBm)"], rows)
+                             f"IIP3, model, {TONE_SPACING_MHZ} MHz (dBm)",
+                             f"IIP3, transistors, {TONE_SPACING_MHZ} MHz (dBm)"], rows)
     if nominal is None or low is None:
         return lines
     power = crossing(iref, curve["power_mw"], POWER_LIMIT_MW)
@@ -597,7 +689,8 @@ def reference_note(curve):
              "higher reference buys gain, noise figure and IIP3 but no compression headroom. ")
     if power is not None:
         text += f"The supply power reaches the {POWER_LIMIT_MW} mW limit of the specification near {power:.0f} uA"
-        text += (f", and the model's IIP3 reaches -12 dBm only near {stretch:.0f} uA. " if stretch is not None
+        text += (f", and the model's IIP3 ({TONE_SPACING_MHZ} MHz spacing) reaches -12 dBm only near {stretch:.0f} uA. "
+                 if stretch is not None
                  else ". ")
     text += (f"More compression headroom comes only from a lower reference ({curve['ip1db_dbm'][0]:.2f} dBm at "
              f"{iref[0]:g} uA), where IIP3 falls, so the compression point must then be simulated at the chosen "
@@ -639,11 +732,12 @@ def sources(data):
 def render(out, data):
     sections = [
         ("Block diagram", block_diagram(data, out)),
-        ("Pins", pins()),
+        ("Pins", pins(data)),
         ("Operating conditions", operating_conditions()),
         ("Electrical characteristics", characteristics(data)),
         ("Sign-off status", status_tables(data)),
         ("Maximum ratings", maximum_ratings(data)),
+        ("Current density", current_density(data)),
         ("Power-down", power_down(data, out)),
         ("PFSF network", pfsf_section(data)),
         ("Model agreement and IIP3", model_section(data)),

@@ -19,13 +19,15 @@ SAMPLES = 20
 SWEEP_COLUMNS = ["f_ghz", "s11_db", "s21_db", "s22_db", "mu", "s11_model_db", "s21_model_db", "s22_model_db"]
 NF_COLUMNS = ["f_ghz", "nf_db", "nf_model_db"]
 IIP3_COLUMNS = ["corner", "vdd", "temp", "iip3_dbm", "iip3_transistor_dbm", "s21_model_db", "s21_db"]
+IIP3_CLOSE_COLUMNS = ["corner", "vdd", "temp", "spacing_mhz", "pin_dbm", "from_ns", "to_ns", "iip3_transistor_dbm"]
+ELECTROMIGRATION_COLUMNS = ["path", "element", "current_ma", "size", "unit", "rating_ma", "ratio"]
 COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
 BIAS_CURVE_COLUMNS = ["iref_ua", "s21_db", "nf_db", "ip1db_dbm", "iip3_dbm", "iip3_transistor_dbm", "power_mw",
                       "ic1_ma", "ic2_ma", "pin_bv_dbm", "pin_bv_bound"]
 PFSF_COLUMNS = ["corner", "c_mu_ff", "g_m_ms", "r_pi_ohm", "c_pi_ff", "l_fb_nh", "r_lfb_ohm", "c_fb_pf", "r_fb_ohm"]
 P1DB_NAMES = ["ip1db_dbm", "op1db_dbm", "vce1_peak_v", "vce2_peak_v", "bv1_v", "bv2_v", "bv_sweep_v", "pin_bv_dbm",
               "pin_bv_bound", "soa_margin_db"]
-POWERUP_NAMES = ["power_mw", "ring_mv", "ic1_ma", "ic2_ma"]
+POWERUP_NAMES = ["power_mw", "ring_mv", "ic1_ma", "ic2_ma", "vdd_chip_v", "v_iref1_v", "v_iref2_v"]
 ENABLE_NAMES = ["t_on_ns", "t_on_bound", "t_off_ns", "gain_on_db"]
 # the point whose waveforms draw the enable timing diagram
 ENABLE_DIAGRAM = ("slow", -40, 1.08)
@@ -337,6 +339,22 @@ def read_records(folder):
         missing = next(end for end in ENDS if end not in records["iip3"])
         raise DatasheetError(f"{len(records['iip3'])} of the 12 points (missing {missing[0]},"
                              f" {missing[2]:g} V, {missing[1]:g} C)", path)
+
+    path = folder / "iip3_10mhz_typ.csv"
+    table, records["comments"][path.name] = read_record(path, IIP3_CLOSE_COLUMNS, ("corner",))
+    if set(table["corner"]) != {"typ"} or np.any(np.diff(table["from_ns"]) <= 0):
+        raise DatasheetError("not rows at typ in windows that start later from line to line", path)
+    if np.any(table["to_ns"] <= table["from_ns"]):
+        raise DatasheetError("a window that ends before it starts", path)
+    records["iip3_close"] = table
+
+    path = folder / "electromigration.csv"
+    table, records["comments"][path.name] = read_record(path, ELECTROMIGRATION_COLUMNS, ("path", "element", "unit"))
+    if np.any(table["current_ma"] <= 0) or np.any(table["rating_ma"] <= 0) or np.any(table["size"] <= 0):
+        raise DatasheetError("a current, size or rating that is not positive", path)
+    if np.any(np.abs(table["current_ma"] / table["rating_ma"] - table["ratio"]) > 1e-4 * table["ratio"]):
+        raise DatasheetError("a ratio that is not the current over the rating", path)
+    records["electromigration"] = table
 
     path = folder / "compression_typ.csv"
     table, comments = read_record(path, COMPRESSION_COLUMNS)

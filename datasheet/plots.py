@@ -160,8 +160,9 @@ def bias_curve_plot(path, curve, source):
         (axes[0, 0], "S21 at 8.7 GHz (dB)", [("s21_db", "S21", "black", "-")]),
         (axes[0, 1], "NF at 8.7 GHz (dB)", [("nf_db", "NF", "black", "-")]),
         (axes[1, 0], "input power (dBm)", [("ip1db_dbm", "IP1dB", "black", "-"),
-                                            ("iip3_dbm", "IIP3, model", "tab:blue", "-"),
-                                            ("iip3_transistor_dbm", "IIP3, transistors", "tab:blue", "--")]),
+                                            ("iip3_dbm", "IIP3, model, 200 MHz spacing", "tab:blue", "-"),
+                                            ("iip3_transistor_dbm", "IIP3, transistors, 200 MHz spacing",
+                                             "tab:blue", "--")]),
         (axes[1, 1], "supply power (mW)", [("power_mw", "supply power", "black", "-")]),
     ]
     for panel, ylabel, lines in panels:

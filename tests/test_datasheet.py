@@ -19,6 +19,8 @@ SOURCES = ["signoff/lna.limits.toml", "signoff/lna_core.limits.toml", "spice/lna
 WORST_S21 = ("slow", 125, 1.08)
 LOWEST_PIN_BV = ("fast", 125, 1.32)
 HIGHEST_POWER = ("slow", 125, 1.32)
+# least headroom of a reference source: iref2 at 0.90 V under 1.077 V on chip
+LEAST_HEADROOM = ("slow", -40, 1.08)
 
 # C_mu of 100 fF with f_ser at 1 GHz: L_FB C_FB = 1/w_ser^2, so f_par = f_ser sqrt(1 + C_FB/C_mu)
 C_MU = 100e-15
@@ -76,12 +78,17 @@ def post_log(index, end):
 
 def powerup_figures(point):
     if point == TYPICAL:
-        return dict(power_mw=row_value("power", 0), ring_mv=2e-9, ic1_ma=2.5, ic2_ma=6.0)
+        return dict(power_mw=row_value("power", 0), ring_mv=2e-9, ic1_ma=2.5, ic2_ma=6.0, vdd_chip_v=1.196,
+                    v_iref1_v=0.77, v_iref2_v=0.84)
     index = ENDS.index(point)
+    # iref1 from 0.68 V and iref2 from 0.76 V, rising by 5 mV a point, under 4 mV less than the supply end
     figures = dict(power_mw=9.0 + 0.1 * index, ring_mv=row_value("stability", index), ic1_ma=2.0 + 0.01 * index,
-                   ic2_ma=5.0 + 0.01 * index)
+                   ic2_ma=5.0 + 0.01 * index, vdd_chip_v=point[2] - 0.004, v_iref1_v=0.68 + 0.005 * index,
+                   v_iref2_v=0.76 + 0.005 * index)
     if point == HIGHEST_POWER:
         figures.update(power_mw=14.94, ic1_ma=3.39, ic2_ma=7.66)
+    if point == LEAST_HEADROOM:
+        figures.update(vdd_chip_v=1.077, v_iref2_v=0.9)
     return figures
 
 
@@ -119,6 +126,13 @@ def write_enable(folder):
     enable_records(folder / end_folder(*ENABLE_DIAGRAM))
 
 
+ELECTROMIGRATION = ["# test electromigration", "path,element,current_ma,size,unit,rating_ma,ratio",
+                    "R_C1,rppd,3.384,10,um,12,0.282",
+                    "R_C1 contacts at each end,Contact,3.384,29,cuts,8.7,0.388966",
+                    "Q2 emitter spine,Metal3+Metal4,8.164,3,um,12,0.680333",
+                    "gnd bus,Metal4+Metal5,11.68,4,um,16,0.73"]
+
+
 def write_records(folder):
     sweep = ["# test sweep", "f_ghz,s11_db,s21_db,s22_db,mu,s11_model_db,s21_model_db,s22_model_db"]
     for f, s21 in ((0.1, -40.0), (8.4, 18.0), (8.6, 19.0), (8.8, 21.0), (9.0, 20.0), (40.0, -10.0)):
@@ -137,6 +151,10 @@ def write_records(folder):
     pfsf = ["# test pfsf", "corner," + ",".join(columns)]
     pfsf += [corner + "," + ",".join(f"{PFSF_ROW[name]:.9g}" for name in columns) for corner in CORNERS]
     write(folder / "pfsf.csv", "\n".join(pfsf) + "\n")
+    close = ["# test close tones", "corner,vdd,temp,spacing_mhz,pin_dbm,from_ns,to_ns,iip3_transistor_dbm",
+             "typ,1.2,27,10,-35,400,600,-13.391", "typ,1.2,27,10,-35,600,800,-13.384"]
+    write(folder / "iip3_10mhz_typ.csv", "\n".join(close) + "\n")
+    write(folder / "electromigration.csv", "\n".join(ELECTROMIGRATION) + "\n")
 
 
 @pytest.fixture
@@ -330,8 +348,27 @@ def garble_old_post_log(root):
     return path, "no bv_sweep_v, pin_bv_dbm, pin_bv_bound, soa_margin_db"
 
 
+def garble_reference_pin(root):
+    path = root / "build/signoff/lna/spec/powerup" / end_folder("slow", 125, 1.32) / "run.log"
+    path.write_text(path.read_text().replace("v_iref2_v = ", "v_iref2_v "))
+    return path, "no printed line 'v_iref2_v = <value>'"
+
+
+def garble_close_tones(root):
+    path = root / "doc/record/iip3_10mhz_typ.csv"
+    path.write_text(path.read_text().replace("600,800,", "300,400,"))
+    return path, "not rows at typ in windows that start later from line to line"
+
+
+def garble_electromigration(root):
+    path = root / "doc/record/electromigration.csv"
+    path.write_text(path.read_text().replace("R_C1,rppd,3.384,10,um,", "R_C1,rppd,3.384,10,"))
+    return path, "line 3: 6 fields, not 7"
+
+
 @pytest.mark.parametrize("garble", [garble_values, garble_post_log, garble_sweep, garble_compression, garble_iip3,
-                                    garble_run_log, garble_bound, garble_old_post_log])
+                                    garble_run_log, garble_bound, garble_old_post_log, garble_reference_pin,
+                                    garble_close_tones, garble_electromigration])
 def test_garbled_or_missing_figure_stops_the_generator(inputs, tmp_path, garble):
     path, reason = garble(inputs)
     with pytest.raises(DatasheetError) as error:
@@ -389,5 +426,68 @@ def test_reference_current_note_comes_from_the_record(inputs, tmp_path):
     assert "![bias_curve](datasheet/bias_curve.png)" in text
     # 1 - 7.9 / 10.45, 20.5 - 19.4 and 2.3 - 2.15 from the case; 13 mW at 125 uA; -12 dBm at 125 + 25 x 0.6 / 0.7
     assert "75 uA saves 24% of it (7.90 mW) for 1.10 dB of gain and 0.15 dB of noise figure" in text
-    assert "13 mW limit of the specification near 125 uA, and the model's IIP3 reaches -12 dBm only near 146 uA" in text
+    assert ("13 mW limit of the specification near 125 uA, and the model's IIP3 (200 MHz spacing) reaches -12 dBm"
+            " only near 146 uA") in text
 
+
+
+def test_reference_pins_give_their_range_and_the_source_compliance(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    # iref1 over 0.68 to 0.735 V, iref2 over 0.76 to 0.9 V; 1.077 - 0.9 V at slow, -40 C, 1.08 V
+    assert "| iref1 | input | Reference current of the stage-1 mirror, 100 uA PTAT, fed from a source tied to vdd." \
+           " The pin sits at 0.68 to 0.73 V. |" in text
+    assert "The pin sits at 0.76 to 0.90 V. |" in text
+    assert "with 0.177 V across it, the least of vdd on chip less the pin voltage over the 12 points (iref2 at " \
+           "slow, -40 C, 1.08 V, where vdd on chip is 1.077 V)" in text
+
+
+def test_least_reference_headroom_found_on_either_pin(inputs, tmp_path):
+    end = ("fast", 125, 1.08)
+    path = inputs / "build/signoff/lna/spec/powerup" / end_folder(*end) / "run.log"
+    figures = powerup_figures(end)
+    figures.update(v_iref1_v=0.93)
+    path.write_text(run_log(figures))
+    text = build(inputs, tmp_path / "out").read_text()
+    # 1.076 - 0.93 V is under the 0.177 V of iref2
+    assert "with 0.146 V across it" in text and "(iref1 at fast, 125 C, 1.08 V, where vdd on chip is 1.076 V)" in text
+
+
+def test_every_iip3_figure_names_its_spacing(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "| IIP3 | -10.50 | -11.00 | -10.50 | dBm | tones at 8.6 and 8.8 GHz, 200 MHz apart |" in text
+    # the later of the two windows
+    assert "| IIP3, close tones | - | -13.38 | - | dBm | tones 10 MHz apart at 8.7 GHz, reltol 1e-4, typ only," \
+           " transistors |" in text
+    assert "give -13.38 dBm at typ, 1.2 V, 27 C" in text
+    assert "(400 to 600 ns, 600 to 800 ns)" in text and "differ by 0.007 dB" in text
+    assert "| point | IIP3 model, 200 MHz (dBm) | IIP3 transistors, 200 MHz (dBm) |" in text
+    assert "IIP3, model, 200 MHz (dBm) | IIP3, transistors, 200 MHz (dBm) |" in text
+    assert "The iip3 row takes the model's IIP3 with two tones 200 MHz apart." in text
+
+
+def test_current_density_table(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "## Current density" in text
+    assert "| R_C1 | rppd | 3.38 | 10.00 um | 12.00 | 0.28 |" in text
+    assert "| R_C1 contacts at each end | Contact | 3.38 | 29 | 8.70 | 0.39 |" in text
+    assert "| gnd bus | Metal4, Metal5 | 11.68 | 4.00 um | 16.00 | 0.73 |" in text
+    assert "The highest ratio is 0.73 (gnd bus)" in text
+    assert "so the table judges the 105 C rating" in text
+    # the test's highest currents lie at slow, 125 C, 1.32 V, not at the table's point
+    assert "point of fast, 125 C, 1.32 V, with no input" in text
+
+
+def test_path_over_its_rating_is_named(inputs, tmp_path):
+    path = inputs / "doc/record/electromigration.csv"
+    path.write_text(path.read_text().replace("gnd bus,Metal4+Metal5,11.68,4,um,16,0.73",
+                                             "gnd bus,Metal5,11.68,4,um,8,1.46"))
+    text = build(inputs, tmp_path / "out").read_text()
+    assert "1 paths are over their rating: gnd bus." in text
+
+
+def test_electromigration_ratio_must_follow_its_rating(inputs, tmp_path):
+    path = inputs / "doc/record/electromigration.csv"
+    path.write_text(path.read_text().replace("16,0.73", "16,0.37"))
+    with pytest.raises(DatasheetError, match="a ratio that is not the current over the rating") as error:
+        build(inputs, tmp_path / "out")
+    assert error.value.path == path

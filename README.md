@@ -33,7 +33,7 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml`, i
 | supply power, 20 mismatch samples | at most 13 mW | 11.65 mW | typ | extracted |
 | NF at typical (stretch) | at most 3.5 dB | 2.15 dB | typ | extracted |
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.065 dB | slow | model against extracted |
-| IIP3 at typical (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
+| IIP3 at typical, tones 200 MHz apart (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
 
 Six rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on, which stands in signoff/pending.
 
@@ -48,11 +48,11 @@ Six rows are the project's own, beyond the specification. They sit in signoff/ln
 
 The enable's four MOS devices draw mismatch of their own, so the 20 fixed-seed samples are not the release's, and the least S21 over them moved from 19.84 to 18.55 dB (sample 7). Turn-off at slow, -40 C, 1.08 V is as slow as it is for the same reason as turn-on: b1 falls through R_B1 while C_FB is Miller-multiplied, and it leaves 0.3 ns of margin.
 
-The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
+The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. `make em` holds the core's high-current paths (R_C1, R_C2, R_E and their contacts and vias, both stages' collector lines, straps and emitter spines, the vdd line and the gnd bus) to the current ratings of the SG13G2 Process Specification at fast, 125 C, 1.32 V, and none is over (highest ratio 0.76, the Q2 collector strap; doc/record/electromigration.csv). The collector lines, the emitter spines, the bar to R_E and the ground bus were widened or doubled for it after the sign-off run above, which has not been repeated on that layout (doc/notes/current-density.md). The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
 
 ![drawn core](doc/lna_core.png)
 
-The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones in transient in that bench. The stretch row iip3 is judged on the model, which lies within 0.2 dB of the transistors at typical and between 0.03 and 1.27 dB above them over the 12 points of `make record`. It was met before the collector feeds and is now missed by 1.5 dB (doc/notes/iip3-after-collector-feeds.md).
+The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones at 8.6 and 8.8 GHz (200 MHz apart) in transient in that bench, and every IIP3 figure here is taken at that spacing unless it names another. The stretch row iip3 is judged on the model, which lies within 0.2 dB of the transistors at typical and between 0.03 and 1.27 dB above them over the 12 points of `make record`. It was met before the collector feeds and is now missed by 1.5 dB (doc/notes/iip3-after-collector-feeds.md). IIP3 improves at closer spacing: with tones 10 MHz apart the transistors give -13.43 dBm at typ, run at reltol 1e-4 (`python3 -m model.record --only iip3-10mhz`, doc/record/iip3_10mhz_typ.csv), against -13.72 dBm at 200 MHz on the same netlist in a hand run of the two-tone bench. Both are on the core as redrawn for current density.
 
 What is not met stands in signoff/pending, which CI prints. It holds turn_on: the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, and three turn-on paths tried by hand did not go into the design (doc/notes/turn-on-path.md). Until one does, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
 
@@ -86,9 +86,10 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make tune | the search behind R_FB, C_in, C_12, C_M and the coils; record in doc/tune.txt |
 | make settled | the compression step against a 1 us hold at all 12 points, on the extracted core unless NETLIST names another netlist, SETTLED_JOBS runs at once (3); record in doc/settled-compression.txt |
 | make model | the model bench at typ: block simulations, the model and the transistors, printed side by side with the time of one model evaluation against the transistor AC run |
-| make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points; the PFSF values and the compression curve at typ; record in doc/record/ |
-| make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png; `make datasheet` writes the application note from the record |
+| make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points with tones 200 MHz apart; the transistors' IIP3 at typ with tones 10 MHz apart, at reltol 1e-4 (`python3 -m model.record --only iip3-10mhz` runs that part alone); the PFSF values and the compression curve at typ; record in doc/record/ |
+| make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors, tones 200 MHz apart) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png; `make datasheet` writes the application note from the record |
 | make bias-curve-png | the plot of that record alone |
+| make em | the DC currents of the core's high-current paths at fast, 125 C, 1.32 V on the extracted core, held to the process's current ratings at the widths and via counts of the drawn core; record in doc/record/electromigration.csv, which `make datasheet` shows; fails when a path is over its rating |
 
 The enable toggled at 10 MHz under a -20 dBm tone and a power-up with en low were run once, outside CI, with `python3 -m sweeps.enable_once` on the extracted core at slow and fast; the record is doc/enable-toggle.txt and the reading is in doc/notes/enable-toggle-and-power-up.md.
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
@@ -99,7 +100,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Tools
 
-ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, Pillow and pytest, GNU make and signoff. `.ci/run` installs the Python packages and the Debian packages it uses.
+ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30 (whose Python module `make em` reads the layout with), the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, Pillow and pytest, GNU make and signoff. `.ci/run` installs the Python packages and the Debian packages it uses.
 
 ## Files
 
@@ -108,10 +109,10 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30, the IHP SG13G2 PDK under PDK_
 | xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them |
 | layout/ | the Magic script that draws lna_core, and its PCell, DRC, LEF and picture helpers |
 | spice/lna.spice, spice/coil.spice | hand-written top level with the four coils, and the lumped coil model |
-| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db and powerup, the two-tone deck of the model bench, and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
+| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db, powerup and enable, the two-tone decks of the model bench (200 MHz apart) and of the record (10 MHz apart), and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
 | rfmeas/ | measurement code: Touchstone, K and mu, NF, tone gain, P1dB and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
-| datasheet/ | the generator of doc/datasheet.md and its plots, and of the bias-curve plot |
+| datasheet/ | the generator of doc/datasheet.md and its plots, of the bias-curve plot and of the current-density record |
 | sim/ | the deck runner that the model and the sweeps share: corner headers, bench decks with absolute includes, ngspice runs in a folder each |
 | sweeps/ | the PFSF sweeps, the tuning search, the crossings, the settled-compression check and the bias curve, and the sweeps' wire loads |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -12,7 +12,7 @@ Every run below uses the corner's header and the extracted core (model/extract.p
 | each npn13G2 array alone, as drawn, held at its node voltages | Y at 0.1 and 8.7 GHz, I_B and I_C |
 | one of each drawn cap_cmim, rppd and rsil size, alone | Y at 8.7 GHz |
 | the Q1 and Q2 arrays, base swept 40 mV either side of its bias, collector and emitter held, self-heating off and each device at its own temperature rise in the amplifier | i_c(v_be), fitted to fifth order about the bias |
-| the sp and nf benches and a two-tone transient (benches/twotone.sp) | the transistors' S-parameters, NF and IIP3 |
+| the sp and nf benches and a two-tone transient with tones 200 MHz apart (benches/twotone.sp) | the transistors' S-parameters, NF and IIP3 |
 
 The arrays are Q1 (five Nx = 10), Q2 (six Nx = 10) and both references. The extracted netlist also gives every wiring and MIM plate capacitance, which the model takes as they are.
 
@@ -38,19 +38,19 @@ The noise figure is cascaded by Friis over five two-ports: the input network (rf
 
 ## Third order
 
-Each stage array's i_c = g1 x + g2 x^2 + g3 x^3, with x its inner base to emitter voltage, comes from the base sweep. The sweep is isothermal, because at RF the devices' thermal nodes cannot follow the signal, while a DC sweep with self-heating adds a thermal part to every coefficient (doc/notes/model-iip3.md). IIP3 follows by nonlinear currents: two tones at 8.6 and 8.8 GHz are solved through the linear network, the second-order collector currents at 2 f1 and f1 - f2 are solved through it again, and the third-order current at 2 f1 - f2 (the cubic term and the second-order products mixed back) gives the product at rfout. Emitter degeneration, the shunt feedback of stage 2 and the PFSF branch act through the network. The nonlinear capacitances, the base current and the collector voltage's own nonlinearity (avalanche and Early effect) are left out.
+Each stage array's i_c = g1 x + g2 x^2 + g3 x^3, with x its inner base to emitter voltage, comes from the base sweep. The sweep is isothermal, because at RF the devices' thermal nodes cannot follow the signal, while a DC sweep with self-heating adds a thermal part to every coefficient (doc/notes/model-iip3.md). IIP3 follows by nonlinear currents: two tones at 8.6 and 8.8 GHz (200 MHz apart, as in the two-tone transient) are solved through the linear network, the second-order collector currents at 2 f1 and f1 - f2 are solved through it again, and the third-order current at 2 f1 - f2 (the cubic term and the second-order products mixed back) gives the product at rfout. Emitter degeneration, the shunt feedback of stage 2 and the PFSF branch act through the network. The nonlinear capacitances, the base current and the collector voltage's own nonlinearity (avalanche and Early effect) are left out.
 
 ## Agreement
 
 From `make record` (doc/record/), model against the extracted transistors at the nominal point of each corner:
 
-| corner | S21 at 8.7 GHz, transistors / model | largest S21 difference, 1 to 20 GHz | NF at 8.7 GHz, transistors / model | IIP3, transistors / model |
+| corner | S21 at 8.7 GHz, transistors / model | largest S21 difference, 1 to 20 GHz | NF at 8.7 GHz, transistors / model | IIP3 at 200 MHz spacing, transistors / model |
 |---|---|---|---|---|
 | typ (tt, 1.2 V, 27 C) | 20.57 / 20.63 dB | 0.13 dB | 2.15 / 2.02 dB | -13.68 / -13.49 dBm |
 | slow (ss, 1.08 V, -40 C) | 19.05 / 19.12 dB | 0.17 dB | 1.86 / 1.71 dB | -14.59 / -14.52 dBm |
 | fast (ff, 1.32 V, 125 C) | 21.77 / 21.82 dB | 0.11 dB | 2.58 / 2.45 dB | -12.29 / -11.84 dBm |
 
-The largest S21 difference over the whole sweep lies at 0.1 GHz (0.26 dB at typ, 0.33 dB at slow), where the gain is far below its in-band value and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv the model's IIP3 lies between 0.03 and 1.27 dB above the transistors' (doc/notes/model-iip3.md). The difference stays under 0.21 dB at -40 C and grows at 125 C, most at 1.08 V (1.27 dB at slow, 1.01 dB at typ, 0.87 dB at fast), where the collector feeds leave Q1's base-collector junction forward biased at its operating point (by 76 mV at slow, 47 mV at typ and 9 mV at fast, from the model bench's operating point). At 125 C that junction conducts far more than at -40 C, where slow, 1.08 V has Q1 forward by 46 mV with the model within 0.07 dB. The collector voltage's own nonlinearity, which the model leaves out, then adds to the transistors' third order.
+The largest S21 difference over the whole sweep lies at 0.1 GHz (0.26 dB at typ, 0.33 dB at slow), where the gain is far below its in-band value and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv, at the same spacing, the model's IIP3 lies between 0.03 and 1.27 dB above the transistors' (doc/notes/model-iip3.md). The difference stays under 0.21 dB at -40 C and grows at 125 C, most at 1.08 V (1.27 dB at slow, 1.01 dB at typ, 0.87 dB at fast), where the collector feeds leave Q1's base-collector junction forward biased at its operating point (by 76 mV at slow, 47 mV at typ and 9 mV at fast, from the model bench's operating point). At 125 C that junction conducts far more than at -40 C, where slow, 1.08 V has Q1 forward by 46 mV with the model within 0.07 dB. The collector voltage's own nonlinearity, which the model leaves out, then adds to the transistors' third order.
 
 `make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In one run of `make model` the model took 0.10 s and the transistor AC run 0.33 s, a ratio of 0.30. Both times are wall time on one thread, and the transistor run includes ngspice loading the kit.
 

@@ -1,6 +1,6 @@
 # IIP3 stretch row missed after the collector feeds
 
-The stretch row iip3 (model IIP3 at typical, at least -12 dBm) was met before the change, at -11.53 dBm from the model and -11.35 dBm from the transistors' two-tone run, in the last sign-off run before it. With the collector feeds it reads -13.49 dBm from the model and -13.68 dBm from the transistors (`signoff sim signoff/lna.toml model --corner typ` on the extracted core). The model follows the transistors within 0.2 dB throughout, so the loss is the circuit's. The row gates nothing, and no binding row moved out of its limit.
+The stretch row iip3 (model IIP3 at typical, at least -12 dBm, with two tones 200 MHz apart as are all figures of this note) was met before the change, at -11.53 dBm from the model and -11.35 dBm from the transistors' two-tone run, in the last sign-off run before it. With the collector feeds it reads -13.49 dBm from the model and -13.68 dBm from the transistors (`signoff sim signoff/lna.toml model --corner typ` on the extracted core). The model follows the transistors within 0.2 dB throughout, so the loss is the circuit's. The row gates nothing, and no binding row moved out of its limit.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # The model's IIP3 was 2 to 3 dB below the transistors'
 
-The first model took each stage's third-order coefficient from a base sweep at its bias, with R_E in place for stage 2, referred each stage's IIP3 to the source through the linear network, and added the stages in phase. The model bench at typ on the extracted core gave -13.76 dBm, where two -35 dBm tones in transient on the same netlist gave -11.35 dBm. Over the 12 points of `make record` the model lay 1.8 to 2.9 dB below the transistors every time.
+The first model took each stage's third-order coefficient from a base sweep at its bias, with R_E in place for stage 2, referred each stage's IIP3 to the source through the linear network, and added the stages in phase. The model bench at typ on the extracted core gave -13.76 dBm, where two -35 dBm tones in transient on the same netlist gave -11.35 dBm. Every figure of this note is taken with the tones 200 MHz apart (8.6 and 8.8 GHz). Over the 12 points of `make record` the model lay 1.8 to 2.9 dB below the transistors every time.
 
 One cause was the second-order mixing that this sum leaves out. The second-order collector currents at 2 f1 and f1 - f2 flow through the network, return to the base-emitter voltage through R_E, the shunt feedback and the PFSF branch, and mix with the fundamental into the third-order product. The degenerated base sweep also counted R_E as pure resistance at every frequency.
 
