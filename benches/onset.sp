@@ -10,9 +10,9 @@ ven en 0 {vdd}
 .param emf=63.246m
 * the tone is switched on within one period and held; 10 ns is 87 periods, so it starts at a zero crossing
 .param onset=10n
-* four time constants of the stage-1 bias, which is 82 ns at slow, -40 C, 1.08 V; size it again from the
+* four time constants of the stage-1 bias, which is 83 ns at slow, -40 C, 1.08 V (make tau); size it again from the
 * new time constant whenever the bias network changes
-.param hold=330n
+.param hold=340n
 .csparam onset={onset}
 .csparam hold={hold}
 vamp amp 0 pwl(0 0 {onset} 0 {onset+100p} {emf})

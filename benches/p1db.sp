@@ -8,7 +8,7 @@ ven en 0 {vdd}
 
 * source emf envelope: a -40 dBm reference step, then -26 to -10 dBm in 1 dB steps; the sweep starts one
 * step below the -25 dBm limit of the compression and breakdown rows, so every judged point is swept
-* near compression the bias settles with the stage-1 time constant, 82 ns at slow, -40 C, 1.08 V,
+* near compression the bias settles with the stage-1 time constant, 83 ns at slow, -40 C, 1.08 V (make tau),
 * so each step lasts 130 ns and the post fits its last 40 ns; the post fails a step whose gain still moves
 .param step=130n
 .csparam step={step}

@@ -3,7 +3,7 @@ import math
 F_SER = 1.6e9
 F_PAR = 8.7e9
 # lowest frequency at which the bare input stage turns negative (slow corner, make pfsf)
-BARE_STAGE_EDGE = 2.09e9
+BARE_STAGE_EDGE = 2.14e9
 
 
 def series_resonance(l_fb, c_fb):
