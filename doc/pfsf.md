@@ -8,28 +8,28 @@ The input stage is a common-emitter array of five npn13G2 (Nx = 10) at 2.5 mA. A
 
 | corner | C_mu | g_m | r_pi |
 |---|---|---|---|
-| typ (tt, 1.2 V, 27 C) | 92.9 fF | 88.3 mS | 9.2 kohm |
-| slow (wcs, 1.08 V, -40 C) | 101.0 fF | 87.2 mS | 9.9 kohm |
-| fast (bcs, 1.32 V, 125 C) | 85.3 fF | 89.2 mS | 10.0 kohm |
+| typ (tt, 1.2 V, 27 C) | 92.8 fF | 88.0 mS | 9.3 kohm |
+| slow (wcs, 1.08 V, -40 C) | 101.0 fF | 87.0 mS | 9.9 kohm |
+| fast (bcs, 1.32 V, 125 C) | 85.3 fF | 88.9 mS | 10.1 kohm |
 
 C_mu is taken from -Im(Y12)/w of the biased array at 1 GHz, so it holds CJC, CJEP and CBCO of the five devices and the 1 fF of wiring between b1 and c1. g_m is Re(Y21) at 1 GHz and r_pi is 1/Re(Y11) at 0.1 GHz. The mirror biases the array through chokes, so R_B1 does not load the measurement, and the collector is fed through R_C1 as in the core, so the array sits at its own V_CE (near 0 V of V_CB at typ). That raised C_mu by 3 % over the figure without the feed.
 
 ## Unstable band of the bare stage
 
-With the PFSF branch open and the coils and the 540 ohm ballast in place, the real part at b1 is negative from 2.89 to 10.9 GHz at typ, 2.73 to 10.5 GHz at slow and 3.06 to 11.4 GHz at fast. The input view loads c1 with L_C1 from its decoupled supply end behind R_C1. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.73 GHz at slow, bounds f_ser.
+With the PFSF branch open and the coils and the 1.62 kohm ballast in place, the real part at b1 is negative from 2.27 to 10.5 GHz at typ, 2.14 to 10.0 GHz at slow and 2.40 to 11.0 GHz at fast. The input view loads c1 with L_C1 from its decoupled supply end behind R_C1. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.14 GHz at slow, bounds f_ser. A larger ballast loads b1 less below the band, so the edge falls as R_B1 grows (2.73 GHz behind the released 540 ohm).
 
 ## Values
 
 | part | value | reason |
 |---|---|---|
-| f_ser | 1.1 GHz | a factor of 2.5 below 2.73 GHz, where the bare stage first turns negative |
+| f_ser | 1.6 GHz | a factor of 1.34 below 2.14 GHz, where the bare stage first turns negative; as high as that allows, because C_FB, Miller-multiplied through R_C1, sets the stage-1 bias time constant |
 | f_par | 8.7 GHz | the band centre, where C_mu is neutralised |
-| L_FB | 3.66 nH coil, 16.7 ohm series | 1/(C_mu (w_par^2 - w_ser^2)) with C_mu = 92.9 fF at typ |
-| C_FB | 5.4 pF, four cap_cmim of 30 um x 30 um | 1/(w_ser^2 L_FB) is 5.7 pF; 30 um is the largest plate that Magic's generator draws without slotted top metal, and 5.4 pF puts f_ser at 1.13 GHz |
-| R_FB | 55.8 ohm, rppd 10 um x 1.88 um | with the coil's own 16.7 ohm, damps f_ser and sets the input's real part |
+| L_FB | 3.73 nH coil, 17.0 ohm series | 1/(C_mu (w_par^2 - w_ser^2)) with C_mu = 92.8 fF at typ |
+| C_FB | 2.7 pF, two cap_cmim of 30 um x 30 um | 1/(w_ser^2 L_FB) is 2.65 pF; 30 um is the largest plate that Magic's generator draws without slotted top metal, and 2.7 pF puts f_ser at 1.59 GHz |
+| R_FB | 31.9 ohm, rppd 10 um x 0.96 um | with the coil's own 17.0 ohm, damps f_ser and sets the input's real part; halved from the released 56 ohm for its noise (doc/notes/noise-retune.md) |
 
-R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C and 1.08 V. It maximises the least margin to S21 of 16.5 dB, a gain cap of 23 dB (more gain costs IP1dB), S11 of -10 dB, NF of 4 dB and mu of 1.05 above 1 GHz. The values drawn come from a search of 90 evaluations that started from the values of the moment after the collector feeds were added (doc/notes/collector-feed-retune.md). Its record is doc/tune.txt, and the schematic takes its values rounded to whole microns and 10 pH. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 12.7 ohm at typ, 7.8 ohm at slow and 18.9 ohm at fast.
+R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C at both supply ends. It maximises the least margin to S21 of 15.5 dB, S11 of -9 dB, NF of 2.7 dB (1.8 dB at typical), an input P1dB of -24 dBm at fast, -40 C, 1.32 V taken from the gain there, and mu of 1.05 above 1 GHz. The values drawn come from a search of 105 evaluations that started from the retuned R_B1, R_FB and R_E (doc/notes/noise-retune.md). Its record is doc/tune.txt, and the schematic takes C_in and C_M rounded to whole microns. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 14.5 ohm at typ, 8.2 ohm at slow and 22.0 ohm at fast.
 
-At f_par the branch presents Z_par = L_FB C_FB / (R_FB C_mu (C_FB + C_mu)), about 0.53 kohm at typ with R_FB = 72.5 ohm including the coil, across the intrinsic feedback path. With the same L_FB and C_FB, f_par moves to 8.35 GHz at slow and 9.07 GHz at fast, because C_mu changes by -8 to +9 %.
+At f_par the branch presents Z_par = L_FB C_FB / (R_FB C_mu (C_FB + C_mu)), about 0.80 kohm at typ with R_FB = 48.9 ohm including the coil, across the intrinsic feedback path. With the same L_FB and C_FB, f_par moves to 8.35 GHz at slow and 9.06 GHz at fast, because C_mu changes by -8 to +9 %.
 
-The 540 ohm ballast also damps the input below the band, so the amplifier is stable with 50 ohm terminations even with R_FB ten times too large, in a hand run on the schematic; the PFSF branch then sets gain and match (S21 falls by about 6 dB without it). A C_FB a decade too small puts f_ser near 11 GHz, inside the band, and drives mu to -1.5 at every point of that hand run, which is the planted fault.
+On the released core the 540 ohm ballast also damped the input below the band, so the amplifier was stable with 50 ohm terminations even with R_FB ten times too large, in a hand run on the schematic; that run was not repeated on the retuned core. A C_FB a decade too small puts f_ser near 15 GHz, so the branch stays capacitive through the band and adds to C_mu, and drives mu to -1.4 to -1.5 at every tuning point in a hand run on the schematic of the retuned core, which is the planted fault.

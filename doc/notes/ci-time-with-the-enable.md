@@ -2,6 +2,6 @@
 
 The first clean-clone `.ci/run` with the enable drawn (commit 9669f71, 8 cores) took 31 min 58 s wall and 152 CPU-minutes, against 30 minutes and 150 CPU-minutes. The release's last run had taken 15 min 38 s and 93 CPU-minutes.
 
-Two things grew. The enable bench itself runs at 12 points, and its planted fault reruns it at all 12 again. And every transient now carries the enable's four MOS devices, which add a third to the CPU time of a long transient: the p1db bench at typ, 1.2 V, 27 C took 475 s of CPU on the extracted core against 357 s with the four MOS lines deleted from the same netlist (one hand run each, with nothing else heavy running). The p1db bench is a third of the CI's CPU.
+Two things grew. The enable bench itself runs at 12 points, and its planted fault reruns it at all 12 again. And every transient now carries the enable's four MOS devices, which add a third to the CPU time of a long transient: the p1db bench at typ, 1.2 V, 27 C took 475 s of CPU on the extracted core against 357 s with the four MOS lines deleted from the same netlist (one hand run each, with nothing else heavy running). The p1db bench takes most of the CI's CPU: its 12 runs took 4,992 s of the 107 CPU-minutes of the clean-clone run of 52323fc, summed from the times of their run folders.
 
 The p1db sweep now starts at -26 dBm instead of -30 dBm, one step below the -25 dBm of the compression and breakdown rows, so every point that a row can judge is still swept. It is 18 steps of 120 ns (2.16 us) instead of 22 (2.64 us). At typ, 1.2 V, 27 C, slow, -40 C, 1.08 V and fast, -40 C, 1.32 V (the worst IP1dB and the only point that reaches breakdown) `signoff sim signoff/lna.toml p1db` gave the same ip1db_dbm, pin_bv_dbm and soa_margin_db as the 22-step sweep within 0.0006 dB, and no step failed the post's drift check. The enable bench runs its transients at 10 ps steps, which move t_on by 3 ns and t_off by 0.04 ns against 5 ps at slow, -40 C, 1.08 V for two thirds of the time.
