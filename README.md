@@ -86,6 +86,7 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make pfsf | the input-stage sweeps behind the PFSF values; record in doc/pfsf-sweep.txt |
 | make tune | the search behind R_FB, C_in, C_12, C_M and the coils; record in doc/tune.txt |
 | make settled | the compression step against a 1 us hold at all 12 points, on the extracted core unless NETLIST names another netlist, SETTLED_JOBS runs at once (3); record in doc/settled-compression.txt |
+| make tau | the stage-1 bias time constant at the three corners, from the collector current's response to iref1 on the extracted core unless NETLIST names another netlist; it sizes the p1db steps and the onset hold |
 | make model | the model bench at typ: block simulations, the model and the transistors, printed side by side with the time of one model evaluation against the transistor AC run |
 | make record | S21, S11, S22 and mu from 0.1 to 40 GHz and NF from 8 to 9.5 GHz at each corner, model beside transistors; IIP3 at the 12 points with tones 200 MHz apart; the transistors' IIP3 at typ with tones 10 MHz apart, at reltol 1e-4 (`python3 -m model.record --only iip3-10mhz` runs that part alone); the PFSF values and the compression curve at typ; record in doc/record/ |
 | make bias-curve | S21 and NF at 8.7 GHz, input P1dB, IIP3 (model and transistors, tones 200 MHz apart) and supply power with both reference currents at 50 to 75 uA in 5 uA steps and at 100, 125 and 150 uA, at typ on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); record in doc/record/bias_curve_typ.csv, plot in doc/datasheet/bias_curve.png; `make datasheet` writes the application note from the record |

@@ -15,3 +15,5 @@ Three circuits were simulated at slow, -40 C, 1.08 V. The first is the one built
 Attempt 2 shortens the charge but not the tail, whose time constant is set by the reference device's own 1/g_m (about 260 ohm at 77.7 uA) times the Miller capacitance, which the bypass does not remove. Attempt 3 removes the tail, because with vc1 held the Miller multiplication is gone and C_FB is charged to its final voltage before the servo lets go, and the release moved vc1 by only 1 mV. Its transistor versions failed in two ways. A five-transistor OTA driving b1 both ways has a second equilibrium with every device off (vc1 and the replica both at vdd, the servo sinking the reference current through R_B1), and it stayed there. An OTA driving a source-only PMOS into b1 has a systematic offset of 5, 15 and 55 mV at vc1 (slow, typ, fast), and it did not start, because the replica stays at vdd until the reference node rises, which R_B1 still holds back. A third version, run on the drawn core with the enable, pulled the replica 1 uA below vdd so that the all-off state is no equilibrium and let the OTA drive b1 both ways. It gave 158 ns at fast, 125 C, 1.32 V but 363 ns at slow, -40 C, 1.08 V, where the OTA's NMOS pair sits in triode with both inputs near vdd until the reference node has risen, and the replica settled 40 mV above vc1 at fast (10 % of the drop across R_C1).
 
 A servo with a start-up that lifts the reference node first (for example a timed current into it, or R_B1's reference end held apart from b1 during the window) and a two-stage amplifier with more gain is the next step. turn_on stands in signoff/pending until then.
+
+After the noise retune (R_B1 1.62 kohm, f_ser moved to 1.6 GHz with C_FB halved, time constant 83 ns at slow, -40 C, 1.08 V by `make tau`), the circuit without a turn-on path gives t_on of 227 to 382 ns at the four slow points (`signoff sim signoff/lna.toml enable --corner slow` on the extracted core). Halving C_FB offsets the larger ballast, so the tail is as long as before the retune, and the row still needs a turn-on path.
