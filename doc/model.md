@@ -46,11 +46,11 @@ From `make record` (doc/record/), model against the extracted transistors at the
 
 | corner | S21 at 8.7 GHz, transistors / model | largest S21 difference, 1 to 20 GHz | NF at 8.7 GHz, transistors / model | IIP3 at 200 MHz spacing, transistors / model |
 |---|---|---|---|---|
-| typ (tt, 1.2 V, 27 C) | 20.57 / 20.63 dB | 0.13 dB | 2.15 / 2.02 dB | -13.68 / -13.49 dBm |
-| slow (ss, 1.08 V, -40 C) | 19.05 / 19.12 dB | 0.17 dB | 1.86 / 1.71 dB | -14.59 / -14.52 dBm |
-| fast (ff, 1.32 V, 125 C) | 21.77 / 21.82 dB | 0.11 dB | 2.58 / 2.45 dB | -12.29 / -11.84 dBm |
+| typ (tt, 1.2 V, 27 C) | 19.87 / 19.95 dB | 0.13 dB | 1.68 / 1.56 dB | -13.95 / -13.72 dBm |
+| slow (ss, 1.08 V, -40 C) | 18.03 / 18.12 dB | 0.16 dB | 1.48 / 1.35 dB | -14.51 / -14.49 dBm |
+| fast (ff, 1.32 V, 125 C) | 21.34 / 21.42 dB | 0.10 dB | 1.99 / 1.88 dB | -12.83 / -12.26 dBm |
 
-The largest S21 difference over the whole sweep lies at 0.1 GHz (0.26 dB at typ, 0.33 dB at slow), where the gain is far below its in-band value and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv, at the same spacing, the model's IIP3 lies between 0.03 and 1.27 dB above the transistors' (doc/notes/model-iip3.md). The difference stays under 0.21 dB at -40 C and grows at 125 C, most at 1.08 V (1.27 dB at slow, 1.01 dB at typ, 0.87 dB at fast), where the collector feeds leave Q1's base-collector junction forward biased at its operating point (by 76 mV at slow, 47 mV at typ and 9 mV at fast, from the model bench's operating point). At 125 C that junction conducts far more than at -40 C, where slow, 1.08 V has Q1 forward by 46 mV with the model within 0.07 dB. The collector voltage's own nonlinearity, which the model leaves out, then adds to the transistors' third order.
+The largest S21 difference over the whole sweep lies at 0.1 GHz (0.25 dB at typ, 0.31 dB at slow), where the gain is far below its in-band value and the hybrid-pi fitted at 8.7 GHz is not meant to hold. Over the 12 points of doc/record/iip3.csv, at the same spacing, the model's IIP3 lies between 0.04 dB below and 2.23 dB above the transistors' (doc/notes/model-iip3.md). The difference stays under 0.38 dB at -40 C and grows at 125 C, most at 1.08 V (2.23 dB at slow, 2.01 dB at typ, 1.83 dB at fast), where the collector feeds leave Q1's base-collector junction forward biased at its operating point (on the released core by 76 mV at slow, 47 mV at typ and 9 mV at fast, from the model bench's operating point; not measured again after the noise retune). At 125 C that junction conducts far more than at -40 C, where slow, 1.08 V had Q1 forward by 46 mV on the released core and the model is within 0.02 dB. The collector voltage's own nonlinearity, which the model leaves out, then adds to the transistors' third order.
 
 `make model` runs the model bench at typ and prints its figures beside the transistors'. It also times one model evaluation (S-parameters at the 400 points of the sp bench, the noise cascade and IIP3) against the sp bench's transistor run from the same command. In one run of `make model` the model took 0.10 s and the transistor AC run 0.33 s, a ratio of 0.30. Both times are wall time on one thread, and the transistor run includes ngspice loading the kit.
 
