@@ -12,8 +12,8 @@ BENCH = ROOT / "benches/onset.sp"
 COLUMNS = ["corner", "vdd", "temp", "pin_dbm", "bv1_v", "vce1_peak_v", "vce1_peak_ns", "vce1_over_ns", "bv2_v",
            "vce2_peak_v", "vce2_peak_ns", "vce2_over_ns", "onset_margin_v"]
 
-# the settled rating, pin_bv_dbm at fast, -40 C, 1.32 V as the last CI run printed it, and a drive well above it
-POINTS = [("fast", 1.32, -40, -14.42), ("fast", 1.32, 125, -10.0)]
+# the settled rating, pin_bv_dbm at fast, -40 C, 1.32 V as the p1db bench prints it, and a drive well above it
+POINTS = [("fast", 1.32, -40, -17.57), ("fast", 1.32, 125, -10.0)]
 
 
 def point(corner, vdd, temp, pin_dbm, netlist, build, reuse=False):
