@@ -6,8 +6,10 @@ vsup vdds 0 {vdd}
 * en held high through its own source
 ven en 0 {vdd}
 
-* source emf envelope: a -40 dBm reference step, then -26 to -10 dBm in 1 dB steps; the sweep starts one
-* step below the -25 dBm limit of the compression and breakdown rows, so every judged point is swept
+* source emf envelope: a -40 dBm reference step, then -26 to -16 dBm in 1 dB steps and on to -10 dBm in
+* 2 dB steps; the sweep starts one step below the -25 dBm limit of the compression and breakdown rows, so
+* every judged point is swept, and above -16 dBm, past every point's compression, only the breakdown
+* crossing is taken, between coarser steps
 * near compression the bias settles with the stage-1 time constant, 83 ns at slow, -40 C, 1.08 V (make tau),
 * so each step lasts 130 ns and the post fits its last 40 ns; the post fails a step whose gain still moves
 .param step=130n
@@ -17,9 +19,8 @@ vamp amp 0 pwl(0 6.325m {1*step} 6.325m {1*step+0.5n} 31.7m {2*step} 31.7m {2*st
 + {5*step+0.5n} 50.24m {6*step} 50.24m {6*step+0.5n} 56.37m {7*step} 56.37m {7*step+0.5n} 63.25m
 + {8*step} 63.25m {8*step+0.5n} 70.96m {9*step} 70.96m {9*step+0.5n} 79.62m {10*step} 79.62m
 + {10*step+0.5n} 89.34m {11*step} 89.34m {11*step+0.5n} 100.2m {12*step} 100.2m
-+ {12*step+0.5n} 112.5m {13*step} 112.5m {13*step+0.5n} 126.2m {14*step} 126.2m
-+ {14*step+0.5n} 141.6m {15*step} 141.6m {15*step+0.5n} 158.9m {16*step} 158.9m
-+ {16*step+0.5n} 178.3m {17*step} 178.3m {17*step+0.5n} 200m {18*step} 200m)
++ {12*step+0.5n} 126.2m {13*step} 126.2m {13*step+0.5n} 158.9m {14*step} 158.9m
++ {14*step+0.5n} 200m {15*step} 200m)
 bsrc src 0 v=v(amp)*sin(2*3.14159265*8.7e9*time)
 rsrc src rfin 50
 rload rfout 0 50
@@ -52,7 +53,7 @@ wrdata p1db_bv.dat vce1 drive1 vce2 drive2
 alter rcoil1 = 1e12
 alter rcoil2 = 1e12
 
-let stop = 18 * step
+let stop = 15 * step
 tran 1p $&stop 0 4p
 * sentinels: a failed meas keeps the old value
 let ic1 = -1

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The settled input rating, pin_bv_dbm, comes from the p1db bench, whose tone rises in 1 dB steps that the stage-1 bias follows. A tone switched on abruptly, as the transmitter's leakage is at the start of a frame, swings c1 fully before the bias settles, and the first crests after the switch come higher still. At the settled rating both stage-1 points below go over bv1 with the base network as drawn.
+The settled input rating, pin_bv_dbm, comes from the p1db bench, whose tone rises in steps that the stage-1 bias follows. A tone switched on abruptly, as the transmitter's leakage is at the start of a frame, swings c1 fully before the bias settles, and the first crests after the switch come higher still. At the settled rating both stage-1 points below go over bv1 with the base network as drawn.
 
 | point | tone | bv1 | peak V_CE1 | peak after the onset | time over bv1 | Q2 margin |
 |---|---|---|---|---|---|---|
