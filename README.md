@@ -16,48 +16,54 @@ dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/lna.toml`, in the clean-clone `.ci/run` of commit ad9471e, on the extracted core: Magic's capacitance-only extraction of the drawn lna_core, with the four coils as lumped models around it. Each binding row is judged at the typical, slow and fast corners, each at both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 125 C), so "worst" is the worst of 12 points. The specification asks for input P1dB on schematic transistors at least, and it is measured on the extracted core too.
+Every figure below comes from one whole run of `signoff run signoff/lna.toml`, in the clean-clone `.ci/run` of commit bc24f01, on the extracted core: Magic's capacitance-only extraction of the drawn lna_core, with the four coils as lumped models around it. Each binding row is judged at the typical, slow and fast corners, each at both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 125 C), so "worst" is the worst of 12 points. The specification asks for input P1dB on schematic transistors at least, and it is measured on the extracted core too.
 
 | figure | specification | worst | where | source |
 |---|---|---|---|---|
-| S21 at 8.7 GHz | at least 15 dB | 16.80 dB | slow, 125 C, 1.08 V | extracted |
-| NF at 8.7 GHz | at most 4.5 dB | 3.04 dB | slow, 125 C, 1.08 V | extracted |
-| S11, 8.4 to 9.0 GHz | at most -8 dB | -10.68 dB | slow, 125 C, 1.08 V | extracted |
-| mu, 0.1 to 40 GHz | above 1 | 1.0060 (at 0.1 GHz) | fast, -40 C, 1.08 V | extracted |
-| S21 change, -40 to 125 C at 1.2 V | at most 3 dB | 1.99 dB | slow | extracted |
-| input P1dB | at least -25 dBm | -23.18 dBm | fast, -40 C, 1.32 V | extracted |
-| supply power at typical | at most 13 mW | 10.45 mW | typ | extracted |
-| tone gain, -40 dBm in transient | at least 15 dB | 16.77 dB (20.54 dB at typ) | slow, 125 C, 1.08 V | extracted |
-| ringing after power-up | at most 1 mV | 0.037 mV (bias settling at c1) | slow, -40 C, 1.32 V | extracted |
-| S21, 20 mismatch samples | at least 15 dB | 18.55 dB | typ | extracted |
-| supply power, 20 mismatch samples | at most 13 mW | 11.65 mW | typ | extracted |
-| NF at typical (stretch) | at most 3.5 dB | 2.15 dB | typ | extracted |
-| model S21 error at 8.7 GHz | at most 0.7 dB | 0.065 dB | slow | model against extracted |
-| IIP3 at typical, tones 200 MHz apart (stretch) | at least -12 dBm | -13.49 dBm, missed (transistors: -13.68 dBm) | typ | model |
+| S21 at 8.7 GHz | at least 15 dB | 15.55 dB | slow, 125 C, 1.08 V | extracted |
+| NF at 8.7 GHz | at most 4.5 dB | 2.54 dB | slow, 125 C, 1.08 V | extracted |
+| S11, 8.4 to 9.0 GHz | at most -8 dB | -10.15 dB | slow, 125 C, 1.08 V | extracted |
+| mu, 0.1 to 40 GHz | above 1 | 1.0083 (at 0.1 GHz) | fast, -40 C, 1.08 V | extracted |
+| S21 change, -40 to 125 C at 1.2 V | at most 3 dB | 2.17 dB | slow | extracted |
+| input P1dB | at least -25 dBm | -24.34 dBm | fast, -40 C, 1.32 V | extracted |
+| supply power at typical | at most 13 mW | 10.39 mW | typ | extracted |
+| tone gain, -40 dBm in transient | at least 15 dB | 15.52 dB (19.83 dB at typ) | slow, 125 C, 1.08 V | extracted |
+| ringing after power-up | at most 1 mV | 0.076 mV (bias settling at c1) | slow, -40 C, 1.32 V | extracted |
+| S21, 20 mismatch samples | at least 15 dB | 17.19 dB | typ | extracted |
+| supply power, 20 mismatch samples | at most 13 mW | 11.29 mW | typ | extracted |
+| NF at typical (stretch) | at most 3.5 dB | 1.68 dB | typ | extracted |
+| model S21 error at 8.7 GHz | at most 0.7 dB | 0.091 dB | slow | model against extracted |
+| IIP3 at typical, tones 200 MHz apart (stretch) | at least -12 dBm | -13.72 dBm, missed (transistors: -13.95 dBm) | typ | model |
 
-Seven rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on, which stands in signoff/pending.
+Twelve rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on and ip1db_goal, which stand in signoff/pending.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -14.42 dBm (at least -10 dBm at the other 11 points) | fast, -40 C, 1.32 V | extracted |
-| that power less the input P1dB (soa_margin) | at least 0 dB | 8.12 dB, a lower bound | slow, 125 C, 1.32 V | extracted |
-| model S21 at 8.7 GHz (model_gain) | at least 15 dB | 19.12 dB | slow | model |
+| NF at typical (nf_typ_goal) | at most 1.8 dB | 1.68 dB | typ | extracted |
+| NF at every point (nf_goal) | at most 2.7 dB | 2.54 dB | slow, 125 C, 1.08 V | extracted |
+| input P1dB (ip1db_goal) | at least -24 dBm | -24.34 dBm, missed at 2 of 12 points | fast, -40 C, 1.32 V | extracted |
+| supply power at typical (power_goal) | at most 10.45 mW | 10.39 mW | typ | extracted |
+| input power at which either stage's peak V_CE first reaches its breakdown (soa_input) | at least -25 dBm | -17.57 dBm (-10.15 dBm at fast, 125 C, 1.32 V, and at least -10 dBm at the other 10 points) | fast, -40 C, 1.32 V | extracted |
+| that power less the input P1dB (soa_margin) | at least 0 dB | 6.77 dB | fast, -40 C, 1.32 V | extracted |
+| least breakdown less peak V_CE of either stage after a -20 dBm tone is switched on within one period (onset) | at least 0 V | 0.059 V | fast, -40 C, 1.32 V | extracted |
+| model S21 at 8.7 GHz (model_gain) | at least 15 dB | 18.12 dB | slow | model |
 | larger stage current with en low (off_current) | at most 1 uA | 0.0030 uA | fast, 125 C, 1.08 V | extracted |
-| turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 376 ns, missed at every point (201 ns at best) | slow, -40 C, 1.32 V | extracted |
-| turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 49.7 ns | slow, -40 C, 1.08 V | extracted |
-| least breakdown less peak V_CE of either stage after a -20 dBm tone is switched on within one period (onset) | at least 0 V | 0.122 V, from `signoff sim` at each corner and not yet from a CI run | fast, -40 C, 1.32 V | extracted |
+| turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 382 ns, missed at every point (208 ns at best) | slow, -40 C, 1.32 V | extracted |
+| turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 41.6 ns | slow, -40 C, 1.08 V | extracted |
 
-The enable's four MOS devices draw mismatch of their own, so the 20 fixed-seed samples are not the release's, and the least S21 over them moved from 19.84 to 18.55 dB (sample 7). Turn-off at slow, -40 C, 1.08 V is as slow as it is for the same reason as turn-on: b1 falls through R_B1 while C_FB is Miller-multiplied, and it leaves 0.3 ns of margin.
+The core is retuned for noise (doc/notes/noise-retune.md): R_B1 is 1.62 kohm with its mirror resistor, R_FB 31 ohm and R_E 16 ohm, and f_ser moved from 1.1 to 1.6 GHz, so that C_FB is half as large and the stage-1 bias settles with 83 ns at slow, -40 C, 1.08 V (`make tau`) despite the larger ballast. At typical, NF is 1.68 dB against 2.15 dB before, S21 19.87 dB, supply power 10.39 mW, and the figure of merit G / ((F - 1) P_DC) 19.8 per mW against 17.0 before. `make noise` gives F - 1 as 0.471 at typical, of which Q1 is 49 % (collector shot 32 %), L_B 12 %, R_FB 11 %, stage 2 10 % and R_B1 10 % (doc/record/noise_budget.csv). The input P1dB goal of -24 dBm is missed by 0.34 dB at fast, -40 C, where the gain is highest, because less gain there costs S21 at slow, 125 C, 0.55 dB above its limit. The p1db steps (130 ns) and the onset hold (340 ns) are sized from the time constant, and `make settled` finds every compression step within 0.042 dB of a 1 us hold (doc/settled-compression.txt).
 
-The drawn core measures 278.5 um x 270.4 um (75,313 um2), of which 4 um of width carries vdd up the left edge to the enable inverter. `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 19.01 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. `make em` holds the core's high-current paths (R_C1, R_C2, R_E and their contacts and vias, both stages' collector lines, straps and emitter spines, the vdd line and the gnd bus) to the current ratings of the SG13G2 Process Specification at fast, 125 C, 1.32 V, and none is over (highest ratio 0.76, the Q2 collector strap; doc/record/electromigration.csv). The collector lines, the emitter spines, the bar to R_E and the ground bus were widened or doubled for it after the sign-off run above, which has not been repeated on that layout (doc/notes/current-density.md). The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
+The drawn core measures 269.3 um x 266.0 um (71,628 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 17.99 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. `make em` holds the core's high-current paths (R_C1, R_C2, R_E and their contacts and vias, both stages' collector lines, straps and emitter spines, the vdd line and the gnd bus) to the current ratings of the SG13G2 Process Specification at fast, 125 C, 1.32 V, and none is over (doc/record/electromigration.csv, doc/notes/current-density.md). The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
 
 ![drawn core](doc/lna_core.png)
 
-The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones at 8.6 and 8.8 GHz (200 MHz apart) in transient in that bench, and every IIP3 figure here is taken at that spacing unless it names another. The stretch row iip3 is judged on the model, which lies within 0.2 dB of the transistors at typical and between 0.03 and 1.27 dB above them over the 12 points of `make record`. It was met before the collector feeds and is now missed by 1.5 dB (doc/notes/iip3-after-collector-feeds.md). IIP3 improves at closer spacing: with tones 10 MHz apart the transistors give -13.43 dBm at typ, run at reltol 1e-4 (`python3 -m model.record --only iip3-10mhz`, doc/record/iip3_10mhz_typ.csv), against -13.72 dBm at 200 MHz on the same netlist in a hand run of the two-tone bench. Both are on the core as redrawn for current density.
+The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones at 8.6 and 8.8 GHz (200 MHz apart) in transient in that bench, and every IIP3 figure here is taken at that spacing unless it names another. The stretch row iip3 is judged on the model, which lies within 0.23 dB of the transistors at typical and between 0.04 dB below and 2.23 dB above them over the 12 points of `make record`. It was met before the collector feeds and is missed by 1.7 dB after the noise retune (doc/notes/iip3-after-noise-retune.md). With tones 10 MHz apart the transistors give -13.99 dBm at typ, run at reltol 1e-4 (`python3 -m model.record --only iip3-10mhz`, doc/record/iip3_10mhz_typ.csv).
 
-What is not met stands in signoff/pending, which CI prints. It holds turn_on: the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, and three turn-on paths tried by hand did not go into the design (doc/notes/turn-on-path.md). Until one does, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
+What is not met stands in signoff/pending, which CI prints. It holds turn_on: the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, and three turn-on paths tried by hand did not go into the design (doc/notes/turn-on-path.md). It holds ip1db_goal after three recorded attempts (doc/notes/noise-retune.md) and the stretch row iip3. Until they are met, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
 
 The datasheet is doc/datasheet.md, generated by `make datasheet` from the last sign-off run and the record of `make record`.
+
+The whole clean-clone `.ci/run` of bc24f01 took 17 min 6 s on 8 cores and 106 CPU-minutes (6,257 s user, 118 s system); the p1db bench is most of it (4,300 s over its 12 runs) and the onset bench next (733 s).
 
 ## Commands
 
@@ -93,11 +99,11 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | make bias-curve-png | the plot of that record alone |
 | make noise | the nf bench at the 12 points and at typ, then .noise with every device's contribution at 8.7 GHz at typ and at the point of the worst NF, grouped by block, on the extracted core unless NETLIST names another netlist, JOBS runs at once (2); fails unless the blocks sum to the nf bench's own figure within 0.01 dB at both points; record in doc/record/noise_budget.csv, the block of every device in build/noise/blocks.txt |
 | make em | the DC currents of the core's high-current paths at fast, 125 C, 1.32 V on the extracted core, held to the process's current ratings at the widths and via counts of the drawn core; record in doc/record/electromigration.csv, which `make datasheet` shows; fails when a path is over its rating |
-
-The enable toggled at 10 MHz under a -20 dBm tone and a power-up with en low were run once, outside CI, with `python3 -m sweeps.enable_once` on the extracted core at slow and fast; the record is doc/enable-toggle.txt and the reading is in doc/notes/enable-toggle-and-power-up.md.
 | make datasheet | doc/datasheet.md and its plots, from the last `signoff run signoff/lna.toml` and doc/record/ |
 
-A tone switched on abruptly at the settled input rating (-14.42 dBm at fast, -40 C, 1.32 V) and at -10 dBm (fast, 125 C, 1.32 V) was run once, outside CI, with `python3 -m sweeps.onset_once` on the extracted core. The record is doc/onset-overshoot.csv, and the reading is in doc/notes/abrupt-onset-overshoot.md.
+The enable toggled at 10 MHz under a -20 dBm tone and a power-up with en low were run once, outside CI, with `python3 -m sweeps.enable_once` on the extracted core at slow and fast; the record is doc/enable-toggle.txt and the reading is in doc/notes/enable-toggle-and-power-up.md.
+
+A tone switched on abruptly at the settled input rating (-17.57 dBm at fast, -40 C, 1.32 V) and at -10 dBm (fast, 125 C, 1.32 V) was run once, outside CI, with `python3 -m sweeps.onset_once` on the extracted core. The record is doc/onset-overshoot.csv, and the reading is in doc/notes/abrupt-onset-overshoot.md.
 
 ## Sign-off
 
