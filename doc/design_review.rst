@@ -188,37 +188,37 @@ The released core was reviewed before the noise retune and the on-chip reference
      - A tone switched on abruptly overshoots the settled input rating before the stage-1 bias follows: at fast, -40 C, 1.32 V a tone switched on at the rated -14.42 dBm takes V_CE1 over bv1 for about 85 ns, and at fast, 125 C, 1.32 V -10 dBm takes it over for about 12 ns.
      - costs margin
      - The onset bench sweeps bv1 and bv2 as the p1db bench does, then switches on a -20 dBm tone within one period and holds it for four time constants of the stage-1 bias. Its row onset holds the least breakdown margin at 0 V or more, and the datasheet rates abrupt onset apart from the settled rating.
-     - row onset at every point, its hold sized from the retuned time constant (340 ns, four times 83 ns); tests/test_rfmeas_power.py and tests/test_rfmeas_cli.py (known margins, and a stage that never reverses); the overshoot at the settled rating in doc/onset-overshoot.csv from ``python3 -m sweeps.onset_once`` and doc/notes/abrupt-onset-overshoot.md.
+     - row onset at every point (worst 0.059 V at fast, -40 C, 1.32 V), its hold sized from the retuned time constant (340 ns, four times 83 ns); tests/test_rfmeas_power.py and tests/test_rfmeas_cli.py (known margins, and a stage that never reverses); the overshoot at the settled rating in doc/onset-overshoot.csv from ``python3 -m sweeps.onset_once`` and doc/notes/abrupt-onset-overshoot.md.
    * - 27
      - NF lay 1.8 dB above the input device's own minimum: 2.148 dB at typical against Q1's NFmin of 0.348 dB, with R_B1 (20 %), R_FB (13 %), L_B (8 %), L_FB (6 %) and stage 2 (7 %) beside Q1 in F - 1.
      - costs margin
      - R_B1 and its mirror resistor three times larger (1.62 kohm), R_FB from 56 to 31 ohm, and the gain given back through R_E (16 ohm, mirror 2's resistor in step). f_ser moved from 1.1 to 1.6 GHz, halving C_FB, so that the larger ballast does not lengthen the stage-1 bias (finding 31). ``make tune`` retuned the input and output networks with the noise goals among its targets (doc/notes/noise-retune.md).
-     - rows nf_typ_goal (at most 1.8 dB at typical) and nf_goal (at most 2.7 dB at every point); ``make noise``, whose blocks sum to the nf bench's figure within 0.01 dB or fail (doc/record/noise_budget.csv, tests/test_noise_budget.py on a matched pad).
+     - rows nf_typ_goal (1.677 dB at typical, at most 1.8 dB) and nf_goal (2.542 dB at worst, at slow, 125 C, 1.08 V, at most 2.7 dB); ``make noise`` (F - 1 from 0.640 to 0.471 at typical), whose blocks sum to the nf bench's figure within 0.01 dB or fail (doc/record/noise_budget.csv, tests/test_noise_budget.py on a matched pad).
    * - 28
      - The reference pins' voltage was not stated, so an integrator's reference sources could not be sized: 0.67 to 0.90 V, within 0.18 V of vdd on chip at slow, -40 C, 1.08 V.
      - costs the integrator's margin
      - powerup prints v_iref1_v, v_iref2_v and vdd_chip_v, and the datasheet's pin table gives both pins' range over the 12 points and the least compliance a source has.
-     - the datasheet's pin table from the CI run; tests/test_datasheet.py (a garbled pin voltage stops the generator).
+     - the datasheet's pin table from the CI run (iref1 0.67 to 0.84 V, iref2 0.81 to 0.94 V, 0.138 V left for a source at slow, -40 C, 1.08 V); tests/test_datasheet.py (a garbled pin voltage stops the generator).
    * - 29
      - Current density was not checked against the process's ratings (R_C1 and R_C2, their contacts, the straps and the buses).
      - costs reliability margin
      - ``make em`` holds each high-current path's DC current at fast, 125 C, 1.32 V against the SG13G2 Process Specification's ratings at the drawn widths and contact counts. Six paths were over and were widened: the collector lines and bars, the Q2 emitter spine, the bar to R_E and the ground bus (doc/notes/current-density.md).
-     - doc/record/electromigration.csv and the datasheet's table (every path under its 105 C rating); tests/test_electromigration.py.
+     - doc/record/electromigration.csv and the datasheet's table from ``make em`` on the retuned core (every path under its 105 C rating, highest ratio 0.76 on the Q2 collector strap); tests/test_electromigration.py.
    * - 30
      - IIP3 depends on the tone spacing, and close spacing needs tight tolerances.
      - cosmetic
      - Every IIP3 figure states its spacing, and ``make record`` adds the transistors' IIP3 at typical with tones 10 MHz apart at reltol 1e-4.
-     - doc/record/iip3_10mhz_typ.csv (two windows agreeing within 0.0001 dB); the datasheet's IIP3 figures.
+     - doc/record/iip3_10mhz_typ.csv (-13.99 dBm at typ, two windows agreeing within 0.0002 dB); the datasheet's IIP3 figures.
    * - 31
      - C_FB is Miller-multiplied through R_C1, so the stage-1 bias settles with 75 ns at slow, -40 C, 1.08 V, and four times R_B1 would have taken it to about 195 ns.
      - blocks t_on, costs CI time
      - ``make tau`` measures the time constant from the collector current's response to iref1 (checked on an RC of known time constant). The retune moved f_ser to 1.6 GHz, which cut the time constant by 45 %, and R_B1 grew only as far as 83 ns at slow, -40 C, 1.08 V. The p1db steps (130 ns) and the onset hold (340 ns) are sized from it. No turn-on path is built, so t_on stays in signoff/pending.
-     - ``make tau`` (tests/test_bias_tau.py); row turn_on at every point (in signoff/pending, doc/notes/turn-on-path.md); ``make settled`` (doc/settled-compression.txt); the CI wall time in the README.
+     - ``make tau`` (82.7 ns at slow, -40 C, 1.08 V on the extracted core; tests/test_bias_tau.py); row turn_on at every point (208 to 382 ns, in signoff/pending, doc/notes/turn-on-path.md); ``make settled`` (every step within 0.042 dB of a 1 us hold, doc/settled-compression.txt); the CI wall time in the README (17 min 6 s).
    * - 32
      - Giving the gain back through a lower stage-2 load would take IP1dB to about -25.2 dBm at fast, -40 C, 1.32 V.
      - blocks ip1db if chosen
      - Not taken. R_E alone gives the gain back. The goal of -24 dBm is still missed by 0.3 dB there, because less gain at fast, -40 C costs S21 at slow, 125 C (doc/notes/noise-retune.md).
-     - rows ip1db (binding, at least -25 dBm) and ip1db_goal (at least -24 dBm, in signoff/pending) at every point.
+     - rows ip1db (binding, at least -25 dBm) and ip1db_goal (at least -24 dBm, in signoff/pending) at every point: -24.34 dBm at worst, at fast, -40 C, 1.32 V.
    * - 33
      - An en that turned lna_ref off would restart the reference at every frame, on top of the stage-1 time constant.
      - blocks t_on with lna_ref

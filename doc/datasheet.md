@@ -219,23 +219,23 @@ Every high-current path of the core is held to the current ratings of the SG13G2
 
 | path | element | current (mA) | width or count | rating (mA) | ratio |
 |---|---|---|---|---|---|
-| R_C1 | rppd | 3.38 | 10.00 um | 12.00 | 0.28 |
-| R_C1 contacts at each end | Contact | 3.38 | 29 | 8.70 | 0.39 |
-| R_C2 | rppd | 8.03 | 20.00 um | 24.00 | 0.33 |
-| R_C2 contacts at each end | Contact | 8.03 | 58 | 17.40 | 0.46 |
-| R_E (each of 4) | rppd | 2.04 | 10.00 um | 12.00 | 0.17 |
-| R_E (each of 4) contacts at each end | Contact | 2.04 | 29 | 8.70 | 0.23 |
-| R_C1 via stacks at each end | TopVia1 | 3.38 | 11 | 15.40 | 0.22 |
-| R_C2 via stacks at each end | TopVia1 | 8.03 | 23 | 32.20 | 0.25 |
-| Q1 collector line of each device | Metal1 | 0.68 | 2.00 um | 2.00 | 0.34 |
-| Q1 collector strap | Metal1, Metal2, Metal3 | 3.38 | 3.00 um | 10.50 | 0.32 |
-| Q1 emitter spine | Metal4 | 3.52 | 3.00 um | 6.00 | 0.59 |
-| Q2 collector line of each device | Metal1 | 1.34 | 2.00 um | 2.00 | 0.67 |
-| Q2 collector strap | Metal1, Metal2, Metal3 | 8.03 | 3.00 um | 10.50 | 0.76 |
-| Q2 emitter spine | Metal3, Metal4 | 8.16 | 3.00 um | 12.00 | 0.68 |
-| Q2 emitter bar to R_E on each side | Metal1, Metal2, Metal3, Metal4 | 4.08 | 1.50 um | 7.62 | 0.54 |
-| vdd line to the collector feeds | TopMetal2 | 11.41 | 4.00 um | 64.00 | 0.18 |
-| gnd bus | Metal4, Metal5 | 11.68 | 4.00 um | 16.00 | 0.73 |
+| R_C1 | rppd | 3.37 | 10.00 um | 12.00 | 0.28 |
+| R_C1 contacts at each end | Contact | 3.37 | 29 | 8.70 | 0.39 |
+| R_C2 | rppd | 7.96 | 20.00 um | 24.00 | 0.33 |
+| R_C2 contacts at each end | Contact | 7.96 | 58 | 17.40 | 0.46 |
+| R_E (each of 4) | rppd | 2.02 | 10.00 um | 12.00 | 0.17 |
+| R_E (each of 4) contacts at each end | Contact | 2.02 | 29 | 8.70 | 0.23 |
+| R_C1 via stacks at each end | TopVia1 | 3.37 | 11 | 15.40 | 0.22 |
+| R_C2 via stacks at each end | TopVia1 | 7.96 | 23 | 32.20 | 0.25 |
+| Q1 collector line of each device | Metal1 | 0.67 | 2.00 um | 2.00 | 0.34 |
+| Q1 collector strap | Metal1, Metal2, Metal3 | 3.37 | 3.00 um | 10.50 | 0.32 |
+| Q1 emitter spine | Metal4 | 3.50 | 3.00 um | 6.00 | 0.58 |
+| Q2 collector line of each device | Metal1 | 1.33 | 2.00 um | 2.00 | 0.66 |
+| Q2 collector strap | Metal1, Metal2, Metal3 | 7.96 | 3.00 um | 10.50 | 0.76 |
+| Q2 emitter spine | Metal3, Metal4 | 8.10 | 3.00 um | 12.00 | 0.67 |
+| Q2 emitter bar to R_E on each side | Metal1, Metal2, Metal3, Metal4 | 4.05 | 1.50 um | 7.62 | 0.53 |
+| vdd line to the collector feeds | TopMetal2 | 11.33 | 4.00 um | 64.00 | 0.18 |
+| gnd bus | Metal4, Metal5 | 11.60 | 4.00 um | 16.00 | 0.72 |
 
 The ratings hold for 11 years at 105 C (SG13G2 Process Specification, section 4, measurement condition A.v). The document gives none at 125 C, so the table judges the 105 C rating, and a part that spends its life at 125 C has less margin than the ratio shows.
 
