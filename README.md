@@ -35,7 +35,7 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml`, i
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.091 dB | slow | model against extracted |
 | IIP3 at typical, tones 200 MHz apart (stretch) | at least -12 dBm | -13.72 dBm, missed (transistors: -13.95 dBm) | typ | model |
 
-Twelve rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on and ip1db_goal, which stand in signoff/pending.
+Eleven rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on and ip1db_goal, which stand in signoff/pending.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
