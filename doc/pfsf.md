@@ -16,7 +16,7 @@ C_mu is taken from -Im(Y12)/w of the biased array at 1 GHz, so it holds CJC, CJE
 
 ## Unstable band of the bare stage
 
-With the PFSF branch open and the coils and the 1.62 kohm ballast in place, the real part at b1 is negative from 2.27 to 10.5 GHz at typ, 2.14 to 10.0 GHz at slow and 2.40 to 11.0 GHz at fast. The input view loads c1 with L_C1 from its decoupled supply end behind R_C1. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.14 GHz at slow, bounds f_ser. A larger ballast loads b1 less below the band, so the edge falls as R_B1 grows (2.73 GHz behind the released 540 ohm).
+With the PFSF branch open and the coils and the 1.62 kohm ballast in place, the real part at b1 is negative from 2.27 to 10.3 GHz at typ, 2.14 to 9.8 GHz at slow and 2.40 to 10.6 GHz at fast. The input view loads c1 with L_C1 from its decoupled supply end behind R_C1. The output view drives the base from 50 ohm through L_B and feeds the collector through a choke, and its real part at c1 stays positive at every corner. The lowest band edge, 2.14 GHz at slow, bounds f_ser. A larger ballast loads b1 less below the band, so the edge falls as R_B1 grows (2.73 GHz behind the released 540 ohm).
 
 ## Values
 
@@ -28,7 +28,7 @@ With the PFSF branch open and the coils and the 1.62 kohm ballast in place, the 
 | C_FB | 2.7 pF, two cap_cmim of 30 um x 30 um | 1/(w_ser^2 L_FB) is 2.65 pF; 30 um is the largest plate that Magic's generator draws without slotted top metal, and 2.7 pF puts f_ser at 1.59 GHz |
 | R_FB | 31.9 ohm, rppd 10 um x 0.96 um | with the coil's own 17.0 ohm, damps f_ser and sets the input's real part; halved from the released 56 ohm for its noise (doc/notes/noise-retune.md) |
 
-R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C at both supply ends. It maximises the least margin to S21 of 15.5 dB, S11 of -9 dB, NF of 2.7 dB (1.8 dB at typical), an input P1dB of -24 dBm at fast, -40 C, 1.32 V taken from the gain there, and mu of 1.05 above 1 GHz. The values drawn come from a search of 105 evaluations that started from the retuned R_B1, R_FB and R_E (doc/notes/noise-retune.md). Its record is doc/tune.txt, and the schematic takes C_in and C_M rounded to whole microns. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 14.5 ohm at typ, 8.2 ohm at slow and 22.0 ohm at fast.
+R_FB, C_in, C_12, C_M and the coils L_B, L_C1 and L_C2 come from `make tune` (sweeps/tune.py), a Nelder-Mead search over the sp and nf benches at the worst points of each row: typical, slow at both temperature ends, fast, and fast at -40 C at both supply ends. It maximises the least margin to S21 of 15.5 dB, S11 of -9 dB, NF of 2.7 dB (1.8 dB at typical), an input P1dB of -24 dBm at fast, -40 C, 1.32 V taken from the gain there, and mu of 1.05 above 1 GHz. The values drawn come from a search of 105 evaluations that started from the retuned R_B1, R_FB and R_E (doc/notes/noise-retune.md). Its record is doc/tune.txt, and the schematic takes C_in and C_M rounded to whole microns. `make pfsf` confirms the real part at b1 positive from 0.1 to 8 GHz with the branch closed, at least 16.3 ohm at typ, 9.5 ohm at slow and 24.2 ohm at fast, with the wire loads of the retuned core's extraction.
 
 At f_par the branch presents Z_par = L_FB C_FB / (R_FB C_mu (C_FB + C_mu)), about 0.80 kohm at typ with R_FB = 48.9 ohm including the coil, across the intrinsic feedback path. With the same L_FB and C_FB, f_par moves to 8.35 GHz at slow and 9.06 GHz at fast, because C_mu changes by -8 to +9 %.
 
