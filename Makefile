@@ -66,13 +66,13 @@ pfsf: packages $(SCHEMATIC)
 	mv build/pfsf-sweep.txt doc/pfsf-sweep.txt
 	cat doc/pfsf-sweep.txt
 
-# pytest, then the whole sign-off of the drawn core and of the LNA
-test: packages core
+# pytest, then the whole sign-off of each drawn leaf and of the LNA
+test: packages core ref
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/lna_core.toml | tee build/signoff-lna_core.log
+	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml | tee build/signoff-$$leaf.log; done
 	signoff run $(CONFIG) | tee build/signoff-lna.log
-	tail -n 1 build/signoff-lna_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
-	tail -n 1 build/signoff-lna.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	for log in $(LEAVES:%=build/signoff-%.log) build/signoff-lna.log; do \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no pass"; exit 1; }; done
 
 run: packages core
 	signoff run $(CONFIG)
@@ -80,49 +80,57 @@ run: packages core
 clean:
 	rm -rf build
 
-# drawn core
+# drawn leaves
 MAGIC_IHP := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_SOURCES := $(filter-out layout/drc.tcl layout/lef.tcl layout/picture.py,$(wildcard layout/*.tcl layout/*.py))
+LEAVES := lna_core lna_ref
 
-.PHONY: core core-layout core-png
+.PHONY: core core-layout core-png ref ref-layout ref-png
+.PRECIOUS: build/layout/%.gds
 
 # The kit's PCell library writes and deletes NAME_pre.py in the temporary folder, so KLayout runs get a
 # folder of their own, or a run in another checkout on the same machine can delete the file under them.
-$(LAYOUT) core-png: export TMPDIR := $(CURDIR)/build/tmp
+build/layout/%.gds doc/%.png: export TMPDIR := $(CURDIR)/build/tmp
 
 # the ports come from the netlist
-$(LAYOUT): $(LAYOUT_SOURCES) $(SCHEMATIC)
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/pcell.py layout/extblock.py build/xschem/%.spice
 	mkdir -p build/layout "$$TMPDIR"
-	$(MAGIC_IHP) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1 || true
-	grep -q '^lna_core written$$' build/layout/lna_core.log || { tail -n 20 build/layout/lna_core.log; exit 1; }
-	grep '^lna_core:' build/layout/lna_core.log
+	$(MAGIC_IHP) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
+	grep -q '^$* written$$' build/layout/$*.log || { tail -n 20 build/layout/$*.log; exit 1; }
+	grep '^$*:' build/layout/$*.log
 	klayout -b -r layout/extblock.py -rd gds=$@
 
-core-layout: $(LAYOUT)
-
 # Magic's DRC, then extraction and LVS
-$(EXTRACTED): $(LAYOUT) $(SCHEMATIC) layout/drc.tcl signoff/lna_core.toml signoff/lna_core.limits.toml
-	$(MAGIC_IHP) layout/drc.tcl < /dev/null > build/layout/drc.log 2>&1 || true
-	grep '^DRC' build/layout/drc.log
-	grep -q '^DRC clean' build/layout/drc.log
-	signoff extract signoff/lna_core.toml lna_core
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice layout/drc.tcl signoff/%.toml
+	CELL=$* $(MAGIC_IHP) layout/drc.tcl < /dev/null > build/layout/$*.drc.log 2>&1 || true
+	grep '^DRC' build/layout/$*.drc.log
+	grep -q '^DRC clean' build/layout/$*.drc.log
+	signoff extract signoff/$*.toml $*
+
+$(EXTRACTED): signoff/lna_core.limits.toml
 
 # Magic's abstract, with a PIN for each port of the subcircuit and no other
-$(LEF): $(LAYOUT) $(SCHEMATIC) layout/lef.tcl
+build/layout/%.lef: build/layout/%.gds build/xschem/%.spice layout/lef.tcl
 	rm -f $@
-	$(MAGIC_IHP) layout/lef.tcl < /dev/null > build/layout/lef.log 2>&1 || true
-	test -s $@ || { tail -n 20 build/layout/lef.log; exit 1; }
-	ports="$$(sed -n 's/^\.subckt lna_core //p' $(SCHEMATIC))"; \
+	CELL=$* $(MAGIC_IHP) layout/lef.tcl < /dev/null > build/layout/$*.lef.log 2>&1 || true
+	test -s $@ || { tail -n 20 build/layout/$*.lef.log; exit 1; }
+	ports="$$(sed -n 's/^\.subckt $* //p' build/xschem/$*.spice)"; \
 	for port in $$ports; do grep -q "^  PIN $$port$$" $@ || { echo "$@: no PIN $$port"; exit 1; }; done; \
 	test "$$(grep -c '^  PIN ' $@)" -eq "$$(echo $$ports | wc -w)" || { echo "$@: $$(grep -c '^  PIN ' $@) pins for $$(echo $$ports | wc -w) ports"; exit 1; }
 
-core: $(EXTRACTED) $(LEF)
-
-core-png: $(LAYOUT)
+doc/%.png: build/layout/%.gds layout/picture.py
 	mkdir -p "$$TMPDIR"
-	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=build/layout/lna_core.png \
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=build/layout/$*.png \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-	mv build/layout/lna_core.png doc/lna_core.png
+	mv build/layout/$*.png $@
+
+core-layout: $(LAYOUT)
+core: $(EXTRACTED) $(LEF)
+core-png: doc/lna_core.png
+
+# the on-chip reference
+ref-layout: build/layout/lna_ref.gds
+ref: build/extracted/lna_ref.spice build/layout/lna_ref.lef
+ref-png: doc/lna_ref.png
 
 # the p1db compression step against a 1 us hold at each of the 12 points
 .PHONY: settled

@@ -1,9 +1,10 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drc.tcl
-# Magic's full rules on build/layout/lna_core; prints "DRC clean" or "DRC failed"
+# CELL=lna_core magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/drc.tcl
+# Magic's full rules on build/layout/$CELL; prints "DRC clean" or "DRC failed"
+set top $env(CELL)
 locking disable
 gds readonly true
 cd build/layout
-load lna_core
+load $top
 select top cell
 expand
 drc euclidean on
@@ -15,15 +16,15 @@ set counts [dict create]
 foreach {cell count} [join [drc listall count]] {
     dict set counts $cell $count
 }
-set total [expr {[dict exists $counts lna_core] ? [dict get $counts lna_core] : 0}]
+set total [expr {[dict exists $counts $top] ? [dict get $counts $top] : 0}]
 
 # The top cell's count holds every placed cell's own errors. Those of the kit's
 # npn13G2 PCells come from Magic's reading of their contact bars and substrate
 # ring, which the kit's KLayout deck passes; they are listed, not counted. The
-# kit's MOS cells alone lack the taps and Metal1 that the core gives them, so their
-# errors vanish in the core, and any that remain are counted there.
+# kit's MOS cells alone lack the taps and Metal1 that the drawn cell gives them, so their
+# errors vanish there, and any that remain are counted there.
 set placed [dict create]
-set file [open lna_core.mag]
+set file [open $top.mag]
 foreach line [split [read $file] \n] {
     if {[regexp {^use (\S+) } $line - child]} {
         dict incr placed $child
@@ -49,11 +50,11 @@ dict for {child times} $placed {
 }
 
 if {$own == 0} {
-    puts "DRC clean: no error in the drawn core"
+    puts "DRC clean: no error in the drawn $top"
 } else {
     foreach {rule boxes} [drc listall why] {
         puts "  $rule: [llength $boxes], first at [lindex $boxes 0]"
     }
-    puts "DRC failed: $own errors in the drawn core"
+    puts "DRC failed: $own errors in the drawn $top"
 }
 quit -noprompt
