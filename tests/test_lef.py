@@ -2,14 +2,13 @@ import pytest
 
 from conftest import CASES, ROOT
 
-LEF = ROOT / "build" / "layout" / "lna_core.lef"
-NETLIST = ROOT / "build" / "xschem" / "lna_core.spice"
+LEAVES = ["lna_core", "lna_ref"]
 
 
 # a missing build fails here rather than skipping
 def read_lines(path):
     if not path.is_file():
-        pytest.fail(f"{path}: no such file, make core writes it")
+        pytest.fail(f"{path}: no such file, make core or make ref writes it")
     return path.read_text().splitlines()
 
 
@@ -66,9 +65,11 @@ def test_case_missing_file(tmp_path):
         lef_pins(tmp_path / "none.lef", "amp")
 
 
-def test_core_pins_are_ports():
-    pins = lef_pins(LEF, "lna_core")
-    ports = subckt_ports(NETLIST, "lna_core")
+@pytest.mark.parametrize("cell", LEAVES)
+def test_leaf_pins_are_ports(cell):
+    lef = ROOT / "build" / "layout" / f"{cell}.lef"
+    pins = lef_pins(lef, cell)
+    ports = subckt_ports(ROOT / "build" / "xschem" / f"{cell}.spice", cell)
     extra, missing = pin_mismatch(pins, ports)
-    assert not extra and not missing, f"{LEF}: pins without a port {extra}, ports without a pin {missing}"
-    assert len(pins) == len(ports), f"{LEF}: {len(pins)} pins for {len(ports)} ports"
+    assert not extra and not missing, f"{lef}: pins without a port {extra}, ports without a pin {missing}"
+    assert len(pins) == len(ports), f"{lef}: {len(pins)} pins for {len(ports)} ports"
