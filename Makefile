@@ -2,6 +2,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sp nf tempco tone p1db powerup onset
 CORNER ?= typ
 SCHEMATIC := build/xschem/lna_core.spice
+REFERENCE := build/xschem/lna_ref.spice
 LAYOUT := build/layout/lna_core.gds
 LEF := build/layout/lna_core.lef
 EXTRACTED := build/extracted/lna_core.spice
@@ -35,13 +36,16 @@ export PINNED
 packages:
 	$(PYTHON) -c "$$PINNED" || $(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
-netlist: $(SCHEMATIC)
+netlist: $(SCHEMATIC) $(REFERENCE)
 
 # xschem exits 1 without a netlist where HOME has no .xschem
-$(SCHEMATIC): $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+# the reference is a leaf of its own, so its edits leave the core's netlist and layout alone
+$(SCHEMATIC): $(filter-out xschem/lna_ref.%,$(wildcard xschem/*.sch xschem/*.sym)) xschem/xschemrc
+$(REFERENCE): xschem/lna_ref.sch xschem/lna_ref.sym xschem/xschemrc
+$(SCHEMATIC) $(REFERENCE): build/xschem/%.spice:
 	mkdir -p build/xschem "$(HOME)/.xschem"
-	$(XSCHEM) -o build/xschem -N lna_core.spice xschem/lna_core.sch
-	grep -q '^\.subckt lna_core ' $@
+	$(XSCHEM) -o build/xschem -N $*.spice xschem/$*.sch
+	grep -q '^\.subckt $* ' $@
 	! grep -q 'IS MISSING' $@
 
 # tt at 1.2 V and 27 C alone
