@@ -12,14 +12,14 @@ C {opin.sym} -400 -210 0 0 {name=p4 lab=iref2}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=gnd_start}
 T {delta-VBE core: 2 against 16 npn13G2, the loop amplifier holds a and b equal} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=mpa
-l=1u
-w=20u
-ng=4
+l=2u
+w=40u
+ng=8
 m=1
-as=5.1p
-ad=3.4p
-ps=32.04u
-pd=21.36u
+as=8.5p
+ad=6.8p
+ps=53.4u
+pd=42.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -34,14 +34,14 @@ N 20 -250 40 -250 {lab=vdd}
 C {lab_pin.sym} 40 -250 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {10 uA branch, one tenth of an output:\nsame L and finger as the outputs} 60 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=mpb
-l=1u
-w=20u
-ng=4
+l=2u
+w=40u
+ng=8
 m=1
-as=5.1p
-ad=3.4p
-ps=32.04u
-pd=21.36u
+as=8.5p
+ad=6.8p
+ps=53.4u
+pd=42.72u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -81,7 +81,7 @@ C {lab_pin.sym} 200 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {separate instances: each draws its own\n10 % area sigma, so the groups average it} 0 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=rptat
 w=1e-6
-l=20.4e-6
+l=21.1e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -91,7 +91,7 @@ N 400 -130 400 -150 {lab=b}
 C {lab_pin.sym} 400 -150 0 0 {name=l17 sig_type=std_logic lab=b}
 N 400 -70 400 -50 {lab=e}
 C {lab_pin.sym} 400 -50 0 0 {name=l18 sig_type=std_logic lab=e}
-T {delta VBE across 5.3 kohm sets 10 uA;\n1 um width keeps the contacts small\nagainst the body} 460 -130 0 0 0.2 0.2 {}
+T {delta VBE across 5.5 kohm sets 10 uA,\nlength set for 100 uA out at typical;\n1 um width keeps the contacts small\nagainst the body} 460 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 100 0 0 {name=qb1
 model=npn13G2
 spiceprefix=X
@@ -285,14 +285,14 @@ C {lab_pin.sym} 1540 270 0 0 {name=l81 sig_type=std_logic lab=gnd}
 N 1540 220 1560 220 {lab=gnd}
 C {lab_pin.sym} 1560 220 0 1 {name=l82 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -250 0 0 {name=mp1
-l=1u
-w=200u
-ng=40
+l=2u
+w=400u
+ng=80
 m=1
-as=35.7p
-ad=34p
-ps=224.3u
-pd=213.6u
+as=69.7p
+ad=68p
+ps=437.9u
+pd=427.2u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -305,16 +305,16 @@ N 1820 -280 1820 -300 {lab=vdd}
 C {lab_pin.sym} 1820 -300 0 0 {name=l85 sig_type=std_logic lab=vdd}
 N 1820 -250 1840 -250 {lab=vdd}
 C {lab_pin.sym} 1840 -250 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {100 uA at 0.14 V across: W/L 200\nkeeps it in weak inversion} 1860 -280 0 0 0.2 0.2 {}
+T {100 uA at 0.14 V across: W/L 200 keeps\nV_dsat low, 2 um L its output conductance} 1860 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=mp2
-l=1u
-w=200u
-ng=40
+l=2u
+w=400u
+ng=80
 m=1
-as=35.7p
-ad=34p
-ps=224.3u
-pd=213.6u
+as=69.7p
+ad=68p
+ps=437.9u
+pd=427.2u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -371,13 +371,13 @@ C {lab_pin.sym} 420 950 0 0 {name=l97 sig_type=std_logic lab=t}
 N 420 900 440 900 {lab=gnd}
 C {lab_pin.sym} 440 900 0 1 {name=l98 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=mpl1
-l=1u
-w=4u
-ng=1
+l=2u
+w=8u
+ng=2
 m=1
-as=1.36p
+as=2.72p
 ad=1.36p
-ps=8.68u
+ps=17.36u
 pd=8.68u
 model=sg13_lv_pmos
 spiceprefix=X
@@ -393,13 +393,13 @@ N 20 700 40 700 {lab=vdd}
 C {lab_pin.sym} 40 700 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {2 uA at the core mirrors' density,\nso the output rests at their gate} 60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=mpl2
-l=1u
-w=4u
-ng=1
+l=2u
+w=8u
+ng=2
 m=1
-as=1.36p
+as=2.72p
 ad=1.36p
-ps=8.68u
+ps=17.36u
 pd=8.68u
 model=sg13_lv_pmos
 spiceprefix=X
@@ -414,14 +414,14 @@ C {lab_pin.sym} 420 650 0 0 {name=l105 sig_type=std_logic lab=vdd}
 N 420 700 440 700 {lab=vdd}
 C {lab_pin.sym} 440 700 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=mpt
-l=1u
-w=8u
-ng=2
+l=2u
+w=16u
+ng=4
 m=1
-as=2.72p
-ad=1.36p
-ps=17.36u
-pd=8.68u
+as=4.08p
+ad=2.72p
+ps=26.04u
+pd=17.36u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -456,6 +456,7 @@ N 820 930 820 950 {lab=gnd}
 C {lab_pin.sym} 820 950 0 0 {name=l113 sig_type=std_logic lab=gnd}
 N 820 900 840 900 {lab=gnd}
 C {lab_pin.sym} 840 900 0 1 {name=l114 sig_type=std_logic lab=gnd}
+T {tail mirror 1:1} 860 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=mnt
 l=2u
 w=4u
