@@ -58,15 +58,21 @@ def write_cell(device, name, text_params, gds, tcl):
     metal1 = pya.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
     if device in ("ptap1", "ntap1"):
         lines.append(f"set kit({name},tie) {tcl_box(metal1.bbox().to_dtype(layout.dbu))}")
-    if device in ("nmos", "pmos"):
-        # one finger: a source and a drain column of Metal1 either side of one gate
-        gates = list(pya.Region(top.begin_shapes_rec(layout.layer(5, 0))).merged().each())
+    if device in ("nmos", "pmos", "nmosHV", "pmosHV"):
+        # ng gates between ng + 1 columns of Metal1, sources and drains in turn from the left
+        gates = sorted(pya.Region(top.begin_shapes_rec(layout.layer(5, 0))).merged().each(),
+                       key=lambda polygon: polygon.bbox().left)
         metals = sorted(metal1.each(), key=lambda polygon: polygon.bbox().left)
-        if len(metals) != 2 or len(gates) != 1:
-            raise RuntimeError(f"{gds}: {device} with {params} is not a single finger")
-        lines.append(f"set kit({name},left) {tcl_box(metals[0].bbox().to_dtype(layout.dbu))}")
-        lines.append(f"set kit({name},right) {tcl_box(metals[1].bbox().to_dtype(layout.dbu))}")
-        lines.append(f"set kit({name},gate) {tcl_box(gates[0].bbox().to_dtype(layout.dbu))}")
+        if len(metals) != len(gates) + 1:
+            raise RuntimeError(f"{gds}: {device} with {params} has {len(metals)} columns for {len(gates)} gates")
+        if len(gates) == 1:
+            lines.append(f"set kit({name},left) {tcl_box(metals[0].bbox().to_dtype(layout.dbu))}")
+            lines.append(f"set kit({name},right) {tcl_box(metals[1].bbox().to_dtype(layout.dbu))}")
+            lines.append(f"set kit({name},gate) {tcl_box(gates[0].bbox().to_dtype(layout.dbu))}")
+        boxes = " ".join(tcl_box(metal.bbox().to_dtype(layout.dbu)) for metal in metals)
+        lines.append(f"set kit({name},columns) {{{boxes}}}")
+        boxes = " ".join(tcl_box(gate.bbox().to_dtype(layout.dbu)) for gate in gates)
+        lines.append(f"set kit({name},gates) {{{boxes}}}")
     with open(tcl, "w") as out:
         out.write("\n".join(lines) + "\n")
     print(f"{name}: {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um")
