@@ -509,6 +509,7 @@ foreach place $places {
     lassign [shifted $kit($npn_cell,E) $x $y] x1 y1 x2 y2
     rect m3 $x1 $y1 $x2 $y2
     rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect {m3 via3 m4} [expr {$x - $spine_width / 2.0}] [expr {$y1 + 0.1}] [expr {$x + $spine_width / 2.0}] [expr {$y2 - 0.1}]
     incr index
 }
 lassign $kit(ptap1_tie,tie) tie_left tie_bottom - tie_top
@@ -577,7 +578,7 @@ for {set x [expr {$x1 + 1.0}]} {$x + 2.0 < $x2} {set x [expr {$x + 20.0}]} {
 }
 for {set column 0} {$column < $npn_columns} {incr column} {
     set x [expr {$first_x + $column * $column_pitch}]
-    rect m4 [expr {$x - $half_spine}] $bus_bottom [expr {$x + $half_spine}] $npn_bottom
+    rect m4 [expr {$x - $half_spine}] $bus_bottom [expr {$x + $half_spine}] [expr {$npn_bottom + 1.0}]
     stack 4 5 [expr {$x - $half_spine}] $bus_bottom [expr {$x + $half_spine}] $bus_top
 }
 set right_edge [expr {max($pmos_length, $nmos_right, $row_1_right)}]
