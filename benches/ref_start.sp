@@ -27,16 +27,30 @@ rsrc2 rfin2 0 50
 rload2 rfout2 0 50
 xlna2 rfin2 rfout2 vdd2 0 iref12 iref22 en2 lna
 
-.csparam rsh={rsh_rppd}
+* rppd sheet resistance at the corner and the run's temperature, from two 20 um wide replicas whose
+* difference cancels the contacts and heads; the body's tempco (tc1 170 ppm/K) belongs to the sheet
+* resistance, so the expected current follows it, while the cell's own contacts are held near 1 %
+xrlong rl 0 0 rppd w=20e-6 l=200e-6 m=1 b=0
+xrshort rs 0 0 rppd w=20e-6 l=100e-6 m=1 b=0
+vrlong rl 0 10m
+vrshort rs 0 10m
 btemp tsense 0 v=temper
 .option method=gear reltol=1e-4
 
 .control
-save i(vout11) i(vout21) i(vstart1) i(vout12) i(vout22) i(vstart2) v(tsense)
+save i(vout11) i(vout21) i(vstart1) i(vout12) i(vout22) i(vstart2) v(tsense) i(vrlong) i(vrshort)
 
 * the slow ramp's run ends 4 us after its ramp
 tran 10n 104.001u 0 100n
-let target = 100u*(v(tsense)+273.15)/300.15*260/rsh
+let rlong = 10m/abs(i(vrlong))
+let rshort = 10m/abs(i(vrshort))
+let rsh = (rlong - rshort)*20/100
+let rsh_ohm = rsh[length(rsh) - 1]
+if rsh_ohm < 100
+  echo "error: the replica resistors did not give a sheet resistance"
+  quit 1
+end
+let target = 100u*(v(tsense)+273.15)/300.15*260/rsh_ohm
 
 * after the 1 ns ramp, against 100 uA ptat at the corner's sheet resistance
 let ramp_end = 2n
@@ -131,6 +145,6 @@ let t_start_us = t_start_1ns_us + (t_start_100us_us gt t_start_1ns_us)*(t_start_
 let startup_1ns_na = startup_fast*1e9
 let startup_100us_na = startup_slow*1e9
 let startup_na = startup_1ns_na + (startup_100us_na gt startup_1ns_na)*(startup_100us_na - startup_1ns_na)
-print t_start_1ns_us t_start_100us_us t_start_us startup_1ns_na startup_100us_na startup_na
+print rsh_ohm t_start_1ns_us t_start_100us_us t_start_us startup_1ns_na startup_100us_na startup_na
 .endc
 .end
