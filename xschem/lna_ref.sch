@@ -106,7 +106,7 @@ C {lab_pin.sym} 200 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
 T {separate instances: each draws its own\n10 % area sigma, so the groups average it} 0 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -150 0 0 {name=rptat
 w=1.5e-6
-l=29.74e-6
+l=29.71e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -410,13 +410,13 @@ N 420 900 440 900 {lab=gnd}
 C {lab_pin.sym} 440 900 0 1 {name=l104 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=mpl1
 l=4u
-w=80u
-ng=16
+w=160u
+ng=32
 m=1
-as=15.3p
-ad=13.6p
-ps=96.12u
-pd=85.44u
+as=28.9p
+ad=27.2p
+ps=181.6u
+pd=170.9u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -432,13 +432,13 @@ C {lab_pin.sym} 40 700 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {at the core mirrors' density,\nso the output rests at their gate} 60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=mpl2
 l=4u
-w=80u
-ng=16
+w=160u
+ng=32
 m=1
-as=15.3p
-ad=13.6p
-ps=96.12u
-pd=85.44u
+as=28.9p
+ad=27.2p
+ps=181.6u
+pd=170.9u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -496,13 +496,13 @@ N 820 900 840 900 {lab=gnd}
 C {lab_pin.sym} 840 900 0 1 {name=l120 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=mnt
 l=2u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
-as=5.1p
-ad=3.4p
-ps=32.04u
-pd=21.36u
+as=8.5p
+ad=6.8p
+ps=53.4u
+pd=42.72u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -593,13 +593,13 @@ C {lab_pin.sym} 1840 700 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {weak pull-up} 1860 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=mns
 l=2u
-w=2u
+w=1.6u
 ng=1
 m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=0.544p
+ad=0.544p
+ps=3.88u
+pd=3.88u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
