@@ -116,7 +116,7 @@ N 800 -180 800 -200 {lab=b}
 C {lab_pin.sym} 800 -200 0 0 {name=l21 sig_type=std_logic lab=b}
 N 800 -120 800 -100 {lab=m}
 C {lab_pin.sym} 800 -100 0 0 {name=l22 sig_type=std_logic lab=m}
-T {delta VBE across 5.3 kohm sets 10 uA;\ncontacts near 1 % of the body} 860 -180 0 0 0.2 0.2 {}
+T {delta VBE across 5.5 kohm with rtc sets 10 uA;\ncontacts 0.9 % of the body} 860 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 -150 0 0 {name=rtc
 w=0.5e-6
 l=23.5e-6
@@ -343,7 +343,7 @@ N 1820 -280 1820 -300 {lab=vdd}
 C {lab_pin.sym} 1820 -300 0 0 {name=l91 sig_type=std_logic lab=vdd}
 N 1820 -250 1840 -250 {lab=vdd}
 C {lab_pin.sym} 1840 -250 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {100 uA with 0.15 to 0.65 V across} 1860 -280 0 0 0.2 0.2 {}
+T {800/4 um at 0.5 uA/sq: 1.5 % over 0.15 to 0.24 V\nat -40 C (2.2 % at 2 um); out1 1 % narrower\nbecause mirror 1's node sits lower} 1860 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=mp2
 l=4u
 w=800u
