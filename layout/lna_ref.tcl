@@ -69,7 +69,9 @@ set strap_width 1.0
 set strap_space 0.6
 set column_gap 2.0
 set spine_width 1.2
-set npn_columns 3
+set npn_columns 6
+set mirror_columns 2
+set riser_pitch 1.0
 set cap_space 2.0
 set top_width 2.0
 
@@ -348,32 +350,65 @@ if {[llength $mirror_names] != 2} {
     error "$netlist: expected one PMOS output on each of iref1 and iref2, found $mirror_names"
 }
 
-# output mirrors side by side in two rows, each row's units in the order 1 2 2 1 and
-# the second row's the other way round, so both outputs share one centroid
-lassign $mirror_names first second
-lassign $mos($first) - count
-set row_a {}
-for {set i 0} {$i < $count} {incr i} {
-    lappend row_a {*}[expr {$i % 2 ? [list $second $first] : [list $first $second]}]
+# Output mirrors folded into rows of mirror_columns units on a checkerboard, so
+# both outputs share one centroid. The core PMOS units fill rows of the same
+# length in the netlist's order, the first row over channel 1.
+set mirror_units {}
+foreach name $mirror_names {
+    lappend mirror_units [units_of $name]
 }
-set row_b {}
-if {$count % 2 == 0 && $count > 1} {
-    set row_a [lrange $row_a 0 [expr {$count - 1}]]
-    set row_b [lmap name $row_a {expr {$name eq $first ? $second : $first}}]
+set mirror_count [expr {[llength [lindex $mirror_units 0]] + [llength [lindex $mirror_units 1]]}]
+set mirror_rows {}
+set row {}
+set taken {0 0}
+for {set index 0} {$index < $mirror_count} {incr index} {
+    set column [expr {$index % $mirror_columns}]
+    set parity [expr {([llength $mirror_rows] + $column) % 2}]
+    if {[lindex $taken $parity] >= [llength [lindex $mirror_units $parity]]} {
+        set parity [expr {1 - $parity}]
+    }
+    lappend row [lindex $mirror_units $parity [lindex $taken $parity]]
+    lset taken $parity [expr {[lindex $taken $parity] + 1}]
+    if {[llength $row] == $mirror_columns || $index == $mirror_count - 1} {
+        lappend mirror_rows $row
+        set row {}
+    }
 }
-set units_1 [units_of $pmos_names]
+set row_length 0
+foreach row $mirror_rows {
+    set row_length [expr {max($row_length, [row_width $row])}]
+}
+
+set core_rows {}
+foreach unit [units_of $pmos_names] {
+    set width [unit_width [lindex $unit 1]]
+    set placed 0
+    for {set index 0} {$index < [llength $core_rows]} {incr index} {
+        if {[row_width [lindex $core_rows $index]] + $width <= $row_length + 1e-6} {
+            lset core_rows $index [concat [lindex $core_rows $index] [list $unit]]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {
+        lappend core_rows [list $unit]
+    }
+}
 set units_n [units_of $nmos_names]
-set units_a {}
-foreach name $row_a {
-    lappend units_a [list $name [lindex $mos($name) 0]]
-}
-set units_b {}
-foreach name $row_b {
-    lappend units_b [list $name [lindex $mos($name) 0]]
+
+# rows above channel 1 in pairs around a channel of their own, rails between pairs
+set units_1 [lindex $core_rows 0]
+set upper_rows [concat [lrange $core_rows 1 end] $mirror_rows]
+set pairs {}
+for {set index 0} {$index < [llength $upper_rows]} {incr index 2} {
+    lappend pairs [lrange $upper_rows $index [expr {$index + 1}]]
 }
 
 # substrate and well ties along the rows
-set pmos_length [expr {max([row_width $units_1], [row_width $units_a], [row_width $units_b])}]
+set pmos_length $row_length
+foreach row $core_rows {
+    set pmos_length [expr {max($pmos_length, [row_width $row])}]
+}
 set nmos_length [row_width $units_n]
 kit_cell ntap1 ntap1_rail [format "w=%.2fu,l=1u" $pmos_length]
 kit_cell ptap1 ptap1_rail [format "w=%.2fu,l=1u" $nmos_length]
@@ -381,19 +416,31 @@ lappend kit_cells ntap1_rail ptap1_rail
 
 open_top lna_ref $kit_cells
 
-# channel 1 carries every inner net, channel 2 the mirrors' gate line and outputs
-set inner {}
-set outer {}
-foreach device $devices {
-    set name [dict get $device name]
-    foreach node [dict get $device nodes] {
-        if {$name in $mirror_names} {
-            lappend outer $node
-        } else {
-            lappend inner $node
+# the nets a channel carries: its rows' terminals but the supply
+proc row_nets {rows} {
+    global nodes
+    set nets {}
+    foreach row $rows {
+        foreach unit $row {
+            lassign $nodes([lindex $unit 0]) drain gate source
+            lappend nets $drain $gate
+            if {$source ne "vdd"} {
+                lappend nets $source
+            }
         }
     }
+    return [lsort -unique $nets]
 }
+
+set upper_names [lsort -unique [lmap unit [join $upper_rows] {lindex $unit 0}]]
+set inner {}
+foreach device $devices {
+    if {[dict get $device name] ni $upper_names} {
+        lappend inner {*}[dict get $device nodes]
+    }
+}
+set inner [lsort -unique [lsearch -all -inline -not -regexp $inner {^(vdd|gnd)$}]]
+set pair_nets [lmap pair $pairs {row_nets $pair}]
 set gnd_track 0
 foreach name [concat $nmos_names $pmos_names] {
     lassign $nodes($name) drain gate
@@ -401,14 +448,8 @@ foreach name [concat $nmos_names $pmos_names] {
         set gnd_track 1
     }
 }
-set inner [lsort -unique [lsearch -all -inline -not -regexp $inner {^(vdd|gnd)$}]]
 if {$gnd_track} {
     lappend inner gnd
-}
-set outer [lsort -unique [lsearch -all -inline -not $outer vdd]]
-set gate_line [lindex [lsort -unique [lmap name $mirror_names {lindex $nodes($name) 1}]] 0]
-if {$gate_line ni $inner} {
-    lappend inner $gate_line
 }
 set channel_1_top [channel 1 0 $inner]
 
@@ -419,28 +460,37 @@ proc ntap_rail {x y} {
     place ntap1_rail $x $y
     return [shifted $kit(ntap1_rail,tie) $x $y]
 }
-
-# PMOS row over channel 1, rail 1 above it, mirror row A over the rail
-set near_1 [expr {$channel_1_top + $row_gap + $gate_reach}]
-set row_1_right [mos_row $units_1 0 $near_1 down 1 vdd [expr {$near_1 + [row_depth $units_1] + 1.1}]]
 lassign $kit(ntap1_rail,tie) - tie_bottom - tie_top
+
+# first PMOS row over channel 1 under rail 1
+set near_1 [expr {$channel_1_top + $row_gap + $gate_reach}]
 set rail_1_y [expr {$near_1 + [row_depth $units_1] + 0.6 - $tie_bottom}]
 set rail_1 [ntap_rail 0 $rail_1_y]
-set rail_1_middle [expr {([lindex $rail_1 1] + [lindex $rail_1 3]) / 2.0}]
-
-set near_a [expr {[lindex $rail_1 3] + 0.6 + [row_depth $units_a]}]
-set channel_2_bottom [expr {$near_a + $gate_reach + $row_gap}]
-set channel_2_top [channel 2 $channel_2_bottom $outer]
-set row_a_right [mos_row $units_a 0 $near_a up 2 vdd $rail_1_middle]
+set rail_middle [expr {([lindex $rail_1 1] + [lindex $rail_1 3]) / 2.0}]
+mos_row $units_1 0 $near_1 down 1 vdd $rail_middle
 set rails [list $rail_1]
 set pmos_top [lindex $rail_1 3]
-if {[llength $units_b]} {
-    set near_b [expr {$channel_2_top + $row_gap + $gate_reach}]
-    set rail_2_y [expr {$near_b + [row_depth $units_b] + 0.6 - $tie_bottom}]
-    set rail_2 [ntap_rail 0 $rail_2_y]
-    mos_row $units_b 0 $near_b down 2 vdd [expr {([lindex $rail_2 1] + [lindex $rail_2 3]) / 2.0}]
-    lappend rails $rail_2
-    set pmos_top [lindex $rail_2 3]
+
+set channel_names {1}
+set index 2
+foreach pair $pairs nets $pair_nets {
+    lassign $pair up down
+    set near_up [expr {$pmos_top + 0.6 + [row_depth $up]}]
+    set channel_bottom [expr {$near_up + $gate_reach + $row_gap}]
+    set channel_top [channel $index $channel_bottom $nets]
+    mos_row $up 0 $near_up up $index vdd $rail_middle
+    set pmos_top [expr {$near_up + $gate_reach}]
+    if {[llength $down]} {
+        set near_down [expr {$channel_top + $row_gap + $gate_reach}]
+        set rail_y [expr {$near_down + [row_depth $down] + 0.6 - $tie_bottom}]
+        set rail [ntap_rail 0 $rail_y]
+        set rail_middle [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
+        mos_row $down 0 $near_down down $index vdd $rail_middle
+        lappend rails $rail
+        set pmos_top [lindex $rail 3]
+    }
+    lappend channel_names $index
+    incr index
 }
 rect nwell -1.0 [expr {$channel_1_top + $row_gap - 0.5}] [expr {$pmos_length + 1.0}] [expr {$pmos_top + 0.8}]
 
@@ -536,22 +586,25 @@ for {set column 0} {$column < $npn_columns} {incr column} {
 }
 set npn_right [expr {$first_x + ($npn_columns - 1) * $column_pitch + $box_right + $strap_space + $strap_width}]
 
-# PTAT resistor beside the groups, both heads up to channel 1
-set resistor [lindex [devices_of rppd] 0]
-lassign [dict get $resistor nodes] high_net low_net
-set resistor_w [microns [dict get $resistor params w]]
-set resistor_l [microns [dict get $resistor params l]]
-set resistor_x [expr {$npn_right + 3.0 + $resistor_w / 2.0}]
-set resistor_top [expr {-$row_gap - 1.0}]
-set resistor_y [expr {$resistor_top - [resistor_length rppd $resistor_w $resistor_l] / 2.0}]
-lassign [place_resistor rppd $resistor_w $resistor_l $resistor_x $resistor_y] low high
-set pad [head_pad $high up 0.6]
-stub 1 $high_net [pad_end $pad up 0.5] 1 below
-# the low head's stub passes the body on its left, clear of the high head's pad
-lassign [head_pad $low down 0.8] x1 y1 x2 y2
-rect m1 [expr {$x1 - 1.6}] $y1 $x1 [expr {$y1 + 0.5}]
-stub 1 $low_net [list [expr {$x1 - 1.6}] $y1 [expr {$x1 - 1.1}] [expr {$y1 + 0.5}]] 1 below
-set resistor_right [expr {$resistor_x + $resistor_w / 2.0 + 1.0}]
+# resistors beside the groups in the netlist's order, both heads up to channel 1
+set resistor_right [expr {$npn_right + 1.0}]
+foreach resistor [devices_of {rppd rsil}] {
+    set kind [dict get $resistor model]
+    lassign [dict get $resistor nodes] high_net low_net
+    set resistor_w [microns [dict get $resistor params w]]
+    set resistor_l [microns [dict get $resistor params l]]
+    set resistor_x [expr {$resistor_right + 2.0 + $resistor_w / 2.0}]
+    set resistor_top [expr {-$row_gap - 1.0}]
+    set resistor_y [expr {$resistor_top - [resistor_length $kind $resistor_w $resistor_l] / 2.0}]
+    lassign [place_resistor $kind $resistor_w $resistor_l $resistor_x $resistor_y] low high
+    set pad [head_pad $high up 0.6]
+    stub 1 $high_net [pad_end $pad up 0.5] 1 below
+    # the low head's stub passes the body on its left, clear of the high head's pad
+    lassign [head_pad $low down 0.8] x1 y1 x2 y2
+    rect m1 [expr {$x1 - 1.6}] $y1 $x1 [expr {$y1 + 0.5}]
+    stub 1 $low_net [list [expr {$x1 - 1.6}] $y1 [expr {$x1 - 1.1}] [expr {$y1 + 0.5}]] 1 below
+    set resistor_right [expr {$resistor_x + $resistor_w / 2.0 + 1.0}]
+}
 
 # NMOS row under channel 1 on its ground rail
 set near_n [expr {-$row_gap - $gate_reach}]
@@ -581,34 +634,65 @@ for {set column 0} {$column < $npn_columns} {incr column} {
     rect m4 [expr {$x - $half_spine}] $bus_bottom [expr {$x + $half_spine}] [expr {$npn_bottom + 1.0}]
     stack 4 5 [expr {$x - $half_spine}] $bus_bottom [expr {$x + $half_spine}] $bus_top
 }
-set right_edge [expr {max($pmos_length, $nmos_right, $row_1_right)}]
 rect m5 0 $bus_bottom [expr {$x2 + 2.0}] $bus_top
+set ground_right [expr {$x2 + 2.0}]
 
-# gate-line MIM right of the rows, its bottom plate up to rail 1, its top plate
-# to the link that joins the gate line's tracks of both channels
+# Gate-line MIM under channel 1 right of the NMOS row. Its bottom plate is reached
+# from rail 1 by a metal5 strap over the first row and channel 1, its top plate by
+# a topmetal2 link to the gate line's riser.
 set capacitor [lindex [devices_of cap_cmim] 0]
 lassign [dict get $capacitor nodes] plate_net bottom_net
-set capacitor_w [microns [dict get $capacitor params w]]
-lassign [mim_size $capacitor_w] capacitor_size -
-set capacitor_x [expr {$right_edge + 4.0 + $capacitor_size / 2.0}]
-set capacitor_y [expr {[lindex $rail_1 1] - 2.0 - $capacitor_size / 2.0}]
-set plate [place_mim $capacitor_w $capacitor_x $capacitor_y]
 if {$bottom_net ne "vdd"} {
     error "$netlist: the gate-line MIM's bottom plate is drawn to vdd, not $bottom_net"
 }
+set capacitor_w [microns [dict get $capacitor params w]]
+lassign [mim_size $capacitor_w] capacitor_size -
+set capacitor_x [expr {max($nmos_right, $ground_right) + 3.0 + $capacitor_size / 2.0}]
+set capacitor_y [expr {-$row_gap - 1.0 - $capacitor_size / 2.0}]
+set plate [place_mim $capacitor_w $capacitor_x $capacitor_y]
 lassign $rail_1 x1 y1 x2 y2
-rect m1 $x2 $y1 $capacitor_x $y2
-stack 1 5 [expr {$capacitor_x - 2.0}] $y1 $capacitor_x $y2
-rect m5 [expr {$capacitor_x - 2.0}] [lindex $plate 3] $capacitor_x $y2
-set link_x [expr {[lindex $plate 2] + 2.0}]
-rect m7 $capacitor_x [expr {$capacitor_y - 1.0}] [expr {$link_x + 2.0}] [expr {$capacitor_y + 1.0}]
-stack 4 7 $link_x [expr {$capacitor_y - 1.0}] [expr {$link_x + 2.0}] [expr {$capacitor_y + 1.0}]
-set y1 [track_y 1 $plate_net]
-set y2 [track_y 2 $plate_net]
-rect m4 $link_x [expr {$y1 - 0.25}] [expr {$link_x + 1.0}] [expr {$y2 + 0.25}]
-foreach {name y} [list 1 $y1 2 $y2] {
-    stack 3 4 $link_x [expr {$y - 0.25}] [expr {$link_x + 1.0}] [expr {$y + 0.25}]
-    reach $name $plate_net $link_x [expr {$link_x + 1.0}]
+if {$capacitor_x + 1.0 > $x2} {
+    rect m1 $x2 $y1 [expr {$capacitor_x + 1.0}] $y2
+}
+stack 1 5 [expr {$capacitor_x - 1.0}] $y1 [expr {$capacitor_x + 1.0}] $y2
+rect m5 [expr {$capacitor_x - 1.0}] [lindex $plate 3] [expr {$capacitor_x + 1.0}] $y2
+
+# risers
+# A net on more than one channel, and the gate line, gets a metal4 riser right
+# of the rows through all its tracks; the gate line's is the outermost, since
+# its link needs a 2 um stack.
+set right_edge [expr {max($pmos_length, $nmos_right, [lindex $plate 2]) + 1.5}]
+set track_channels [dict create]
+dict for {name nets} $channels {
+    dict for {net track} $nets {
+        if {[llength [dict get $track xs]]} {
+            dict lappend track_channels $net $name
+        }
+    }
+}
+set risers {}
+dict for {net names} $track_channels {
+    if {[llength $names] > 1 && $net ne $plate_net} {
+        lappend risers $net
+    }
+}
+lappend risers $plate_net
+set riser_x $right_edge
+foreach net $risers {
+    set ys {}
+    foreach name [dict get $track_channels $net] {
+        set y [track_y $name $net]
+        lappend ys $y
+        stack 3 4 $riser_x [expr {$y - 0.25}] [expr {$riser_x + 0.5}] [expr {$y + 0.25}]
+        reach $name $net $riser_x [expr {$riser_x + 0.5}]
+    }
+    if {$net eq $plate_net} {
+        lappend ys $capacitor_y
+        rect m7 $capacitor_x [expr {$capacitor_y - 1.0}] [expr {$riser_x + 2.0}] [expr {$capacitor_y + 1.0}]
+        stack 4 7 $riser_x [expr {$capacitor_y - 1.0}] [expr {$riser_x + 2.0}] [expr {$capacitor_y + 1.0}]
+    }
+    rect m4 $riser_x [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$riser_x + 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    set riser_x [expr {$riser_x + $riser_pitch}]
 }
 
 draw_tracks
@@ -622,7 +706,7 @@ dict for {name nets} $channels {
         }
     }
 }
-text vdd m1 [expr {[lindex $rail_1 0] + 1.0}] $rail_1_middle
+text vdd m1 [expr {[lindex $rail_1 0] + 1.0}] [expr {([lindex $rail_1 1] + [lindex $rail_1 3]) / 2.0}]
 text gnd m5 1.0 [expr {($bus_bottom + $bus_top) / 2.0}]
 
 write_top $ports
