@@ -34,15 +34,27 @@ def header(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.2, temp=27, seed
     return "\n".join(lines) + "\n"
 
 
+def included(text, folder, root):
+    """The text with each include from under root written out in place, and every other include made
+    absolute, so that edits of a bench's analysis reach the part that it shares with other benches."""
+
+    def expand(match):
+        path = (folder / match.group(2)).resolve()
+        if not path.is_relative_to(root):
+            return f"{match.group(1)} {path}"
+        try:
+            return included(path.read_text(), path.parent, root).rstrip("\n")
+        except OSError as error:
+            raise RunError(f"{path}: cannot read it ({error.strerror})") from None
+
+    return re.sub(r"^(\.include)\s+(\S+)", expand, text, flags=re.M | re.I)
+
+
 def bench_parts(bench):
-    """A bench's title line, and its body with every include made absolute."""
-    bench = Path(bench)
+    """A bench's title line, and its body with its own folder's includes inlined and the others absolute."""
+    bench = Path(bench).resolve()
     title, _, body = bench.read_text().partition("\n")
-
-    def absolute(match):
-        return f"{match.group(1)} {(bench.parent / match.group(2)).resolve()}"
-
-    return title, re.sub(r"^(\.include)\s+(\S+)", absolute, body, flags=re.M | re.I)
+    return title, included(body, bench.parent, bench.parent)
 
 
 def overridden(text, params):

@@ -23,3 +23,15 @@ xlc2 vc2 c2 gnd coil l={l_c2}
 
 xcore vdd gnd iref1 iref2 inb fb c1 c2 rfout vc1 vc2 en lna_core
 .ends lna
+
+.subckt lna_selfbiased rfin rfout vdd gnd en
+
+* on-chip reference
+xref vdd gnd ref1 ref2 gnd lna_ref
+
+* 0 V meters in the reference lines, so that benches read both currents
+vref1 ref1 iref1 0
+vref2 ref2 iref2 0
+
+xlna rfin rfout vdd gnd iref1 iref2 en lna
+.ends lna_selfbiased

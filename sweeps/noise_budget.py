@@ -159,11 +159,12 @@ def budget_deck(text):
     lines = re.findall(r"^noise\s.*$", text, re.M | re.I)
     if len(lines) != 1 or not re.fullmatch(r"noise\s+\S+\s+\S+\s+lin\s+1\s+(\S+)\s+\1\s*", lines[0], re.I):
         raise RunError(f"{BENCH}: expected one 'noise OUT SOURCE lin 1 F F' line, found {lines}")
-    ends = re.findall(r"^\.endc\s*$", text, re.M | re.I)
-    if len(ends) != 1:
-        raise RunError(f"{BENCH}: expected one .endc line, found {len(ends)}")
-    text = text.replace(lines[0], lines[0].rstrip() + " 1")
-    return re.sub(r"^\.endc\s*$", f"print all > {CONTRIBUTIONS}\n.endc", text, flags=re.M | re.I)
+    ends = list(re.finditer(r"^\.endc\s*$", text, re.M | re.I))
+    if not ends or ends[-1].start() < text.index(lines[0]):
+        raise RunError(f"{BENCH}: no .endc line after the noise analysis")
+    last = ends[-1].start()
+    text = text[:last] + f"print all > {CONTRIBUTIONS}\n" + text[last:]
+    return text.replace(lines[0], lines[0].rstrip() + " 1")
 
 
 def nf_post(folder):

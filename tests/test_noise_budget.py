@@ -153,3 +153,15 @@ def test_budget_deck_asks_for_every_device(tmp_path):
     assert lines.index("print all > contributions.txt") == lines.index(".endc") - 1
     with pytest.raises(RunError, match="expected one 'noise OUT SOURCE lin 1 F F' line"):
         budget_deck(text.replace("lin 1 8.7g 8.7g", "dec 10 8g 9g"))
+
+
+def test_budget_deck_prints_after_the_noise_analysis(tmp_path):
+    text = ("* nf\n.control\nset lna = xlna\n.endc\nr1 a 0 1k\n.control\nnoise v(rfout) vin lin 1 8.7g 8.7g\n"
+            "setplot noise1\n.endc\n.end\n")
+    lines = budget_deck(text).splitlines()
+
+    assert lines.count("print all > contributions.txt") == 1
+    assert lines.index("print all > contributions.txt") == len(lines) - 3
+    assert lines[:4] == ["* nf", ".control", "set lna = xlna", ".endc"]
+    with pytest.raises(RunError, match="no .endc line after the noise analysis"):
+        budget_deck("* nf\n.control\nnoise v(rfout) vin lin 1 8.7g 8.7g\n.end\n")

@@ -24,6 +24,26 @@ def test_bench_includes_become_absolute(tmp_path):
     assert "r1 a 0 1k" in body
 
 
+def test_bench_folder_includes_are_inlined(tmp_path):
+    bench = tmp_path / "benches" / "b.sp"
+    (bench.parent / "common").mkdir(parents=True)
+    (bench.parent / "common" / "part.spice").write_text("r2 b 0 2k\n.include ../../spice/coil.spice\n"
+                                                         ".control\nop\n.endc\n")
+    bench.write_text("* title\n.include ../spice/lna.spice\n.include common/part.spice\nr1 a b 1k\n.end\n")
+    title, body = run.bench_parts(bench)
+    lines = body.splitlines()
+    assert lines[:6] == [f".include {(tmp_path / 'spice' / 'lna.spice').resolve()}", "r2 b 0 2k",
+                         f".include {(tmp_path / 'spice' / 'coil.spice').resolve()}", ".control", "op", ".endc"]
+    assert lines[6:] == ["r1 a b 1k", ".end"]
+
+
+def test_a_missing_bench_folder_include_fails(tmp_path):
+    bench = tmp_path / "b.sp"
+    bench.write_text("* title\n.include common/absent.spice\n.end\n")
+    with pytest.raises(run.RunError, match="absent.spice: cannot read it"):
+        run.bench_parts(bench)
+
+
 def test_deck_puts_the_header_and_netlist_after_the_title(tmp_path):
     bench = tmp_path / "b.sp"
     bench.write_text("* title\nr1 a 0 1k\n.end\n")

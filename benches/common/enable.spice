@@ -1,0 +1,42 @@
+vsup vdds 0 {vdd}
+* 6.325 mV peak behind 50 ohm is -40 dBm available
+vin src 0 dc 0 sin(0 6.3246m 8.7g)
+rsrc src rfin 50
+rload rfout 0 50
+* en through 50 ohm with 100 ps edges; each analysis sets its own waveform
+.csparam venhi={vdd}
+ven ens 0 pwl(0 0 1 0)
+ren ens en 50
+
+.control
+save v(src) v(rfout) l.{$lna}.xlc1.lcoil#branch l.{$lna}.xlc2.lcoil#branch
+set wr_singlescale
+set wr_vecnames
+let hi = venhi
+
+* off currents: en low, references flowing
+op
+let ic1_off = abs(i(l.{$lna}.xlc1.lcoil))
+let ic2_off = abs(i(l.{$lna}.xlc2.lcoil))
+let ic_off_ua = ic1_off*1e6
+if ic2_off > ic1_off
+  let ic_off_ua = ic2_off*1e6
+end
+print ic_off_ua
+
+* reference: en held high from the start
+alter @ven[pwl] = [ 0 $&hi 1 $&hi ]
+tran 2p 20n 0 10p
+wrdata enable_ref.dat v(src) v(rfout)
+
+* turn-on from the off state; the stage-1 bias settles with a tail near 75 ns at slow, -40 C
+* 10 ps steps move t_on by 3 ns and t_off by 0.04 ns against 5 ps at slow, -40 C, 1.08 V, for two thirds of the time
+alter @ven[pwl] = [ 0 0 2n 0 2.1n $&hi ]
+tran 2p 400n 0 10p
+wrdata enable_on.dat v(src) v(rfout)
+
+* turn-off from the on state
+alter @ven[pwl] = [ 0 $&hi 2n $&hi 2.1n 0 ]
+tran 2p 60n 0 10p
+wrdata enable_off.dat i(l.{$lna}.xlc1.lcoil) i(l.{$lna}.xlc2.lcoil)
+.endc
