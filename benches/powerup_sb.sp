@@ -8,12 +8,16 @@ set iref1 = xsb.iref1
 set iref2 = xsb.iref2
 set run_end = "5u"
 set max_step = "2n"
-save v.xsb.vref1#branch v.xsb.vref2#branch v(tsense)
+save v.xsb.vref1#branch v.xsb.vref2#branch v(tsense) i(vrlong) i(vrshort)
 .endc
 .include common/powerup.spice
 
-* each reference's target, 100 uA ptat at the corner's rppd sheet resistance
-.csparam rsh={rsh_rppd}
+* rppd sheet resistance at the corner and the run's temperature, for the references' target, from two
+* 20 um wide replicas whose difference cancels the contacts and heads
+xrlong rl 0 0 rppd w=20e-6 l=200e-6 m=1 b=0
+xrshort rs 0 0 rppd w=20e-6 l=100e-6 m=1 b=0
+vrlong rl 0 10m
+vrshort rs 0 10m
 btemp tsense 0 v=temper
 xsb rfin rfout vdd 0 en lna_selfbiased
 
@@ -25,9 +29,11 @@ lfine fine 0 1n
 cfine fine 0 3p
 ikick 0 fine pulse(0 1m 4.8u 10p 10p 10p 1)
 
-* reference start-up, from the supply ramp's end until both currents stay within 1 % of their target
+* reference start-up, from the supply ramp's end until both currents stay within 1 % of
+* 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh
 .control
 let ramp_end = 2n
+let rsh = (10m/abs(i(vrlong)) - 10m/abs(i(vrshort)))*20/100
 let target = 100u*(v(tsense) + 273.15)/300.15*260/rsh
 let error1 = abs(i(v.xsb.vref1)/target - 1)
 let error2 = abs(i(v.xsb.vref2)/target - 1)
@@ -36,7 +42,8 @@ let last = length(error) - 1
 let iref1_ua = i(v.xsb.vref1)[last]*1e6
 let iref2_ua = i(v.xsb.vref2)[last]*1e6
 let target_ua = target[last]*1e6
-print iref1_ua iref2_ua target_ua
+let rsh_ohm = rsh[last]
+print iref1_ua iref2_ua target_ua rsh_ohm
 
 * a reference that never started leaves a quiet amplifier, whose ring would pass
 if ic1 < 1m or ic1 > 5m or ic2 < 3m or ic2 > 12m
