@@ -44,6 +44,12 @@ def test_a_missing_bench_folder_include_fails(tmp_path):
         run.bench_parts(bench)
 
 
+@pytest.mark.parametrize("bench", ["sp.sp", "nf.sp", "tone.sp", "powerup.sp", "enable.sp"])
+def test_overrides_follow_the_benches_own_reference_default(bench):
+    lines = run.deck(run.ROOT / "benches" / bench, overrides={"iref": "50u"}).splitlines()
+    assert lines.index(".param iref=50u") > lines.index(".param iref=100u")
+
+
 def test_deck_puts_the_header_and_netlist_after_the_title(tmp_path):
     bench = tmp_path / "b.sp"
     bench.write_text("* title\nr1 a 0 1k\n.end\n")

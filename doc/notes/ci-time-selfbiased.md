@@ -1,0 +1,17 @@
+# CI time of the benches on lna_selfbiased
+
+The five benches on lna_selfbiased run at the 12 points of the three corners, and powerup_sb once more at each corner's own point for power_sb. Three runs of `signoff sim signoff/lna.toml sp_sb nf_sb tone_sb powerup_sb enable_sb --corner CORNER --samples 0 -j 2` (extracted core, lna_ref's schematic at fd818bf, the machine shared with other work) took 406, 327 and 412 s of CPU at typ, slow and fast, 19.1 CPU-minutes together. That is about 4 CPU-minutes over the 15 that the benches were allowed.
+
+One bench at one point at a time, two at once, gave these CPU times in seconds (user and system, including signoff's own work and the post):
+
+| bench | typ, 1.2 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C |
+|---|---|---|---|
+| sp_sb | 6.7 | 6.7 | 8.0 |
+| nf_sb | 6.8 | 5.8 | 7.1 |
+| tone_sb | 12.1 | 14.1 | 13.9 |
+| powerup_sb | 13.9 | 17.6 | 17.1 |
+| enable_sb | 73.0 | 84.3 | 106.0 |
+
+enable_sb takes about two thirds of the total. Its cost is the 39 devices of lna_ref, most of them PSP MOS, evaluated at every step of 480 ns of transient that the -40 dBm tone holds to steps near 10 ps. The bench-biased enable takes 35.0 s at typ by the same measure, and tone 9.2 s. A largest step of 20 ps instead of 10 ps saves nothing, because the tone sets the step, and KLU in place of Sparse saved 9 % in one hand run at typ with the same figures to four digits.
+
+Two ways to come back under the allowance are open. enable_sb can run at one corner's four points (slow, where the turn-on is slowest), which saves about 9 to 11 CPU-minutes but leaves off_current_sb and turn_off_sb unjudged at fast. Or the allowance can be raised, since the whole CI measured 106 to 129 CPU-minutes in its last clean-clone runs and would then reach about 125 to 148.
