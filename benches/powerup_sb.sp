@@ -21,7 +21,7 @@ vrshort rs 0 10m
 btemp tsense 0 v=temper
 xsb rfin rfout vdd 0 en lna_selfbiased
 
-* Steps up to 2 ns while the reference starts, near 50 ps over the ring window (the last 0.2 us). The step
+* steps up to 2 ns while the reference starts, near 50 ps over the ring window (the last 0.2 us); the step
 * control follows this idle, lossless 2.9 GHz tank once it is kicked at the window's start. Breakpoints
 * would also hold the step, but each one restarts the integration with a backward-Euler step, which damps
 * a ring.
