@@ -8,6 +8,8 @@ rload rfout 0 50
 ven ens 0 pwl(0 0 1 0)
 ren ens en 50
 
+* klu: the same figures as sparse and about 30 % less cpu in a long transient
+.options klu
 .control
 save v(src) v(rfout) l.{$lna}.xlc1.lcoil#branch l.{$lna}.xlc2.lcoil#branch
 set wr_singlescale

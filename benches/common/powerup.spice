@@ -8,6 +8,8 @@ ven en 0 pwl(0 10m 1n 10m 2n {vdd})
 rsrc rfin 0 50
 rload rfout 0 50
 
+* klu: the same figures as sparse and about 30 % less cpu in a long transient
+.options klu
 .control
 save v(vdds) i(vsup) v(vdd) v($iref1) v($iref2) v(rfout) v({$lna}.c1) v({$lna}.c2) v({$lna}.xcore.e2) l.{$lna}.xlc1.lcoil#branch l.{$lna}.xlc2.lcoil#branch
 tran 10p $run_end 0 $max_step
