@@ -78,7 +78,7 @@ test: packages core ref
 	for log in $(LEAVES:%=build/signoff-%.log) build/signoff-lna.log; do \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no pass"; exit 1; }; done
 
-run: packages core
+run: packages core ref
 	signoff run $(CONFIG)
 
 clean:
@@ -133,7 +133,11 @@ core-png: doc/lna_core.png
 
 # the on-chip reference
 ref-layout: build/layout/lna_ref.gds
-ref: build/extracted/lna_ref.spice build/layout/lna_ref.lef
+ref: build/extracted/lna_ref_merged.spice build/layout/lna_ref.lef
+
+# Magic's extraction with each MOS device's fingers merged, the netlist that signoff/lna.toml simulates
+build/extracted/lna_ref_merged.spice: build/extracted/lna_ref.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 ref-png: doc/lna_ref.png
 
 # the p1db compression step against a 1 us hold at each of the 12 points

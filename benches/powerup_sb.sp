@@ -56,6 +56,10 @@ let steps = time[1,last] - time[0,last - 1]
 let late = time[1,last] gt ring_from
 let ring_step_ps = vecmax(steps*late)*1e12
 print ring_step_ps
+if ring_step_ps > 60
+  echo "error: steps over 60 ps in the ring window, too coarse to read a ring"
+  quit 1
+end
 if error[last] >= 0.01
   echo "powerup_sb: a reference is not within 1 % of its target at the run's end, so t_start_us is 999"
   let t_start_us = 999

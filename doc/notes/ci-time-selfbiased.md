@@ -15,3 +15,9 @@ One bench at one point at a time, two at once, gave these CPU times in seconds (
 enable_sb takes about two thirds of the total. Its cost is the 39 devices of lna_ref, most of them PSP MOS, evaluated at every step of 480 ns of transient that the -40 dBm tone holds to steps near 10 ps. The bench-biased enable takes 35.0 s at typ by the same measure, and tone 9.2 s. A largest step of 20 ps instead of 10 ps saves nothing, because the tone sets the step, and KLU in place of Sparse saved 9 % in one hand run at typ with the same figures to four digits.
 
 Two ways to come back under the allowance are open. enable_sb can run at one corner's four points (slow, where the turn-on is slowest), which saves about 9 to 11 CPU-minutes but leaves off_current_sb and turn_off_sb unjudged at fast. Or the allowance can be raised, since the whole CI measured 106 to 129 CPU-minutes in its last clean-clone runs and would then reach about 125 to 148.
+
+## With both leaves extracted, and KLU in the long transients
+
+Once signoff/lna.toml listed lna_ref's layout, the benches took Magic's extraction of it, in which every gate finger is a device of its own: 448 MOS fingers where the schematic has 16 devices. ref_start at slow, 125 C, 1.32 V then ran past its 5 minutes (it had reached 13 us of 104 us after 2 minutes of a hand run), and enable_sb at slow, -40 C, 1.08 V ran past its 5 minutes too, against 13 s and 91 s once the fingers are merged. `make ref` now writes build/extracted/lna_ref_merged.spice with layout/merge_fingers.py, which joins the fingers that share gate, bulk, length and both diffusion nets into one device with their summed width and junction areas, their count as ng and every wiring capacitance kept, and signoff/lna.toml simulates that netlist (its `extracted` key), which the sign-off matches against the schematic.
+
+The transient benches that run longest (p1db, onset and the shared tone, powerup and enable analyses, bench-biased and self-biased alike) now select KLU. p1db at fast, -40 C, 1.32 V took 318 s of CPU with KLU against 447 s with Sparse, run alone, and printed the same figures to the last digit (ip1db_dbm -24.336, pin_bv_dbm -17.568, soa_margin_db 6.7676). onset at fast, -40 C, 1.32 V, tone and powerup at typ, 1.2 V, 27 C, and enable at slow, -40 C, 1.08 V printed the figures of the clean-clone CI run of 85be992 with KLU, except the enable's off current, 19.105 pA against 19.082 pA. The noise decks keep Sparse, because KLU breaks .noise in this build. The whole CI time is in the issue's closing run (README).
