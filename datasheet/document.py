@@ -13,6 +13,8 @@ from .pfsf import BARE_STAGE_EDGE, F_PAR, F_SER, pfsf_values
 
 SIGNOFF = "signoff run signoff/lna.toml, extracted core"
 SIGNOFF_CORE = "signoff run signoff/lna_core.toml, extracted core"
+SIGNOFF_REF = "signoff run signoff/lna.toml, extracted core and extracted lna_ref"
+SIGNOFF_REF_CELL = "signoff run signoff/lna_ref.toml, extracted lna_ref"
 SIGNOFF_MODEL = "signoff run signoff/lna.toml, model"
 RECORD = "make record, extracted core"
 TONE_SPACING_MHZ = 200
@@ -303,7 +305,8 @@ def characteristics(data):
 def status_tables(data):
     lines = ["Every row of the specification as the sign-off judged it. A stretch row gates nothing.", ""]
     for title, rows in (("signoff run signoff/lna.toml", data["status"]),
-                        ("signoff run signoff/lna_core.toml", data["core_status"])):
+                        ("signoff run signoff/lna_core.toml", data["core_status"]),
+                        ("signoff run signoff/lna_ref.toml", data["ref_status"])):
         lines += [f"{title}:", ""]
         lines += markdown_table(["row", "limit", "worst", "unit", "where", "status"],
                                 [(row["Row"], row["Limit"], row["Worst"] or "-", row["Unit"] or "-",
@@ -506,6 +509,140 @@ def current_density(data):
         lines += ["", f"Every path is within its rating. The highest ratio is {table['ratio'][worst]:.2f} "
                   f"({table['path'][worst]})."]
     lines += ["", f"Source: {ELECTROMIGRATION} (doc/record/electromigration.csv)."]
+    return lines
+
+
+def worst_row(rows, name, pick):
+    values = rows[name]
+    if values is None:
+        return None, None
+    where = pick(values, key=values.get)
+    return values[where], where
+
+
+def reference_section(data, out):
+    own = data["own_rows"]
+    limits = data["own_limits"]
+    rows = data["rows"]
+    figures, sweeps = data["reference"]
+    folder = out / "datasheet"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def worst(name, pick, digits):
+        value, where = worst_row(own, name, pick)
+        if value is None:
+            return "not measured", "-"
+        return f"{value:.{digits}f}", where_text(where)
+
+    def limit_text(name):
+        row = limits[name]
+        bounds = [f"at least {row['min']:g}"] if "min" in row else []
+        bounds += [f"at most {row['max']:g}"] if "max" in row else []
+        return ", ".join(bounds)
+
+    def met(name, pick):
+        value, _ = worst_row(own, name, pick)
+        row = limits[name]
+        if value is None:
+            return "not measured"
+        return "met" if row.get("min", -math.inf) <= value <= row.get("max", math.inf) else "missed"
+
+    lines = ["lna_ref is an optional on-chip PTAT reference, drawn as a second leaf cell, that feeds both bias "
+             "mirrors so that the LNA runs from vdd, gnd and en alone. A loop amplifier (an NMOS pair with a PMOS "
+             "mirror load, its tail a copy of the cell's own current) holds the drains of two npn13G2 groups of 2 "
+             "and 16 devices at one voltage, so that their difference in V_BE at equal currents falls across an "
+             "rppd resistor with a short rsil part in series. The rsil part cancels the drift of the HBT's "
+             "ideality with temperature. sg13_lv_pmos mirrors copy ten times the core current to iref1 and iref2. "
+             "A start-up path pulls the PMOS gate line down while the cell draws no current and lets go once a "
+             "copy of the cell current passes a weak pull-up, and its injector returns through its own pin, "
+             "gnd_start. lna_ref takes no en and runs whenever vdd is up, so a frame's turn-on never restarts it. "
+             "The top level lna_selfbiased (spice/lna.spice) ties its outputs to the LNA's iref1 and iref2 and "
+             "gnd_start to gnd.", ""]
+    lines += markdown_table(["pin", "type", "description"], [
+        ("vdd, gnd", "supply", "the LNA's rail and ground"),
+        ("iref1, iref2", "output", "PTAT current into the mirrors' reference nodes, 100 uA at 27 C each"),
+        ("gnd_start", "ground", "return of the start-up injector alone, tied to gnd"),
+    ])
+    image = Path(os.path.relpath(data["ref_png"], out)).as_posix()
+    lines += ["", f"![drawn reference]({image})", "",
+              f"The drawn lna_ref, {data['ref_area']:,.0f} um2. The two npn13G2 groups are interdigitated around a "
+              "common centroid and the output mirrors are interleaved unit by unit. "
+              f"Source: `make ref-png`, drawn layout; area from {SIGNOFF_REF_CELL}."]
+
+    typ = figures["typ"]
+    table = [
+        ("iref1 at 27 C", f"{figures['slow']['iref1_ua']:.1f}", f"{typ['iref1_ua']:.1f}",
+         f"{figures['fast']['iref1_ua']:.1f}", "uA", "slow, typ and fast, each at its own supply", SIGNOFF_REF),
+        ("iref2 at 27 C", f"{figures['slow']['iref2_ua']:.1f}", f"{typ['iref2_ua']:.1f}",
+         f"{figures['fast']['iref2_ua']:.1f}", "uA", "as above", SIGNOFF_REF),
+        ("departure from PTAT, -40 to 125 C", "-", f"{typ['ptat_error_pct']:.2f}",
+         f"{max(f['ptat_error_pct'] for f in figures.values()):.2f}", "%", "largest of either output, three corners",
+         SIGNOFF_REF),
+        ("current drawn from vdd, outputs included", f"{min(f['ref_supply_ua'] for f in figures.values()):.0f}",
+         f"{typ['ref_supply_ua']:.0f}", f"{max(f['ref_supply_ua'] for f in figures.values()):.0f}", "uA",
+         "27 C, three corners; flows on with en low", SIGNOFF_REF),
+        ("area", "-", f"{data['ref_area']:,.0f}", "-", "um2", "drawn cell", SIGNOFF_REF_CELL),
+    ]
+    lines += ["", "### Characteristics of lna_ref", ""]
+    lines += markdown_table(["parameter", "min", "typ", "max", "unit", "condition", "source"], table)
+
+    own_rows = [("ref_current_1", min, 1), ("ref_current_1", max, 1), ("ref_current_2", min, 1),
+                ("ref_current_2", max, 1), ("ref_mismatch_1", min, 1), ("ref_mismatch_2", min, 1),
+                ("ref_mismatch_1", max, 1), ("ref_mismatch_2", max, 1), ("ptat_error", max, 2),
+                ("supply_change", max, 2), ("ref_start", max, 3), ("startup", max, 3)]
+    table = []
+    for name, pick, digits in own_rows:
+        value, where = worst(name, pick, digits)
+        table.append((name, limits[name]["about"], limit_text(name), value, limits[name].get("unit", ""), where,
+                      met(name, pick)))
+    lines += ["", "The rows of the project's own on lna_ref, each judged on the extracted reference into the extracted "
+              "core's mirrors. The reference currents are taken at 27 C at each corner's supply, from a temperature "
+              "sweep in the testbench, and the mismatch rows over 20 fixed-seed samples at typ. t_start is judged "
+              "against 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh, where rsh is rppd's sheet resistance at the "
+              "corner and the run's temperature, measured in the testbench on two replica resistors.", ""]
+    lines += markdown_table(["row", "figure", "limit", "worst", "unit", "where", "status"], table)
+    lines += ["", f"Source: {SIGNOFF} (ref, ref_supply and ref_start testbenches)."]
+
+    path = plots.reference_plot(folder / "reference.png", sweeps, f"{SIGNOFF_REF}, ref testbench")
+    image = Path(os.path.relpath(path, out)).as_posix()
+    lines += ["", f"![reference]({image})", "",
+              "Both outputs of lna_ref into the mirrors against temperature at the three nominal corners' supplies, "
+              "with 100 uA PTAT dotted. The corners move the current with rppd's sheet resistance (286 and 234 ohm "
+              f"at wcs and bcs against 260 ohm). Source: {SIGNOFF_REF}, ref testbench."]
+
+    def pair(bench_row, sb_row, pick, digits, bench_rows=rows):
+        bench = worst_row(bench_rows, bench_row, pick)[0]
+        selfbiased = worst_row(own, sb_row, pick)[0]
+        return value_text(bench, digits), value_text(selfbiased, digits)
+
+    enable = data["enable"][0]
+    turn_on = max(figures_at["t_on_ns"] for figures_at in enable.values())
+    compare = [
+        ("worst S21 (dB)", *pair("s21", "s21_sb", min, 2)),
+        ("worst NF (dB)", *pair("nf", "nf_sb", max, 2)),
+        ("worst S11 (dB)", *pair("s11", "s11_sb", max, 2)),
+        ("least mu", *pair("mu", "mu_sb", min, 4)),
+        ("least tone gain (dB)", *pair("function", "function_sb", min, 2)),
+        ("supply power at typ (mW)", *pair("power", "power_sb", max, 2)),
+        ("worst turn-on (ns)", f"{turn_on:.0f}", value_text(worst_row(own, "turn_on_sb", max)[0], 0)),
+        ("worst turn-off (ns)", value_text(worst_row(own, "turn_off", max)[0], 1),
+         value_text(worst_row(own, "turn_off_sb", max)[0], 1)),
+        ("supply current with en low (uA)", "the two sources' own, 200 at 27 C", f"{typ['ref_supply_ua']:.0f} at typ"),
+        ("reference pins", "two PTAT sources tied to vdd", "none"),
+        ("area (um2)", f"{data['core_area']:,.0f}", f"{data['core_area'] + data['ref_area']:,.0f}"),
+    ]
+    lines += ["", "### Two ways to bias the LNA", "",
+              "The LNA can take its references from two external PTAT sources at iref1 and iref2, as every "
+              "testbench of the specification's rows does, or from lna_ref through lna_selfbiased. lna_ref needs "
+              "no pins and no source that works with a fraction of a volt across it, but its current follows "
+              "rppd's sheet resistance over the process corners, so the LNA runs at about 9 % less current at the "
+              "slow corner and 11 % more at the fast one, and with en low it draws its own current. The table "
+              "gives the worst figure of each row over the 12 points, on the bench's references and on lna_ref.",
+              ""]
+    lines += markdown_table(["figure", "external references", "lna_ref"], compare)
+    lines += ["", f"Source: {SIGNOFF} (sp, nf, tone, powerup and enable testbenches and their lna_selfbiased "
+              "forms). On lna_selfbiased the powerup testbench runs 5 us and reads power and ringing in its last "
+              "0.2 us, after the reference has started and the stage-1 bias has settled."]
     return lines
 
 
@@ -849,11 +986,14 @@ def sources(data):
              f"| build/signoff/lna/spec/ (table.md, values.csv, p1db/*/post.log, powerup/*/run.log) | {SIGNOFF} |",
              f"| build/signoff/lna/spec/onset/*/post.log | {SIGNOFF} |",
              f"| build/signoff/lna_core/spec/ (table.md, values.csv) | {SIGNOFF_CORE} |",
+             f"| build/signoff/lna/spec/ref/*/ (run.log, ref_temperature.dat) | {SIGNOFF_REF} |",
+             f"| build/signoff/lna_ref/ (report.json, spec/) | {SIGNOFF_REF_CELL} |",
              f"| doc/onset-overshoot.csv | {comment_cell(data['overshoot'][1])} |"]
     for name, comments in data["records"]["comments"].items():
         lines.append(f"| doc/record/{name} | {comment_cell(comments)} |")
     lines += ["| spice/lna.spice | coil values of the top level |",
-              "| doc/lna_core.png | `make core-png`, drawn layout |"]
+              "| doc/lna_core.png | `make core-png`, drawn layout |",
+              "| doc/lna_ref.png | `make ref-png`, drawn layout |"]
     return lines
 
 
@@ -867,6 +1007,7 @@ def render(out, data):
         ("Maximum ratings", maximum_ratings(data)),
         ("Current density", current_density(data)),
         ("Power-down", power_down(data, out)),
+        ("On-chip reference", reference_section(data, out)),
         ("PFSF network", pfsf_section(data)),
         ("Noise budget", noise_section(data)),
         ("Model agreement and IIP3", model_section(data)),

@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import re
 import tomllib
@@ -73,6 +74,15 @@ ROW_POINTS = {
 CORE_POINTS = {"function_core": list(CORNERS)}
 ENABLE_POINTS = {name: [end_where(*end) for end in ENDS] for name in ("off_current", "turn_on", "turn_off")}
 ONSET_POINTS = {"onset": [end_where(*end) for end in ENDS]}
+SELFBIASED_ROWS = ("s21_sb", "nf_sb", "s11_sb", "mu_sb", "function_sb", "stability_sb", "off_current_sb", "turn_on_sb",
+                   "turn_off_sb")
+REFERENCE_POINTS = {
+    **{name: list(CORNERS) for name in ("ref_current_1", "ref_current_2", "ptat_error", "supply_change")},
+    **{name: [f"typ sample {n}" for n in range(1, SAMPLES + 1)] for name in ("ref_mismatch_1", "ref_mismatch_2")},
+    **{name: [end_where(*end) for end in ENDS] for name in ("ref_start", "startup", *SELFBIASED_ROWS)},
+    "power_sb": ["typ"],
+}
+REFERENCE_NAMES = ["iref1_ua", "iref2_ua", "ptat_error_pct", "ref_supply_ua"]
 
 
 def read_text(path):
@@ -308,6 +318,49 @@ def read_powerup(folder, power, ring):
     return figures
 
 
+def read_reference(folder, rows):
+    """lna_ref's printed figures and its temperature sweep at each corner, checked against the rows of the
+    same run."""
+    figures = {}
+    sweeps = {}
+    for corner in CORNERS:
+        subfolder = Path(folder) / corner
+        text = read_text(subfolder / "run.log")
+        figures[corner] = {}
+        for name in REFERENCE_NAMES:
+            found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise DatasheetError(f"{len(found)} printed lines '{name} = <value>', not one", subfolder / "run.log")
+            figures[corner][name] = parse_number(found[0], subfolder / "run.log", name)
+        for output, row in ((1, "ref_current_1"), (2, "ref_current_2")):
+            if rows.get(row) is not None and not same_figure(figures[corner][f"iref{output}_ua"], rows[row][corner]):
+                raise DatasheetError(f"iref{output}_ua {figures[corner][f'iref{output}_ua']:g} differs from the"
+                                     f" values.csv row {row} at '{corner}', so it is not from the same run", subfolder)
+        # wrdata without wr_singlescale: temperature and first output, temperature and second output
+        path = subfolder / "ref_temperature.dat"
+        try:
+            sweep = np.loadtxt(read_text(path).splitlines(), ndmin=2)
+        except ValueError:
+            sweep = None
+        if sweep is None or sweep.shape[1] != 4 or len(sweep) < 2 or not np.array_equal(sweep[:, 0], sweep[:, 2]):
+            raise DatasheetError("not a temperature sweep of two outputs (4 columns, one temperature scale)", path)
+        sweeps[corner] = {"temp": sweep[:, 0], "iref1_ua": np.abs(sweep[:, 1]) * 1e6,
+                          "iref2_ua": np.abs(sweep[:, 3]) * 1e6}
+    return figures, sweeps
+
+
+def read_area(path, cell):
+    path = Path(path)
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"not JSON ({error})", path) from None
+    area = report.get("figures", {}).get(f"{cell}.area_um2")
+    if not isinstance(area, (int, float)):
+        raise DatasheetError(f"no figure {cell}.area_um2", path)
+    return float(area)
+
+
 def read_record(path, columns, text_columns=()):
     path = Path(path)
     lines = read_text(path).splitlines()
@@ -511,7 +564,9 @@ def read_inputs(root):
     rows, status = read_signoff(signoff / "lna/spec", limits, ROW_POINTS)
     core_rows, core_status = read_signoff(signoff / "lna_core/spec", core_limits, CORE_POINTS)
     own_limits = read_limits(root / "signoff/lna.toml")
-    own_rows, _ = read_signoff(signoff / "lna/spec", own_limits, {**ENABLE_POINTS, **ONSET_POINTS})
+    own_rows, _ = read_signoff(signoff / "lna/spec", own_limits, {**ENABLE_POINTS, **ONSET_POINTS, **REFERENCE_POINTS})
+    ref_limits = read_limits(root / "signoff/lna_ref.toml")
+    ref_rows, ref_status = read_signoff(signoff / "lna_ref/spec", ref_limits, {"iref1": list(CORNERS)})
     return {
         "limits": limits,
         "rows": rows,
@@ -529,4 +584,12 @@ def read_inputs(root):
         "coils": read_coils(root / "spice/lna.spice"),
         "core_png": check_png(root / "doc/lna_core.png"),
         "bias_curve": read_bias_curve(root / "doc/record/bias_curve_typ.csv")[0],
+        "own_rows": own_rows,
+        "own_limits": own_limits,
+        "reference": read_reference(signoff / "lna/spec/ref", own_rows),
+        "ref_rows": ref_rows,
+        "ref_status": ref_status,
+        "ref_area": read_area(signoff / "lna_ref/report.json", "lna_ref"),
+        "core_area": read_area(signoff / "lna_core/report.json", "lna_core"),
+        "ref_png": check_png(root / "doc/lna_ref.png"),
     }

@@ -178,3 +178,20 @@ def bias_curve_plot(path, curve, source):
         panel.set_xlabel("reference current at 27 C (uA)", fontsize=9)
     figure.suptitle(f"Against the reference current (iref1 and iref2) at {corner_label('typ')}", fontsize=10)
     return save(figure, path, source)
+
+
+def reference_plot(path, sweeps, source):
+    """Both outputs of lna_ref against temperature at the three corners, with 100 uA PTAT."""
+    figure, axes = new_axes()
+    for corner in CORNERS:
+        sweep = sweeps[corner]
+        for name, style in (("iref1_ua", "-"), ("iref2_ua", "--")):
+            label = f"{corner_label(corner)}, {name[:5]}" if name == "iref1_ua" else None
+            axes.plot(sweep["temp"], sweep[name], style, color=COLOURS[corner], linewidth=1.0, label=label)
+    temp = np.linspace(-40, 125, 50)
+    axes.plot(temp, 100 * (temp + 273.15) / 300.15, ":", color="0.4", linewidth=1.0, label="100 uA PTAT")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("output current (uA)")
+    axes.set_title("lna_ref outputs into the mirrors (solid iref1, dashed iref2)", fontsize=10)
+    axes.legend(fontsize=7)
+    return save(figure, path, source)

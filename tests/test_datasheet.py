@@ -9,13 +9,16 @@ from PIL import Image
 from datasheet import DatasheetError, build
 from datasheet.__main__ import main
 from datasheet.inputs import (CORNERS, ENABLE_DIAGRAM, ENABLE_POINTS, ENDS, ONSET_NAMES, ONSET_POINTS, P1DB_NAMES,
-                              POWERUP_NAMES, ROW_POINTS, TABLE_HEADER, TYPICAL, end_folder, end_where)
+                              POWERUP_NAMES, REFERENCE_POINTS, ROW_POINTS, TABLE_HEADER, TYPICAL, end_folder,
+                              end_where)
 from conftest import wrdata_text
 from datasheet.pfsf import design_c_fb, design_l_fb, parallel_resonance, pfsf_values, series_resonance
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["signoff/lna.limits.toml", "signoff/lna_core.limits.toml", "spice/lna.spice", "README.md",
-           "signoff/lna.toml"]
+           "signoff/lna.toml", "signoff/lna_ref.toml"]
+# lna_ref's outputs at 27 C at each corner's supply
+REFERENCE = {"typ": (99.9, 100.3), "slow": (90.8, 90.6), "fast": (111.2, 111.7)}
 WORST_S21 = ("slow", 125, 1.08)
 LOWEST_PIN_BV = ("fast", 125, 1.32)
 HIGHEST_POWER = ("slow", 125, 1.32)
@@ -59,7 +62,10 @@ def row_value(name, index):
             "stability": 1e-9, "s21_drift": 1.0, "power": 10.5, "function_typ": 20.0, "nf_typ": 2.1,
             "iip3": -11.0, "model_s21": 0.2, "s21_mismatch": 20.0, "power_mismatch": 10.4,
             "function_core": 19.0, "off_current": 2e-5, "turn_on": 250.0, "turn_off": 30.0,
-            "onset": 0.3}[name] + 0.01 * index
+            "onset": 0.3, "iref1": 100.0, "ptat_error": 2.1, "supply_change": 1.1, "ref_mismatch_1": 95.0,
+            "ref_mismatch_2": 96.0, "ref_start": 1.0, "startup": 0.1, "s21_sb": 17.5, "nf_sb": 2.1,
+            "s11_sb": -11.0, "mu_sb": 1.002, "function_sb": 17.4, "stability_sb": 1e-8, "power_sb": 10.6,
+            "off_current_sb": 3e-5, "turn_on_sb": 350.0, "turn_off_sb": 31.0}[name] + 0.01 * index
 
 
 def write_signoff(folder, limits, points, skip=()):
@@ -67,7 +73,10 @@ def write_signoff(folder, limits, points, skip=()):
     for name, wheres in points.items():
         if name in skip:
             continue
-        lines += [f"{name},{where},{row_value(name, index):.6g},dB,configured" for index, where in enumerate(wheres)]
+        for index, where in enumerate(wheres):
+            output = {"ref_current_1": 0, "ref_current_2": 1}.get(name)
+            value = REFERENCE[where][output] if output is not None else row_value(name, index)
+            lines.append(f"{name},{where},{value:.6g},dB,configured")
     write(folder / "values.csv", "\n".join(lines) + "\n")
     write(folder / "table.md", signoff_table(limits, set(points) - set(skip)))
 
@@ -144,6 +153,15 @@ def onset_log(index, margin=None):
     return "".join(f"{name} = {figures[name]:.6f}\n" for name in ONSET_NAMES)
 
 
+def write_reference(folder):
+    for corner, (iref1, iref2) in REFERENCE.items():
+        write(folder / corner / "run.log", f"Doing analysis at TEMP = 27\niref1_ua = {iref1:.10e}\n"
+                                           f"iref2_ua = {iref2:.10e}\nptat_error_pct = 2.1\nref_supply_ua = 268.8\n")
+        rows = [f"{temp:g} {-iref1 * 1e-6 * (temp + 273.15) / 300.15:.6e} {temp:g} "
+                f"{-iref2 * 1e-6 * (temp + 273.15) / 300.15:.6e}" for temp in range(125, -41, -5)]
+        write(folder / corner / "ref_temperature.dat", "\n".join(rows) + "\n")
+
+
 def write_onset(folder):
     for index, end in enumerate(ENDS):
         write(folder / end_folder(*end) / "post.log", onset_log(index))
@@ -188,24 +206,33 @@ def write_records(folder):
     write(folder / "electromigration.csv", "\n".join(ELECTROMIGRATION) + "\n")
 
 
+LNA_POINTS = {**ROW_POINTS, **ENABLE_POINTS, **ONSET_POINTS, **REFERENCE_POINTS}
+
+
+def spec_rows(path):
+    with open(path, "rb") as stream:
+        return {row["name"]: row for row in tomllib.load(stream)["spec"]}
+
+
+# the locked rows, and the rows of the project's own that the datasheet reads
+def lna_limits(root):
+    own = spec_rows(root / SOURCES[4])
+    return {**spec_rows(root / SOURCES[0]), **{name: own[name] for name in LNA_POINTS if name in own}}
+
+
 @pytest.fixture
 def inputs(tmp_path):
     root = tmp_path / "in"
     for source in SOURCES:
         (root / source).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / source, root / source)
-    with open(root / SOURCES[0], "rb") as stream:
-        limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
-    with open(root / SOURCES[1], "rb") as stream:
-        core_limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
-
-    with open(root / SOURCES[4], "rb") as stream:
-        limits.update({row["name"]: row for row in tomllib.load(stream)["spec"]
-                       if row["name"] in ENABLE_POINTS or row["name"] in ONSET_POINTS})
-
     spec = root / "build/signoff/lna/spec"
-    write_signoff(spec, limits, {**ROW_POINTS, **ENABLE_POINTS, **ONSET_POINTS})
-    write_signoff(root / "build/signoff/lna_core/spec", core_limits, {"function_core": list(CORNERS)})
+    write_signoff(spec, lna_limits(root), LNA_POINTS)
+    write_signoff(root / "build/signoff/lna_core/spec", spec_rows(root / SOURCES[1]), {"function_core": list(CORNERS)})
+    write_signoff(root / "build/signoff/lna_ref/spec", spec_rows(root / SOURCES[5]), {"iref1": list(CORNERS)})
+    write(root / "build/signoff/lna_core/report.json", '{"figures": {"lna_core.area_um2": 71628.4}}')
+    write(root / "build/signoff/lna_ref/report.json", '{"figures": {"lna_ref.area_um2": 36576.2}}')
+    write_reference(spec / "ref")
     for index, end in enumerate(ENDS):
         write(spec / "p1db" / end_folder(*end) / "post.log", post_log(index, end))
     write_powerup(spec / "powerup")
@@ -215,6 +242,7 @@ def inputs(tmp_path):
     write_records(root / "doc/record")
     shutil.copy(ROOT / "tests/cases/bias_curve.csv", root / "doc/record/bias_curve_typ.csv")
     Image.new("RGB", (8, 8), "white").save(root / "doc/lna_core.png")
+    Image.new("RGB", (8, 8), "white").save(root / "doc/lna_ref.png")
     return root
 
 
@@ -276,13 +304,7 @@ def test_breakdown_beyond_the_sweep_is_a_lower_bound(inputs, tmp_path):
 
 
 def test_unmeasured_model_rows_are_printed_as_such(inputs, tmp_path):
-    with open(inputs / SOURCES[0], "rb") as stream:
-        limits = {row["name"]: row for row in tomllib.load(stream)["spec"]}
-    with open(inputs / SOURCES[4], "rb") as stream:
-        limits.update({row["name"]: row for row in tomllib.load(stream)["spec"]
-                       if row["name"] in ENABLE_POINTS or row["name"] in ONSET_POINTS})
-    write_signoff(inputs / "build/signoff/lna/spec", limits, {**ROW_POINTS, **ENABLE_POINTS, **ONSET_POINTS},
-                  skip=("model_s21", "iip3"))
+    write_signoff(inputs / "build/signoff/lna/spec", lna_limits(inputs), LNA_POINTS, skip=("model_s21", "iip3"))
     text = build(inputs, tmp_path / "out").read_text()
     assert "| model S21 error | not measured | not measured | not measured | dB |" in text
     assert "no iip3 figure at typical (not measured)" in text
@@ -628,3 +650,23 @@ def test_electromigration_ratio_must_follow_its_rating(inputs, tmp_path):
     with pytest.raises(DatasheetError, match="a ratio that is not the current over the rating") as error:
         build(inputs, tmp_path / "out")
     assert error.value.path == path
+
+
+def test_reference_section_gives_the_cell_and_both_ways_to_bias(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    section = text.split("## On-chip reference")[1].split("\n## ")[0]
+
+    assert "| iref1 at 27 C | 90.8 | 99.9 | 111.2 | uA |" in section
+    assert "| iref2 at 27 C | 90.6 | 100.3 | 111.7 | uA |" in section
+    assert "| area | - | 36,576 | - | um2 |" in section
+    # worst S21 on the bench's references and on lna_ref, and the area of both leaves
+    assert "| worst S21 (dB) | 17.25 | 17.50 |" in section
+    assert "| area (um2) | 71,628 | 108,205 |" in section
+    assert (tmp_path / "out/datasheet/reference.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_reference_run_log_from_another_run_is_refused(inputs, tmp_path):
+    log = inputs / "build/signoff/lna/spec/ref/slow/run.log"
+    log.write_text(log.read_text().replace("iref1_ua = 9.08", "iref1_ua = 9.18"))
+    with pytest.raises(DatasheetError, match="not from the same run"):
+        build(inputs, tmp_path / "out")
