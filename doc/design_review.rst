@@ -222,15 +222,55 @@ The released core was reviewed before the noise retune and the on-chip reference
    * - 33
      - An en that turned lna_ref off would restart the reference at every frame, on top of the stage-1 time constant.
      - blocks t_on with lna_ref
-     - lna_ref will take no en and run whenever vdd is up, and the enable's switches ground the mirrors' reference nodes while the references flow. Not built yet.
-     - to be covered by the enable rows on lna_selfbiased.
+     - lna_ref takes no en and runs whenever vdd is up, and the enable's switches ground the mirrors' reference nodes while the references flow on to ground. The enable bench also runs on lna_selfbiased. Turn-on there is still slower than 200 ns, because en's edge lifts lna_ref's outputs from near 0 V to the mirrors' nodes and kicks its gate line (doc/notes/selfbiased-turn-on.md).
+     - rows off_current_sb, turn_on_sb (in signoff/pending) and turn_off_sb at every point, enable_sb testbench.
    * - 34
      - A powerup of lna_selfbiased over the present 1 us would read the reference's start-up as ringing and miss its power.
      - the power row cannot fail, the ring row fails falsely
-     - The powerup of lna_selfbiased will run 5 us with its windows in the last 0.2 us and print t_start beside power_mw. Not built yet.
-     - to be covered by the rows power_sb and stability_sb.
+     - The powerup of lna_selfbiased runs 5 us with its windows in the last 0.2 us and prints t_start_us beside power_mw. Its step grows to 2 ns before the windows and is held near 50 ps in them by an idle tank kicked at 4.8 us; the bench prints the largest step in the window (doc/notes/powerup-five-microseconds.md).
+     - rows power_sb at typ and stability_sb at every point, powerup_sb testbench.
    * - 35
      - A start-up path that never lets go passes every reference row, since it shifts the outputs by about 2 %.
      - the planted fault goes uncaught
-     - A row on the start-up path's own current 1 us after t_start, and t_start judged against 100 uA x (T + 273.15)/300.15 at the corner's sheet resistance. Not built yet.
-     - to be covered by the row startup and its planted fault, the start-up that never lets go.
+     - The start-up injector returns through its own pin, gnd_start, and ref_start reads its current through a 0 V source 1 us after t_start at both ramps. t_start is judged against 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh, with rsh measured in the deck at the corner and the run's temperature.
+     - row startup at every point and its planted fault tests/cases/startup_stuck.patch (the sense transistor's gate on gnd_start in the schematic and the layout), caught at typ, 125 C, 1.32 V with 148,732 nA through gnd_start (signoff sim, drawn lna_ref); row ref_start at every point.
+
+Review of the on-chip reference, before it was drawn
+---------------------------------------------------
+
+The plan's section on the on-chip reference, with its ports, its first circuit and its CI budget, was reviewed by a reader who had only the specification and that plan, and who built the cell from the plan's device table in decks of its own with the kit's models. Each mirror's reference branch was a stand-in of one diode-connected npn13G2 with its base or emitter resistor. Its findings are numbered on from the last review. Unless another run is named, the figures in the last column come from ``signoff sim`` of the named bench on the extracted core with lna_ref drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 34
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 36
+     - The start-up sensed node a, which leakage through the off PMOS already lifts to 0.31 to 0.52 V in the zero state, so the injector never fired in 5 of 7 start-up runs (tt, 27 C, 1.2 V after a 1 ns ramp: 364 us to start), and at ss, -40 C it let go at 12 % of the final current, leaving a 4 uA tail to slew the gate line for about 3 us.
+     - blocks ref_start
+     - The first cut's own start-up runs had shown the same fault. The sense now compares a copy of the cell current (mpc into mnc) with the weak pull-up, and the loop amplifier's tail is 40 uA.
+     - row ref_start at every point (0.72 to 1.26 us on the drawn cell over the 12 points) and row startup (at most 0.20 nA).
+   * - 37
+     - Both outputs cannot sit within 1 % of the expected current: the npn13G2's ideality drifts with temperature (nf 1.018, tnf 150 ppm/K, delta VBE about 1.5 % over PTAT at 125 C), and the 2 um output PMOS lose about 1.2 % per 100 mV over the mirrors' 0.67 to 0.94 V.
+     - blocks ref_start
+     - 6 % of the PTAT resistor is rsil, whose +3100 ppm/K cancels the ideality drift; the outputs are 800/4 um, the core PMOS drains sit between the two outputs' voltages behind rsa and rsb, and out1 is 1 % narrower. The expected current takes rppd's sheet resistance at the run's temperature, measured in the deck (doc/notes/reference-first-cut.md). The reviewer's other fix, nf(T) in the expected current and a 5 % window, was not taken, so the 1 % window stands.
+     - row ref_start at every point; ptat_error at every corner (at most 2.25 %).
+   * - 38
+     - supply_change with the output held at 0.92 V misses 3 % at 125 C (4.1 to 4.5 % at every process), though at the mirrors' real hot pin of 0.67 V it is 0.14 %.
+     - blocks the row at fast
+     - Three attempts at the output devices (doc/notes/reference-first-cut.md): 800/4 um gives 3.71 %, and 1600/4 um meets the row at 1.39 % but breaks the start-up after a slow ramp at -40 C. The reviewer's fix, holding the output at each corner's own pin voltage, would change the row's condition and was not taken. The row stands in signoff/pending.
+     - row supply_change at every corner (3.706 % at fast, in signoff/pending).
+   * - 39
+     - With 10 % area sigma per npn13G2, the two-device group sets a current sigma near 3.5 %. Nominal 111.5 uA at fast leaves about one sigma to 115 uA (2 to 4 of 20 of the reviewer's own samples above it at ff, 27 C), and S21 at slow, 125 C, 1.08 V reaches 15 dB at 4.4 % below the nominal reference, about 1.25 sigma.
+     - costs margin
+     - None yet. The rows take mismatch at typical only, where the 20 samples lie at 86.8 to 107.0 uA (schematic), 1.8 uA inside the 85 uA limit at worst. Larger groups (8 and 64 devices, about 1.8 % sigma) and a larger input pair are the fix, and cost area and start-up time that were not worked through here.
+     - rows ref_mismatch_1 and ref_mismatch_2 (20 samples at typ) and s21_sb at every point (15.10 dB at slow, 125 C, 1.08 V).
+   * - 40
+     - At the powerup bench's 50 ps step, a 104 us ref_start with two whole LNAs would cost about 38 CPU-minutes a point.
+     - blocks the CI budget if so run
+     - ref_start steps at up to 100 ns with gear integration and takes 13 s a point. A related fault was real: with lna_ref extracted, each of its 448 MOS fingers was a device, and ref_start and enable_sb ran past 5 minutes. The benches now take the extraction with each device's fingers merged (doc/notes/extracted-reference-fingers.md), and the long transients use KLU (doc/notes/ci-time-selfbiased.md).
+     - the CI wall and CPU time in the README.

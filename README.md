@@ -1,6 +1,6 @@
 # dockradar-lna
 
-dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel of an X-band radar sensor in IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C. Both stages are single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the device's breakdown near 1.6 V. The input stage is stabilised and neutralised by passive frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT reference. Each stage's collector is fed from vdd through an rppd resistor (R_C1, R_C2) to the supply end of its coil (vc1, vc2), which is decoupled inside the core, so that V_CE drops by I_C R_C, most where the PTAT bias is highest and the breakdown lowest. Both stages then compress before either reaches breakdown. The four coils are lumped models (Q of 12 at 8.7 GHz) outside the core. An enable input, en (1.2 V CMOS, high for on), drives two sg13_lv_nmos switches through an inverter in the bias block; with en low they ground both mirrors' reference nodes, so both stages stop while the references flow on to ground.
+dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel of an X-band radar sensor in IHP SG13G2. It runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C. Both stages are single common-emitter npn13G2 arrays without a cascode, because a cascode leaves no headroom under the device's breakdown near 1.6 V. The input stage is stabilised and neutralised by passive frequency-selective feedback (PFSF), a series C_FB, R_FB, L_FB branch from base to collector whose parallel resonance with C_mu lies at 8.7 GHz. Each stage has its own bias mirror fed by a 100 uA PTAT reference. Each stage's collector is fed from vdd through an rppd resistor (R_C1, R_C2) to the supply end of its coil (vc1, vc2), which is decoupled inside the core, so that V_CE drops by I_C R_C, most where the PTAT bias is highest and the breakdown lowest. Both stages then compress before either reaches breakdown. The four coils are lumped models (Q of 12 at 8.7 GHz) outside the core. An enable input, en (1.2 V CMOS, high for on), drives two sg13_lv_nmos switches through an inverter in the bias block; with en low they ground both mirrors' reference nodes, so both stages stop while the references flow on to ground. The references can come from outside, at iref1 and iref2, or from lna_ref, an optional on-chip PTAT reference drawn as a second leaf: the top level lna_selfbiased ties its outputs to both mirrors, so that the IP runs from vdd, gnd and en alone.
 
 ```
  vdd ────────┬───────────────────────┬──────────────────────┐
@@ -12,6 +12,10 @@ dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel
        PFSF: b1 ─ C_FB ─ R_FB ─ fb ─ L_FB ─ c1     │   shunt: b2 ─ R_F ─ C_F ─ c2
                                                    R_E to gnd
  iref1 ─ mirror 1 ─ R_B1 ─ b1          iref2 ─ mirror 2 ─ R_B2 ─ b2
+
+ lna_selfbiased only:
+ vdd ─ lna_ref: delta-VBE core (2 : 16 npn13G2), loop amplifier, PMOS mirrors x10 ─┬─ iref1
+                start-up injector ─ gnd_start ─ gnd                                 └─ iref2
 ```
 
 ## Results
@@ -82,10 +86,12 @@ Every target builds the netlist and the core that it reads, and rebuilds them on
 | target | runs |
 |---|---|
 | make packages | installs the pins of requirements.txt with pip where an installed version is missing or differs |
-| make netlist | xschem netlist of lna_core into build/xschem |
+| make netlist | xschem netlists of lna_core and lna_ref into build/xschem |
 | make core-layout | layout/lna_core.tcl in Magic and KLayout, into build/layout/lna_core.gds, with its ports in the order of the netlist's .subckt line |
 | make core | the layout, Magic's DRC, then extraction and LVS (`signoff extract`) into build/extracted, and the LEF abstract from Magic's LEF writer (layout/lef.tcl) into build/layout/lna_core.lef |
 | make core-png | the picture of the drawn core, doc/lna_core.png |
+| make ref | the same for lna_ref (layout/lna_ref.tcl, DRC, extraction and LVS, LEF into build/layout/lna_ref.lef), then build/extracted/lna_ref_merged.spice, Magic's extraction with each MOS device's fingers merged into one device (layout/merge_fingers.py), which signoff/lna.toml simulates |
+| make ref-png | the picture of the drawn reference, doc/lna_ref.png |
 | make typ | every bench at tt, 1.2 V and 27 C, on the netlist and the drawn core; results in build/typ |
 | make corners CORNER=slow | every bench at one corner's supply and temperature ends, with its 20 mismatch samples (typ, slow or fast) |
 | make crossings | the sp bench at the device, supply and temperature crossings, on the extracted core unless NETLIST names another netlist; record in doc/crossings.txt |
@@ -107,7 +113,7 @@ A tone switched on abruptly at the settled input rating (-17.57 dBm at fast, -40
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner on the extracted core, holds each figure to the specification's limits, and plants the faults listed in signoff/lna.toml. signoff/lna_core.toml holds the drawn core to DRC, LVS, its LEF abstract and its own row, and plants the layout fault. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner on the extracted core, holds each figure to the specification's limits, and plants the faults listed in signoff/lna.toml. signoff/lna_core.toml holds the drawn core to DRC, LVS, its LEF abstract and its own row, and plants the layout fault. signoff/lna_ref.toml does the same for the drawn reference, with its own row (iref1 into 0.8 V at each corner, referred to 27 C). Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Tools
 
@@ -117,10 +123,10 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30 (whose Python module `make em`
 
 | path | holds |
 |---|---|
-| xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them |
-| layout/ | the Magic script that draws lna_core, and its PCell, DRC, LEF and picture helpers |
-| spice/lna.spice, spice/coil.spice | hand-written top level with the four coils, and the lumped coil model |
-| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db, onset, powerup and enable, the two-tone decks of the model bench (200 MHz apart) and of the record (10 MHz apart), and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
+| xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them, and the on-chip reference lna_ref |
+| layout/ | the Magic scripts that draw lna_core and lna_ref, the procedures both share (common.tcl), their PCell, DRC, LEF and picture helpers, and the finger merge of the extracted reference |
+| spice/lna.spice, spice/coil.spice | hand-written top levels, lna with the four coils and lna_selfbiased with lna_ref beside it, and the lumped coil model |
+| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db, onset, powerup and enable, their forms on lna_selfbiased (sp_sb, nf_sb, tone_sb, powerup_sb, enable_sb) with the analyses that both forms share in benches/common/, the reference's ref, ref_supply and ref_start, ref_cell for lna_ref's own configuration, the two-tone decks of the model bench (200 MHz apart) and of the record (10 MHz apart), and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
 | rfmeas/ | measurement code: Touchstone, K and mu, NF and its budget by block, tone gain, P1dB, the onset margin and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
 | datasheet/ | the generator of doc/datasheet.md and its plots, of the bias-curve plot and of the current-density record |

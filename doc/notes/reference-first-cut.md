@@ -10,7 +10,7 @@ A resistor from the dense group's node to gnd was tried to bend the current up a
 
 ## Second analysis in one deck
 
-A DC sweep after a transient, or a transient after a DC sweep, gives wrong currents in this kit: a supply sweep of the held reference read 133.9 uA at 1.08 V and 97.4 uA at 1.32 V after a transient, against 99.3 and 102.3 uA alone, and a transient after the sweeps never started the cell. Each reference deck therefore runs one analysis: benches/ref.sp the temperature sweep, benches/ref_supply.sp the supply sweep, and benches/ref_start.sp one transient with two copies of the LNA and its reference, one for each ramp.
+A DC sweep after a transient, or a transient after a DC sweep, gave wrong currents in the first cut: a supply sweep of the held reference read 133.9 uA at 1.08 V and 97.4 uA at 1.32 V after a transient, against 99.3 and 102.3 uA alone, and a transient after the sweeps never started the cell. Part of that was the first cut's start-up, which could stall (below), but the DC half stays with the finished cell: at typical, with the outputs held at 0.80 and 0.92 V, a supply sweep alone reads 99.5 uA at 1.08 V, and the same sweep after a 5 us transient reads 138.9 uA with the loop's inputs a and b equal to 0.1 mV (hand runs of lna_ref's schematic, one deck each). A transient after a DC sweep is right. The loop balanced at a wrong current points at a resistor model that keeps state from one analysis to the next rather than at the circuit. Each reference deck therefore runs one analysis: benches/ref.sp the temperature sweep, benches/ref_supply.sp the supply sweep, and benches/ref_start.sp one transient with two copies of the LNA and its reference, one for each ramp.
 
 ## Temperature sweep at fast
 
@@ -41,5 +41,6 @@ supply_change_pct is 3.71 % at fast (125 C) against 3 %, 1.11 % at typical and 0
 | first cut | 400/2 um outputs | 4.66 (hand run) |
 | 1 | 800/4 um outputs, core V_SD dropped by rsa and rsb | 3.71 |
 | 2 | 1200/4 um outputs (hand run, not kept: the start window was lost) | 3.71 |
+| 3 | 1600/4 um outputs, and every PMOS on the gate line twice as wide, the PTAT resistor 2.7 % longer for 100 uA at typical | 1.39 |
 
-A third attempt was not made in the time given.
+A single output device at fast, 125 C, held at 100 uA and 0.92 V, changes by 3.38 % at 792/4 um and 2.24 % at 1600/4 um from 1.32 to 1.08 V (hand runs), so the width, not the length, moves the knee: at 800/8 um it is 5.8 %. The third attempt met the row at every corner (signoff sim, schematic: 0.10 % at typical, 0.29 % at slow, 1.39 % at fast) and was not kept, because its start-up broke. After the 100 us ramp at -40 C, 1.08 V (typ and fast) the outputs stayed outside the 1 % window: as the supply passed about 0.86 V the injector pulled the gate line to 0.40 V, the core PMOS went into triode with the loop amplifier's self-biased tail swollen past its headroom, and the outputs drove 1.36 mA and 0.18 mA into the mirrors and were still falling 4 us after the ramp (a hand run of the ref_start deck). At slow, -40 C, 1.08 V t_start was 2.78 us. The cell keeps 800/4 um outputs, and supply_change stands in signoff/pending at its 3.71 % (3.706 % on the drawn cell).
