@@ -1,4 +1,4 @@
-* dockradar-lna enable: off currents, turn-on and turn-off
+* dockradar-lna enable: turn-on and turn-off
 .include ../spice/lna.spice
 .include supply.spice
 
@@ -6,6 +6,7 @@
 .control
 set lna = xlna
 .endc
+.include common/enable_sources.spice
 .include common/enable.spice
 xlna rfin rfout vdd 0 iref1 iref2 en lna
 .end

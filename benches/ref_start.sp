@@ -35,7 +35,7 @@ xrshort rs 0 0 rppd w=20e-6 l=100e-6 m=1 b=0
 vrlong rl 0 10m
 vrshort rs 0 10m
 btemp tsense 0 v=temper
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 save i(vout11) i(vout21) i(vstart1) i(vout12) i(vout22) i(vstart2) v(tsense) i(vrlong) i(vrshort)

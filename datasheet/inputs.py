@@ -252,16 +252,18 @@ def read_enable_post(path):
     return read_post_figures(path, ENABLE_NAMES, "rfmeas enable: note: ")
 
 
-def read_enable(folder, rows):
-    """Each point's enable figures, checked against the rows of the same run, and the diagram's records."""
+def read_enable(folder, off_folder, rows):
+    """Each point's enable and off-current figures, checked against the rows of the same run, and the
+    diagram's records."""
     figures = {}
     for end in ENDS:
         subfolder = Path(folder) / end_folder(*end)
         figures[end] = read_enable_post(subfolder / "post.log")
-        found = re.findall(r"^\s*ic_off_ua\s*=\s*(\S+)\s*$", read_text(subfolder / "run.log"), re.MULTILINE)
+        log = Path(off_folder) / end_folder(*end) / "run.log"
+        found = re.findall(r"^\s*ic_off_ua\s*=\s*(\S+)\s*$", read_text(log), re.MULTILINE)
         if len(found) != 1:
-            raise DatasheetError(f"{len(found)} printed lines 'ic_off_ua = <value>', not one", subfolder / "run.log")
-        figures[end]["ic_off_ua"] = parse_number(found[0], subfolder / "run.log", "ic_off_ua")
+            raise DatasheetError(f"{len(found)} printed lines 'ic_off_ua = <value>', not one", log)
+        figures[end]["ic_off_ua"] = parse_number(found[0], log, "ic_off_ua")
         where = end_where(*end)
         for name, figure in (("turn_on", "t_on_ns"), ("turn_off", "t_off_ns"), ("off_current", "ic_off_ua")):
             if rows.get(name) is not None and not same_figure(figures[end][figure], rows[name][where]):
@@ -575,7 +577,7 @@ def read_inputs(root):
         "core_status": core_status,
         "p1db": read_p1db(signoff / "lna/spec/p1db", rows["ip1db"]),
         "powerup": read_powerup(signoff / "lna/spec/powerup", rows["power"], rows["stability"]),
-        "enable": read_enable(signoff / "lna/spec/enable", own_rows),
+        "enable": read_enable(signoff / "lna/spec/enable", signoff / "lna/spec/enable_off", own_rows),
         "onset": read_onset(signoff / "lna/spec/onset", own_rows["onset"]),
         "onset_limit": own_limits["onset"]["min"],
         "overshoot": read_overshoot(root / "doc/onset-overshoot.csv"),

@@ -272,5 +272,5 @@ The plan's section on the on-chip reference, with its ports, its first circuit a
    * - 40
      - At the powerup bench's 50 ps step, a 104 us ref_start with two whole LNAs would cost about 38 CPU-minutes a point.
      - blocks the CI budget if so run
-     - ref_start steps at up to 100 ns with gear integration and takes 13 s a point. A related fault was real: with lna_ref extracted, each of its 448 MOS fingers was a device, and ref_start and enable_sb ran past 5 minutes. The benches now take the extraction with each device's fingers merged (doc/notes/extracted-reference-fingers.md), and the long transients use KLU (doc/notes/ci-time-selfbiased.md).
+     - ref_start steps at up to 100 ns with gear integration and takes 13 s a point. A related fault was real: with lna_ref extracted, each of its 448 MOS fingers was a device, and ref_start and enable_sb ran past 5 minutes. The benches now take the extraction with each device's fingers merged (doc/notes/extracted-reference-fingers.md), p1db, onset, tone and powerup use KLU, and the off currents have a bench of their own so that the wrong-phase fault reruns no transient (doc/notes/ci-time-selfbiased.md).
      - the CI wall and CPU time in the README.

@@ -140,7 +140,8 @@ def write_enable(folder):
         sub = folder / end_folder(*end)
         write(sub / "post.log", f"t_on_ns = {row_value('turn_on', index):.6f}\nt_on_bound = 0.000000\n"
                                 f"t_off_ns = {row_value('turn_off', index):.6f}\ngain_on_db = 12.000000\n")
-        write(sub / "run.log", f"Doing analysis at TEMP = 27\nic_off_ua = {row_value('off_current', index):.10e}\n")
+        write(folder.parent / "enable_off" / end_folder(*end) / "run.log",
+              f"Doing analysis at TEMP = 27\nic_off_ua = {row_value('off_current', index):.10e}\n")
     enable_records(folder / end_folder(*ENABLE_DIAGRAM))
 
 

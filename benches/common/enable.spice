@@ -1,30 +1,8 @@
-vsup vdds 0 {vdd}
-* 6.325 mV peak behind 50 ohm is -40 dBm available
-vin src 0 dc 0 sin(0 6.3246m 8.7g)
-rsrc src rfin 50
-rload rfout 0 50
-* en through 50 ohm with 100 ps edges; each analysis sets its own waveform
-.csparam venhi={vdd}
-ven ens 0 pwl(0 0 1 0)
-ren ens en 50
-
-* klu: the same figures as sparse and about 30 % less cpu in a long transient
-.options klu
 .control
 save v(src) v(rfout) l.{$lna}.xlc1.lcoil#branch l.{$lna}.xlc2.lcoil#branch
 set wr_singlescale
 set wr_vecnames
 let hi = venhi
-
-* off currents: en low, references flowing
-op
-let ic1_off = abs(i(l.{$lna}.xlc1.lcoil))
-let ic2_off = abs(i(l.{$lna}.xlc2.lcoil))
-let ic_off_ua = ic1_off*1e6
-if ic2_off > ic1_off
-  let ic_off_ua = ic2_off*1e6
-end
-print ic_off_ua
 
 * reference: en held high from the start
 alter @ven[pwl] = [ 0 $&hi 1 $&hi ]

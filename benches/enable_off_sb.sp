@@ -1,0 +1,11 @@
+* dockradar-lna enable on the on-chip reference: off currents with en low
+.include ../spice/lna.spice
+.include onchip.spice
+
+.control
+set lna = xsb.xlna
+.endc
+.include common/enable_sources.spice
+.include common/enable_off.spice
+xsb rfin rfout vdd 0 en lna_selfbiased
+.end

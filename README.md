@@ -57,7 +57,7 @@ Eleven rows are the project's own, beyond the specification. They sit in signoff
 
 The core is retuned for noise (doc/notes/noise-retune.md): R_B1 is 1.62 kohm with its mirror resistor, R_FB 31 ohm and R_E 16 ohm, and f_ser moved from 1.1 to 1.6 GHz, so that C_FB is half as large and the stage-1 bias settles with 83 ns at slow, -40 C, 1.08 V (`make tau`) despite the larger ballast. At typical, NF is 1.68 dB against 2.15 dB before, S21 19.87 dB, supply power 10.39 mW, and the figure of merit G / ((F - 1) P_DC) 19.8 per mW against 17.0 before. `make noise` gives F - 1 as 0.471 at typical, of which Q1 is 49 % (collector shot 32 %), L_B 12 %, R_FB 11 %, stage 2 10 % and R_B1 10 % (doc/record/noise_budget.csv). The input P1dB goal of -24 dBm is missed by 0.34 dB at fast, -40 C, where the gain is highest, because less gain there costs S21 at slow, 125 C, 0.55 dB above its limit. The p1db steps (130 ns) and the onset hold (340 ns) are sized from the time constant, and `make settled` finds every compression step within 0.042 dB of a 1 us hold (doc/settled-compression.txt).
 
-The drawn core measures 269.3 um x 266.0 um (71,628 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 17.99 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. `make em` holds the core's high-current paths (R_C1, R_C2, R_E and their contacts and vias, both stages' collector lines, straps and emitter spines, the vdd line and the gnd bus) to the current ratings of the SG13G2 Process Specification at fast, 125 C, 1.32 V, and none is over (doc/record/electromigration.csv, doc/notes/current-density.md). The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable bench's off_current row catches it: with en low both stages then run.
+The drawn core measures 269.3 um x 266.0 um (71,628 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 17.99 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. `make em` holds the core's high-current paths (R_C1, R_C2, R_E and their contacts and vias, both stages' collector lines, straps and emitter spines, the vdd line and the gnd bus) to the current ratings of the SG13G2 Process Specification at fast, 125 C, 1.32 V, and none is over (doc/record/electromigration.csv, doc/notes/current-density.md). The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable_off bench's off_current row catches it: with en low both stages then run.
 
 ![drawn core](doc/lna_core.png)
 
@@ -126,7 +126,7 @@ ngspice 45, xschem 3.4.7, Magic 8.3, KLayout 0.30 (whose Python module `make em`
 | xschem/ | leaf cells lna_in, lna_out, lna_bias and lna_core above them, and the on-chip reference lna_ref |
 | layout/ | the Magic scripts that draw lna_core and lna_ref, the procedures both share (common.tcl), their PCell, DRC, LEF and picture helpers, and the finger merge of the extracted reference |
 | spice/lna.spice, spice/coil.spice | hand-written top levels, lna with the four coils and lna_selfbiased with lna_ref beside it, and the lumped coil model |
-| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db, onset, powerup and enable, their forms on lna_selfbiased (sp_sb, nf_sb, tone_sb, powerup_sb, enable_sb) with the analyses that both forms share in benches/common/, the reference's ref, ref_supply and ref_start, ref_cell for lna_ref's own configuration, the two-tone decks of the model bench (200 MHz apart) and of the record (10 MHz apart), and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
+| benches/ | the ngspice testbenches sp, nf, tempco, tone, p1db, onset, powerup, enable and enable_off (the off currents alone), their forms on lna_selfbiased (sp_sb, nf_sb, tone_sb, powerup_sb, enable_sb, enable_off_sb) with the analyses that both forms share in benches/common/, the reference's ref, ref_supply and ref_start, ref_cell for lna_ref's own configuration, the two-tone decks of the model bench (200 MHz apart) and of the record (10 MHz apart), and supply.spice with the bond wire and the references (iref, 100 uA at 27 C by default) |
 | rfmeas/ | measurement code: Touchstone, K and mu, NF and its budget by block, tone gain, P1dB, the onset margin and two-tone IIP3 |
 | model/ | the Python model: hybrid-pi stage, nodal network, noise cascade and third order, its block simulations and the record |
 | datasheet/ | the generator of doc/datasheet.md and its plots, of the bias-curve plot and of the current-density record |
