@@ -601,7 +601,7 @@ def reference_section(data, out):
               "against 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh, where rsh is rppd's sheet resistance at the "
               "corner and the run's temperature, measured in the testbench on two replica resistors.", ""]
     lines += markdown_table(["row", "figure", "limit", "worst", "unit", "where", "status"], table)
-    lines += ["", f"Source: {SIGNOFF} (ref, ref_supply and ref_start testbenches)."]
+    lines += ["", f"Source: {SIGNOFF_REF} (ref, ref_supply and ref_start testbenches)."]
 
     path = plots.reference_plot(folder / "reference.png", sweeps, f"{SIGNOFF_REF}, ref testbench")
     image = Path(os.path.relpath(path, out)).as_posix()
@@ -640,7 +640,7 @@ def reference_section(data, out):
               "gives the worst figure of each row over the 12 points, on the bench's references and on lna_ref.",
               ""]
     lines += markdown_table(["figure", "external references", "lna_ref"], compare)
-    lines += ["", f"Source: {SIGNOFF} (sp, nf, tone, powerup and enable testbenches and their lna_selfbiased "
+    lines += ["", f"Source: {SIGNOFF_REF} (sp, nf, tone, powerup and enable testbenches and their lna_selfbiased "
               "forms). On lna_selfbiased the powerup testbench runs 5 us and reads power and ringing in its last "
               "0.2 us, after the reference has started and the stage-1 bias has settled."]
     return lines

@@ -223,22 +223,22 @@ The released core was reviewed before the noise retune and the on-chip reference
      - An en that turned lna_ref off would restart the reference at every frame, on top of the stage-1 time constant.
      - blocks t_on with lna_ref
      - lna_ref takes no en and runs whenever vdd is up, and the enable's switches ground the mirrors' reference nodes while the references flow on to ground. The enable bench also runs on lna_selfbiased. Turn-on there is still slower than 200 ns, because en's edge lifts lna_ref's outputs from near 0 V to the mirrors' nodes and kicks its gate line (doc/notes/selfbiased-turn-on.md).
-     - rows off_current_sb, turn_on_sb (in signoff/pending) and turn_off_sb at every point, enable_sb testbench.
+     - rows off_current_sb (0.0030 uA at worst), turn_on_sb (346 to 398 ns, in signoff/pending) and turn_off_sb (43.5 ns at worst) at every point, enable_off_sb and enable_sb testbenches, clean-clone CI run of 38785b6.
    * - 34
      - A powerup of lna_selfbiased over the present 1 us would read the reference's start-up as ringing and miss its power.
      - the power row cannot fail, the ring row fails falsely
      - The powerup of lna_selfbiased runs 5 us with its windows in the last 0.2 us and prints t_start_us beside power_mw. Its step grows to 2 ns before the windows and is held near 50 ps in them by an idle tank kicked at 4.8 us; the bench prints the largest step in the window (doc/notes/powerup-five-microseconds.md).
-     - rows power_sb at typ and stability_sb at every point, powerup_sb testbench.
+     - rows power_sb at typ (10.49 mW) and stability_sb at every point (0.00007 mV at worst), powerup_sb testbench, clean-clone CI run of 38785b6.
    * - 35
      - A start-up path that never lets go passes every reference row, since it shifts the outputs by about 2 %.
      - the planted fault goes uncaught
      - The start-up injector returns through its own pin, gnd_start, and ref_start reads its current through a 0 V source 1 us after t_start at both ramps. t_start is judged against 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh, with rsh measured in the deck at the corner and the run's temperature.
-     - row startup at every point and its planted fault tests/cases/startup_stuck.patch (the sense transistor's gate on gnd_start in the schematic and the layout), caught at typ, 125 C, 1.32 V with 148,732 nA through gnd_start (signoff sim, drawn lna_ref); row ref_start at every point.
+     - row startup at every point and its planted fault tests/cases/startup_stuck.patch (the sense transistor's gate on gnd_start in the schematic and the layout), caught at all 12 points with 66,207 to 289,436 nA through gnd_start in the clean-clone CI run of 38785b6; row ref_start at every point.
 
 Review of the on-chip reference, before it was drawn
 ---------------------------------------------------
 
-The plan's section on the on-chip reference, with its ports, its first circuit and its CI budget, was reviewed by a reader who had only the specification and that plan, and who built the cell from the plan's device table in decks of its own with the kit's models. Each mirror's reference branch was a stand-in of one diode-connected npn13G2 with its base or emitter resistor. Its findings are numbered on from the last review. Unless another run is named, the figures in the last column come from ``signoff sim`` of the named bench on the extracted core with lna_ref drawn and extracted.
+The plan's section on the on-chip reference, with its ports, its first circuit and its CI budget, was reviewed by a reader who had only the specification and that plan, and who built the cell from the plan's device table in decks of its own with the kit's models. Each mirror's reference branch was a stand-in of one diode-connected npn13G2 with its base or emitter resistor. Its findings are numbered on from the last review. Unless another run is named, the figures in the last column come from the clean-clone CI run of 38785b6, on the extracted core with lna_ref drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ The plan's section on the on-chip reference, with its ports, its first circuit a
      - The start-up sensed node a, which leakage through the off PMOS already lifts to 0.31 to 0.52 V in the zero state, so the injector never fired in 5 of 7 start-up runs (tt, 27 C, 1.2 V after a 1 ns ramp: 364 us to start), and at ss, -40 C it let go at 12 % of the final current, leaving a 4 uA tail to slew the gate line for about 3 us.
      - blocks ref_start
      - The first cut's own start-up runs had shown the same fault. The sense now compares a copy of the cell current (mpc into mnc) with the weak pull-up, and the loop amplifier's tail is 40 uA.
-     - row ref_start at every point (0.72 to 1.26 us on the drawn cell over the 12 points) and row startup (at most 0.20 nA).
+     - row ref_start at every point (0.67 to 1.23 us over the 12 points) and row startup (at most 0.20 nA).
    * - 37
      - Both outputs cannot sit within 1 % of the expected current: the npn13G2's ideality drifts with temperature (nf 1.018, tnf 150 ppm/K, delta VBE about 1.5 % over PTAT at 125 C), and the 2 um output PMOS lose about 1.2 % per 100 mV over the mirrors' 0.67 to 0.94 V.
      - blocks ref_start
@@ -267,7 +267,7 @@ The plan's section on the on-chip reference, with its ports, its first circuit a
    * - 39
      - With 10 % area sigma per npn13G2, the two-device group sets a current sigma near 3.5 %. Nominal 111.5 uA at fast leaves about one sigma to 115 uA (2 to 4 of 20 of the reviewer's own samples above it at ff, 27 C), and S21 at slow, 125 C, 1.08 V reaches 15 dB at 4.4 % below the nominal reference, about 1.25 sigma.
      - costs margin
-     - None yet. The rows take mismatch at typical only, where the 20 samples lie at 86.8 to 107.0 uA (schematic), 1.8 uA inside the 85 uA limit at worst. Larger groups (8 and 64 devices, about 1.8 % sigma) and a larger input pair are the fix, and cost area and start-up time that were not worked through here.
+     - None yet. The rows take mismatch at typical only, where the 20 samples of the drawn cell lie at 88.5 to 114.4 uA, 0.6 uA inside the 115 uA limit at worst. Larger groups (8 and 64 devices, about 1.8 % sigma) and a larger input pair are the fix, and cost area and start-up time that were not worked through here.
      - rows ref_mismatch_1 and ref_mismatch_2 (20 samples at typ) and s21_sb at every point (15.10 dB at slow, 125 C, 1.08 V).
    * - 40
      - At the powerup bench's 50 ps step, a 104 us ref_start with two whole LNAs would cost about 38 CPU-minutes a point.

@@ -20,7 +20,7 @@ dockradar-lna is a two-stage 8.7 GHz low-noise amplifier for the receive channel
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/lna.toml`, in the clean-clone `.ci/run` of commit bc24f01, on the extracted core: Magic's capacitance-only extraction of the drawn lna_core, with the four coils as lumped models around it. Each binding row is judged at the typical, slow and fast corners, each at both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 125 C), so "worst" is the worst of 12 points. The specification asks for input P1dB on schematic transistors at least, and it is measured on the extracted core too.
+Every figure below comes from one whole run of `signoff run signoff/lna.toml`, in the clean-clone `.ci/run` of commit 38785b6, on the extracted core: Magic's capacitance-only extraction of the drawn lna_core, with the four coils as lumped models around it. Each binding row is judged at the typical, slow and fast corners, each at both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 125 C), so "worst" is the worst of 12 points. The specification asks for input P1dB on schematic transistors at least, and it is measured on the extracted core too.
 
 | figure | specification | worst | where | source |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml`, i
 | model S21 error at 8.7 GHz | at most 0.7 dB | 0.091 dB | slow | model against extracted |
 | IIP3 at typical, tones 200 MHz apart (stretch) | at least -12 dBm | -13.72 dBm, missed (transistors: -13.95 dBm) | typ | model |
 
-Eleven rows are the project's own, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on and ip1db_goal, which stand in signoff/pending.
+Eleven rows of the project's own judge the LNA on the bench's references, beyond the specification. They sit in signoff/lna.toml beside the locked limits and gate CI like them, except turn_on and ip1db_goal, which stand in signoff/pending.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
@@ -55,19 +55,46 @@ Eleven rows are the project's own, beyond the specification. They sit in signoff
 | turn-on to within 0.1 dB and 1 degree (turn_on) | at most 200 ns | 382 ns, missed at every point (208 ns at best) | slow, -40 C, 1.32 V | extracted |
 | turn-off to below 1 % of both stage currents (turn_off) | at most 50 ns | 41.6 ns | slow, -40 C, 1.08 V | extracted |
 
+Eighteen more rows of the project's own judge lna_ref and the LNA on it, lna_selfbiased, with both leaves extracted. The self-biased rows take the specification's limits. supply_change and turn_on_sb stand in signoff/pending.
+
+| figure | limit | worst | where | source |
+|---|---|---|---|---|
+| lna_ref's outputs into the mirrors at 27 C (ref_current_1, ref_current_2) | 85 to 115 uA | 90.6 to 111.7 uA | slow and fast | extracted |
+| the same over 20 fixed-seed mismatch samples (ref_mismatch_1, ref_mismatch_2) | 85 to 115 uA | 88.5 to 114.4 uA | typ | extracted |
+| largest departure from PTAT over -40 to 125 C (ptat_error) | at most 5 % | 2.25 % | slow | extracted |
+| output change from 1.08 to 1.32 V, output held at 0.92 V (supply_change) | at most 3 % | 3.71 %, missed at fast | fast | extracted |
+| start-up after a 1 ns and a 100 us ramp to within 1 % of 100 uA PTAT at the measured sheet resistance (ref_start) | at most 2 us | 1.23 us | slow, 125 C, 1.08 V | extracted |
+| start-up injector current 1 us after the start (startup) | at most 10 nA | 0.20 nA | fast, 125 C, 1.32 V | extracted |
+| S21 on lna_ref (s21_sb) | at least 15 dB | 15.10 dB | slow, 125 C, 1.08 V | extracted |
+| NF on lna_ref (nf_sb) | at most 4.5 dB | 2.66 dB | slow, 125 C, 1.08 V | extracted |
+| S11 on lna_ref (s11_sb) | at most -8 dB | -10.13 dB | slow, 125 C, 1.08 V | extracted |
+| mu on lna_ref (mu_sb) | above 1 | 1.0085 | fast, -40 C, 1.32 V | extracted |
+| tone gain on lna_ref (function_sb) | at least 15 dB | 15.07 dB | slow, 125 C, 1.08 V | extracted |
+| ringing over the last 0.2 us of a 5 us power-up on lna_ref (stability_sb) | at most 1 mV | 0.00007 mV | slow, 125 C, 1.32 V | extracted |
+| supply power at typical on lna_ref (power_sb) | at most 13 mW | 10.49 mW | typ | extracted |
+| larger stage current with en low on lna_ref (off_current_sb) | at most 1 uA | 0.0030 uA | fast, 125 C, 1.08 V | extracted |
+| turn-on on lna_ref (turn_on_sb) | at most 200 ns | 398 ns, a lower bound, missed at every point (346 ns at best) | typ, -40 C, 1.08 V | extracted |
+| turn-off on lna_ref (turn_off_sb) | at most 50 ns | 43.5 ns | slow, -40 C, 1.08 V | extracted |
+
+lna_ref follows rppd's sheet resistance over the process corners, so the LNA runs on about 91 % of the bench's reference current at the slow corner, where S21 falls from 15.55 to 15.10 dB, and on 111 % at the fast one. The current drawn from vdd by lna_ref is 269 uA at typical (243 to 301 uA over the corners), outputs included, and it flows on with en low. The start-up window is judged against rppd's sheet resistance at the run's temperature, measured in the testbench on two replica resistors, because the resistor's own temperature coefficient moves the current 2 % from PTAT at 125 C (doc/notes/reference-first-cut.md). The mismatch samples reach 114.4 uA, 0.6 uA inside their limit, and review finding 39 leaves larger npn13G2 groups open.
+
 The core is retuned for noise (doc/notes/noise-retune.md): R_B1 is 1.62 kohm with its mirror resistor, R_FB 31 ohm and R_E 16 ohm, and f_ser moved from 1.1 to 1.6 GHz, so that C_FB is half as large and the stage-1 bias settles with 83 ns at slow, -40 C, 1.08 V (`make tau`) despite the larger ballast. At typical, NF is 1.68 dB against 2.15 dB before, S21 19.87 dB, supply power 10.39 mW, and the figure of merit G / ((F - 1) P_DC) 19.8 per mW against 17.0 before. `make noise` gives F - 1 as 0.471 at typical, of which Q1 is 49 % (collector shot 32 %), L_B 12 %, R_FB 11 %, stage 2 10 % and R_B1 10 % (doc/record/noise_budget.csv). The input P1dB goal of -24 dBm is missed by 0.34 dB at fast, -40 C, where the gain is highest, because less gain there costs S21 at slow, 125 C, 0.55 dB above its limit. The p1db steps (130 ns) and the onset hold (340 ns) are sized from the time constant, and `make settled` finds every compression step within 0.042 dB of a 1 us hold (doc/settled-compression.txt).
 
 The drawn core measures 269.3 um x 266.0 um (71,628 um2). `signoff run signoff/lna_core.toml` finds no DRC error in the kit's KLayout deck, an LVS match of all 40 devices and 12 ports, and the tone gain through the whole LNA with the core extracted at 17.99 dB or more over its three corners. Its LEF abstract (build/layout/lna_core.lef) has a pin for each of the 12 ports on the port's own metal and covers all other metal as obstruction. The nets that the benches probe (b1, b2 and e2) are labelled in the top cell but are not ports, so the abstract does not offer them to a router. `make em` holds the core's high-current paths (R_C1, R_C2, R_E and their contacts and vias, both stages' collector lines, straps and emitter spines, the vdd line and the gnd bus) to the current ratings of the SG13G2 Process Specification at fast, 125 C, 1.32 V, and none is over (doc/record/electromigration.csv, doc/notes/current-density.md). The planted faults (C_FB a decade small, C_12 drawn at 6 um for 16 um, R_B1 drawn with width and length swapped, and the model's passives read from the wrong sign of Y12) are all caught, the C_12 slip through the model's own S21. A fifth, tests/cases/enable_wrong_phase.patch, drives both reference switches from en instead of enb in the schematic and the layout alike, so LVS matches under it, and the enable_off bench's off_current row catches it: with en low both stages then run.
 
 ![drawn core](doc/lna_core.png)
 
+The drawn reference measures 196.3 um x 186.4 um (36,576 um2). `signoff run signoff/lna_ref.toml` finds no DRC error, an LVS match of all 39 devices and 5 ports, a LEF abstract of 5 pins with all other metal as obstruction, and iref1 into 0.8 V, referred to 27 C, at 92.3 to 108.5 uA over its three corners. The two npn13G2 groups (2 and 16 devices) are interdigitated around a common centroid and the two output mirrors are interleaved unit by unit. Magic extracts each gate finger as a device, 448 in all, so `make ref` merges each device's fingers into build/extracted/lna_ref_merged.spice, which signoff/lna.toml simulates (doc/notes/extracted-reference-fingers.md). The planted fault tests/cases/startup_stuck.patch puts the start-up sense transistor's gate on gnd_start in the schematic and the layout alike, so the injector never lets go, and the startup row catches it at every point with 66,000 to 289,000 nA through gnd_start.
+
+![drawn reference](doc/lna_ref.png)
+
 The model rows come from the model bench of the same run, which builds the Python model from block simulations at each corner and compares it with the extracted transistors (doc/model.md). The transistors' IIP3 beside the model's comes from two -35 dBm tones at 8.6 and 8.8 GHz (200 MHz apart) in transient in that bench, and every IIP3 figure here is taken at that spacing unless it names another. The stretch row iip3 is judged on the model, which lies within 0.23 dB of the transistors at typical and between 0.04 dB below and 2.23 dB above them over the 12 points of `make record`. It was met before the collector feeds and is missed by 1.7 dB after the noise retune (doc/notes/iip3-after-noise-retune.md). With tones 10 MHz apart the transistors give -13.99 dBm at typ, run at reltol 1e-4 (`python3 -m model.record --only iip3-10mhz`, doc/record/iip3_10mhz_typ.csv).
 
-What is not met stands in signoff/pending, which CI prints. It holds turn_on: the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, and three turn-on paths tried by hand did not go into the design (doc/notes/turn-on-path.md). It holds ip1db_goal after three recorded attempts (doc/notes/noise-retune.md) and the stretch row iip3. Until they are met, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
+What is not met stands in signoff/pending, which CI prints. It holds turn_on: the stage-1 bias settles through C_FB, which the collector feed multiplies at b1, and three turn-on paths tried by hand did not go into the design (doc/notes/turn-on-path.md). It holds ip1db_goal after three recorded attempts (doc/notes/noise-retune.md) and the stretch row iip3, supply_change of lna_ref after three recorded attempts (doc/notes/reference-first-cut.md), and turn_on_sb, whose cause is turn_on's with the reference's own dip at en's edge on top (doc/notes/selfbiased-turn-on.md). Until they are met, `signoff run signoff/lna.toml` ends in SIGNOFF OPEN. The collector feeds keep both stages below breakdown through compression at every point (doc/notes/compression-above-breakdown.md), and the datasheet's maximum input power follows pin_bv_dbm.
 
 The datasheet is doc/datasheet.md, generated by `make datasheet` from the last sign-off run and the record of `make record`.
 
-The whole clean-clone `.ci/run` of bc24f01 took 17 min 6 s on 8 cores and 106 CPU-minutes (6,257 s user, 118 s system); the p1db bench is most of it (4,300 s over its 12 runs) and the onset bench next (733 s). A second clean-clone run, of 85be992, which adds only records and documents, gave the same figures and datasheet in 21 min 22 s and 129 CPU-minutes, so the machine's own speed moves the CPU time by a fifth from run to run.
+The whole clean-clone `.ci/run` of 38785b6 took 27 min 46 s on 8 cores and 148 CPU-minutes (8,693 s user, 180 s system), under the 30 minutes and 150 CPU-minutes that CI is held to, but by little. The p1db bench is most of it (5,002 s over its 12 runs, summed from its run folders), then enable_sb (1,169 s), onset (897 s), enable (484 s) and powerup (397 s over 33 runs). The long transients use KLU, which gave the same figures as Sparse and cut p1db's CPU time by 29 % in a run alone, and Magic's extraction of lna_ref is simulated with its fingers merged, without which ref_start and enable_sb did not finish (doc/notes/ci-time-selfbiased.md). The run before, of bc24f01, without lna_ref, took 17 min 6 s and 106 CPU-minutes.
 
 ## Commands
 
@@ -76,7 +103,7 @@ The main job runs every bench at tt, 1.2 V and 27 C through signoff on the core 
     export PDK_ROOT=/opt/pdk
     make typ
 
-The test command, as CI runs it, builds the same and also runs Magic's DRC and the extraction, then the unit tests under pytest, the whole sign-off of the drawn core and of the LNA, and the datasheet from that sign-off. `make test` alone stops before the datasheet.
+The test command, as CI runs it, builds the same and also runs Magic's DRC and the extraction, then the unit tests under pytest, the whole sign-off of the drawn core, of the drawn reference and of the LNA, and the datasheet from that sign-off. `make test` alone stops before the datasheet.
 
     export PDK_ROOT=/opt/pdk
     make test datasheet

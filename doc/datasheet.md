@@ -16,6 +16,10 @@ dockradar-lna is a two-stage low-noise amplifier for 8.7 GHz in IHP SG13G2, made
        PFSF: b1 ─ C_FB ─ R_FB ─ fb ─ L_FB ─ c1     │   shunt: b2 ─ R_F ─ C_F ─ c2
                                                    R_E to gnd
  iref1 ─ mirror 1 ─ R_B1 ─ b1          iref2 ─ mirror 2 ─ R_B2 ─ b2
+
+ lna_selfbiased only:
+ vdd ─ lna_ref: delta-VBE core (2 : 16 npn13G2), loop amplifier, PMOS mirrors x10 ─┬─ iref1
+                start-up injector ─ gnd_start ─ gnd                                 └─ iref2
 ```
 
 ![drawn core](lna_core.png)
@@ -85,7 +89,7 @@ Min and max are the least and greatest values over the 12 points of the sign-off
 | supply power | 7.27 | 10.39 | 15.31 | mW | both references included, 0.9 to 1 us after power-up, no input | signoff run signoff/lna.toml, extracted core, powerup testbench |
 | stage-1 collector current I_C1 | 1.93 | 2.50 | 3.37 | mA | DC current of L_C1, 0.9 to 1 us after power-up, no input | signoff run signoff/lna.toml, extracted core, powerup testbench |
 | stage-2 collector current I_C2 | 4.64 | 5.96 | 7.96 | mA | DC current of L_C2, 0.9 to 1 us after power-up, no input | signoff run signoff/lna.toml, extracted core, powerup testbench |
-| ringing after power-up | 7.3e-05 | - | 0.076 | mV | largest peak-to-peak of rfout, on-chip vdd and c1, 0.8 to 1 us after a 1 ns supply ramp, no input | signoff run signoff/lna.toml, extracted core |
+| ringing after power-up | 7.2e-05 | - | 0.076 | mV | largest peak-to-peak of rfout, on-chip vdd and c1, 0.8 to 1 us after a 1 ns supply ramp, no input | signoff run signoff/lna.toml, extracted core |
 | S21, mismatch | 17.19 | 19.63 | 21.11 | dB | 8.7 GHz, 20 samples at typ, typ is their mean | signoff run signoff/lna.toml, extracted core |
 | supply power, mismatch | 10.01 | 10.47 | 11.29 | mW | 20 samples at typ, typ is their mean | signoff run signoff/lna.toml, extracted core |
 | model S21 error | 0.07 | 0.08 | 0.09 | dB | 8.7 GHz, model against the extracted core, three nominal corners | signoff run signoff/lna.toml, model |
@@ -143,12 +147,36 @@ signoff run signoff/lna.toml:
 | from en rising until a -40 dBm tone's gain stays within 0.1 dB and 1 degree of its gain with en held high | at most 200 | 381.95 | ns | slow, -40 C, 1.32 V | missed |
 | from en falling until both stage currents stay below 1 % of their values before the edge | at most 50 | 41.624 | ns | slow, -40 C, 1.08 V | met |
 | S21 at 8.7 GHz from the model | at least 15 | 18.125 | dB | slow | met |
+| S21 at 8.7 GHz of lna_selfbiased, extracted core | at least 15 | 15.104 | dB | slow, 125 C, 1.08 V | met |
+| NF at 8.7 GHz from .noise of lna_selfbiased, extracted core | at most 4.5 | 2.6571 | dB | slow, 125 C, 1.08 V | met |
+| worst S11 from 8.4 to 9.0 GHz of lna_selfbiased, extracted core | at most -8 | -10.127 | dB | slow, 125 C, 1.08 V | met |
+| least Rollett mu from 0.1 to 40 GHz (mu > 1) of lna_selfbiased, extracted core | at least 1 | 1.0085 | - | fast, -40 C, 1.32 V | met |
+| transient gain of an 8.7 GHz tone at -40 dBm of lna_selfbiased | at least 15 | 15.067 | dB | slow, 125 C, 1.08 V | met |
+| largest peak-to-peak of rfout, on-chip vdd and c1 over the last 0.2 us of 5 us after a 1 ns supply ramp, lna_selfbiased, no input | at most 1 | 7.0148e-05 | mV | slow, 125 C, 1.32 V | met |
+| supply power over the last 0.1 us of 5 us after power-up, lna_ref included, extracted core | at most 13 | 10.49 | mW | typ | met |
+| larger stage collector current with en low and lna_ref running | at most 1 | 0.0030106 | uA | fast, 125 C, 1.08 V | met |
+| from en rising until a -40 dBm tone's gain stays within 0.1 dB and 1 degree of its gain with en held high, on lna_selfbiased | at most 200 | 397.95 | ns | typ, -40 C, 1.08 V | missed |
+| from en falling until both stage currents stay below 1 % of their values before the edge, on lna_selfbiased | at most 50 | 43.454 | ns | slow, -40 C, 1.08 V | met |
+| lna_ref's first output into mirror 1 at 27 C, at the corner's supply | at least 85, at most 115 | 111.17 | uA | fast | met |
+| lna_ref's second output into mirror 2 at 27 C, at the corner's supply | at least 85, at most 115 | 111.69 | uA | fast | met |
+| first output at 27 C over fixed-seed mismatch samples | at least 85, at most 115 | 114.03 | uA | typ sample 14 | met |
+| second output at 27 C over fixed-seed mismatch samples | at least 85, at most 115 | 114.39 | uA | typ sample 14 | met |
+| largest departure of either output's I(T)/I(27 C) from (T + 273.15)/300.15 over -40 to 125 C | at most 5 | 2.2505 | % | slow | met |
+| larger output change from 1.08 to 1.32 V with the outputs held at 0.92 V, at the run's temperature | at most 3 | 3.7058 | % | fast | missed |
+| worse of a 1 ns and a 100 us supply ramp: from the ramp's end until both outputs stay within 1 % of 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh_ohm, the rppd sheet resistance measured in the deck at the run's temperature | at most 2 | 1.2265 | us | slow, 125 C, 1.08 V | met |
+| start-up injector current through gnd_start 1 us after t_start, worse of both ramps | at most 10 | 0.2002 | nA | fast, 125 C, 1.32 V | met |
 
 signoff run signoff/lna_core.toml:
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | transient gain of an 8.7 GHz tone at -40 dBm through the whole LNA, core extracted | at least 15 | 17.987 | dB | slow | met |
+
+signoff run signoff/lna_ref.toml:
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| iref1 into 0.8 V 4 to 5 us after a 1 ns supply ramp, referred to 27 C by (T + 273.15)/300.15, reference extracted | at least 85, at most 115 | 108.51 | uA | fast | met |
 
 The iip3 row takes the model's IIP3 with two tones 200 MHz apart.
 
@@ -260,6 +288,73 @@ Source: signoff run signoff/lna.toml, extracted core (enable testbench at each p
 ![enable](datasheet/enable.png)
 
 Timing diagram at slow, -40 C, 1.08 V: the gain after en rises, relative to the gain with en held high (the grey band is 0.1 dB), and the collector coil currents after en falls, which carry C_FB's and C_12's displacement current as well. Source: signoff run signoff/lna.toml, extracted core, enable testbench.
+
+## On-chip reference
+
+lna_ref is an optional on-chip PTAT reference, drawn as a second leaf cell, that feeds both bias mirrors so that the LNA runs from vdd, gnd and en alone. A loop amplifier (an NMOS pair with a PMOS mirror load, its tail a copy of the cell's own current) holds the drains of two npn13G2 groups of 2 and 16 devices at one voltage, so that their difference in V_BE at equal currents falls across an rppd resistor with a short rsil part in series. The rsil part cancels the drift of the HBT's ideality with temperature. sg13_lv_pmos mirrors copy ten times the core current to iref1 and iref2. A start-up path pulls the PMOS gate line down while the cell draws no current and lets go once a copy of the cell current passes a weak pull-up, and its injector returns through its own pin, gnd_start. lna_ref takes no en and runs whenever vdd is up, so a frame's turn-on never restarts it. The top level lna_selfbiased (spice/lna.spice) ties its outputs to the LNA's iref1 and iref2 and gnd_start to gnd.
+
+| pin | type | description |
+|---|---|---|
+| vdd, gnd | supply | the LNA's rail and ground |
+| iref1, iref2 | output | PTAT current into the mirrors' reference nodes, 100 uA at 27 C each |
+| gnd_start | ground | return of the start-up injector alone, tied to gnd |
+
+![drawn reference](lna_ref.png)
+
+The drawn lna_ref, 36,576 um2. The two npn13G2 groups are interdigitated around a common centroid and the output mirrors are interleaved unit by unit. Source: `make ref-png`, drawn layout; area from signoff run signoff/lna_ref.toml, extracted lna_ref.
+
+### Characteristics of lna_ref
+
+| parameter | min | typ | max | unit | condition | source |
+|---|---|---|---|---|---|---|
+| iref1 at 27 C | 90.8 | 99.9 | 111.2 | uA | slow, typ and fast, each at its own supply | signoff run signoff/lna.toml, extracted core and extracted lna_ref |
+| iref2 at 27 C | 90.6 | 100.2 | 111.7 | uA | as above | signoff run signoff/lna.toml, extracted core and extracted lna_ref |
+| departure from PTAT, -40 to 125 C | - | 2.15 | 2.25 | % | largest of either output, three corners | signoff run signoff/lna.toml, extracted core and extracted lna_ref |
+| current drawn from vdd, outputs included | 243 | 269 | 301 | uA | 27 C, three corners; flows on with en low | signoff run signoff/lna.toml, extracted core and extracted lna_ref |
+| area | - | 36,576 | - | um2 | drawn cell | signoff run signoff/lna_ref.toml, extracted lna_ref |
+
+The rows of the project's own on lna_ref, each judged on the extracted reference into the extracted core's mirrors. The reference currents are taken at 27 C at each corner's supply, from a temperature sweep in the testbench, and the mismatch rows over 20 fixed-seed samples at typ. t_start is judged against 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh, where rsh is rppd's sheet resistance at the corner and the run's temperature, measured in the testbench on two replica resistors.
+
+| row | figure | limit | worst | unit | where | status |
+|---|---|---|---|---|---|---|
+| ref_current_1 | lna_ref's first output into mirror 1 at 27 C, at the corner's supply | at least 85, at most 115 | 90.8 | uA | slow | met |
+| ref_current_1 | lna_ref's first output into mirror 1 at 27 C, at the corner's supply | at least 85, at most 115 | 111.2 | uA | fast | met |
+| ref_current_2 | lna_ref's second output into mirror 2 at 27 C, at the corner's supply | at least 85, at most 115 | 90.6 | uA | slow | met |
+| ref_current_2 | lna_ref's second output into mirror 2 at 27 C, at the corner's supply | at least 85, at most 115 | 111.7 | uA | fast | met |
+| ref_mismatch_1 | first output at 27 C over fixed-seed mismatch samples | at least 85, at most 115 | 88.5 | uA | typ sample 3 | met |
+| ref_mismatch_2 | second output at 27 C over fixed-seed mismatch samples | at least 85, at most 115 | 88.9 | uA | typ sample 3 | met |
+| ref_mismatch_1 | first output at 27 C over fixed-seed mismatch samples | at least 85, at most 115 | 114.0 | uA | typ sample 14 | met |
+| ref_mismatch_2 | second output at 27 C over fixed-seed mismatch samples | at least 85, at most 115 | 114.4 | uA | typ sample 14 | met |
+| ptat_error | largest departure of either output's I(T)/I(27 C) from (T + 273.15)/300.15 over -40 to 125 C | at most 5 | 2.25 | % | slow | met |
+| supply_change | larger output change from 1.08 to 1.32 V with the outputs held at 0.92 V, at the run's temperature | at most 3 | 3.71 | % | fast | missed |
+| ref_start | worse of a 1 ns and a 100 us supply ramp: from the ramp's end until both outputs stay within 1 % of 100 uA x (T + 273.15)/300.15 x 260 ohm/rsh_ohm, the rppd sheet resistance measured in the deck at the run's temperature | at most 2 | 1.226 | us | slow, 125 C, 1.08 V | met |
+| startup | start-up injector current through gnd_start 1 us after t_start, worse of both ramps | at most 10 | 0.200 | nA | fast, 125 C, 1.32 V | met |
+
+Source: signoff run signoff/lna.toml, extracted core and extracted lna_ref (ref, ref_supply and ref_start testbenches).
+
+![reference](datasheet/reference.png)
+
+Both outputs of lna_ref into the mirrors against temperature at the three nominal corners' supplies, with 100 uA PTAT dotted. The corners move the current with rppd's sheet resistance (286 and 234 ohm at wcs and bcs against 260 ohm). Source: signoff run signoff/lna.toml, extracted core and extracted lna_ref, ref testbench.
+
+### Two ways to bias the LNA
+
+The LNA can take its references from two external PTAT sources at iref1 and iref2, as every testbench of the specification's rows does, or from lna_ref through lna_selfbiased. lna_ref needs no pins and no source that works with a fraction of a volt across it, but its current follows rppd's sheet resistance over the process corners, so the LNA runs at about 9 % less current at the slow corner and 11 % more at the fast one, and with en low it draws its own current. The table gives the worst figure of each row over the 12 points, on the bench's references and on lna_ref.
+
+| figure | external references | lna_ref |
+|---|---|---|
+| worst S21 (dB) | 15.55 | 15.10 |
+| worst NF (dB) | 2.54 | 2.66 |
+| worst S11 (dB) | -10.15 | -10.13 |
+| least mu | 1.0083 | 1.0085 |
+| least tone gain (dB) | 15.52 | 15.07 |
+| supply power at typ (mW) | 10.39 | 10.49 |
+| worst turn-on (ns) | 382 | 398 |
+| worst turn-off (ns) | 41.6 | 43.5 |
+| supply current with en low (uA) | the two sources' own, 200 at 27 C | 269 at typ |
+| reference pins | two PTAT sources tied to vdd | none |
+| area (um2) | 71,628 | 108,204 |
+
+Source: signoff run signoff/lna.toml, extracted core and extracted lna_ref (sp, nf, tone, powerup and enable testbenches and their lna_selfbiased forms). On lna_selfbiased the powerup testbench runs 5 us and reads power and ringing in its last 0.2 us, after the reference has started and the stage-1 bias has settled.
 
 ## PFSF network
 
@@ -438,6 +533,8 @@ Where less power is wanted, 75 uA saves 25% of it (7.77 mW) for 1.83 dB of gain 
 | build/signoff/lna/spec/ (table.md, values.csv, p1db/*/post.log, powerup/*/run.log) | signoff run signoff/lna.toml, extracted core |
 | build/signoff/lna/spec/onset/*/post.log | signoff run signoff/lna.toml, extracted core |
 | build/signoff/lna_core/spec/ (table.md, values.csv) | signoff run signoff/lna_core.toml, extracted core |
+| build/signoff/lna/spec/ref/*/ (run.log, ref_temperature.dat) | signoff run signoff/lna.toml, extracted core and extracted lna_ref |
+| build/signoff/lna_ref/ (report.json, spec/) | signoff run signoff/lna_ref.toml, extracted lna_ref |
 | doc/onset-overshoot.csv | generated by python3 -m sweeps.onset_once --netlist build/extracted/lna_core.spice<br>benches/onset.sp with its tone raised to pin_dbm, switched on within one period and held as in the bench<br>peak times are taken from the onset, and over_ns runs from the first to the last sample at or above breakdown |
 | doc/record/sweep_typ.csv | generated by make record (model/record.py) at typ (tt, 1.2 V, 27 C)<br>plain columns: the sp bench on build/extracted/lna_core.spice (extracted core); _model columns: the Python model |
 | doc/record/nf_typ.csv | generated by make record (model/record.py) at typ (tt, 1.2 V, 27 C)<br>nf_db: the nf bench swept over 8 to 9.5 GHz on build/extracted/lna_core.spice; nf_model_db: the Python model's cascade |
@@ -453,3 +550,4 @@ Where less power is wanted, 75 uA saves 25% of it (7.77 mW) for 1.83 dB of gain 
 | doc/record/pfsf.csv | generated by make record (model/record.py): the input array's values from the model's block simulations, and the drawn<br>L_FB coil, C_FB and R_FB at each corner's values |
 | spice/lna.spice | coil values of the top level |
 | doc/lna_core.png | `make core-png`, drawn layout |
+| doc/lna_ref.png | `make ref-png`, drawn layout |

@@ -30,3 +30,5 @@ The first clean-clone `.ci/run` with lna_ref drawn (commit 58861a8, 8 cores) fai
 - The stuck start-up fault's ref_start at slow, -40 C, 1.32 V did not finish in its 5 minutes. With the injector held on, the outputs drive about 0.2 mA into the mirrors, and after the ramp the steps fell near 0.3 ns at reltol 1e-4 (100.2 us of 104 us after 7 minutes of a hand run). At ngspice's default reltol the same deck finished in 5 s with 203,222 nA through gnd_start. ref_start now runs gear at the default reltol: the unfaulted cell then starts in 0.67 to 1.23 us over the 12 points against 0.72 to 1.26 us at reltol 1e-4 (signoff sim, drawn lna_ref), and the faulted one reads 66,207 to 289,440 nA at all 12.
 
 The run's CPU went mostly to p1db (4,546 s summed over its run folders), enable_sb (938 s), onset (740 s) and the wrong-phase fault (644 s), which reran the whole enable bench at the 12 points to judge off_current. The off currents now have a bench of their own, enable_off and enable_off_sb, a single operating point with en low, so that the fault reruns no transient. enable and enable_sb keep turn-on and turn-off. At slow, -40 C, 1.08 V the split enable bench gives the same t_on_ns (374.95) and t_off_ns (41.624) as before, and at fast, 125 C, 1.32 V enable_off gives 0.0029 uA, as the whole bench did.
+
+The next clean-clone `.ci/run` (commit 38785b6, 8 cores) passed in 27 min 46 s and 148 CPU-minutes (8,693 s user, 180 s system), with lna_core and lna_ref at SIGNOFF PASS and lna at SIGNOFF OPEN on its pending rows. Summed from the run folders, p1db took 5,002 s, enable_sb 1,169 s, onset 897 s, enable 484 s and the wrong-phase fault 13 s. Both budgets hold by less than a tenth, so the next bench added must come with a saving.
