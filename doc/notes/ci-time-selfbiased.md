@@ -31,4 +31,4 @@ The first clean-clone `.ci/run` with lna_ref drawn (commit 58861a8, 8 cores) fai
 
 The run's CPU went mostly to p1db (4,546 s summed over its run folders), enable_sb (938 s), onset (740 s) and the wrong-phase fault (644 s), which reran the whole enable bench at the 12 points to judge off_current. The off currents now have a bench of their own, enable_off and enable_off_sb, a single operating point with en low, so that the fault reruns no transient. enable and enable_sb keep turn-on and turn-off. At slow, -40 C, 1.08 V the split enable bench gives the same t_on_ns (374.95) and t_off_ns (41.624) as before, and at fast, 125 C, 1.32 V enable_off gives 0.0029 uA, as the whole bench did.
 
-The next clean-clone `.ci/run` (commit 38785b6, 8 cores) passed in 27 min 46 s and 148 CPU-minutes (8,693 s user, 180 s system), with lna_core and lna_ref at SIGNOFF PASS and lna at SIGNOFF OPEN on its pending rows. Summed from the run folders, p1db took 5,002 s, enable_sb 1,169 s, onset 897 s, enable 484 s and the wrong-phase fault 13 s. Both budgets hold by less than a tenth, so the next bench added must come with a saving.
+The next clean-clone `.ci/run` (commit 38785b6, 8 cores) passed in 27 min 46 s and 148 CPU-minutes (8,693 s user, 180 s system), with lna_core and lna_ref at SIGNOFF PASS and lna at SIGNOFF OPEN on its pending rows. Summed from the run folders, p1db took 5,002 s, enable_sb 1,169 s, onset 897 s, enable 484 s and the wrong-phase fault 13 s. Both budgets hold by less than a tenth, so the next bench added must come with a saving. A second clean-clone run, of bfa76ab (the same code with that run's datasheet and documents), gave the same values and datasheet in 25 min 32 s and 142 CPU-minutes (8,357 s user, 182 s system).
