@@ -234,10 +234,10 @@ def read_p1db(folder, ip1db):
 
 
 # the printed lines of the deck, not its meas lines, which go on with 'from=' or 'at='
-def read_run_log(path):
+def read_run_log(path, names=POWERUP_NAMES):
     text = read_text(path)
     figures = {}
-    for name in POWERUP_NAMES:
+    for name in names:
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if not found:
             raise DatasheetError(f"no printed line '{name} = <value>'", path)
@@ -259,11 +259,7 @@ def read_enable(folder, off_folder, rows):
     for end in ENDS:
         subfolder = Path(folder) / end_folder(*end)
         figures[end] = read_enable_post(subfolder / "post.log")
-        log = Path(off_folder) / end_folder(*end) / "run.log"
-        found = re.findall(r"^\s*ic_off_ua\s*=\s*(\S+)\s*$", read_text(log), re.MULTILINE)
-        if len(found) != 1:
-            raise DatasheetError(f"{len(found)} printed lines 'ic_off_ua = <value>', not one", log)
-        figures[end]["ic_off_ua"] = parse_number(found[0], log, "ic_off_ua")
+        figures[end].update(read_run_log(Path(off_folder) / end_folder(*end) / "run.log", ["ic_off_ua"]))
         where = end_where(*end)
         for name, figure in (("turn_on", "t_on_ns"), ("turn_off", "t_off_ns"), ("off_current", "ic_off_ua")):
             if rows.get(name) is not None and not same_figure(figures[end][figure], rows[name][where]):
@@ -327,13 +323,7 @@ def read_reference(folder, rows):
     sweeps = {}
     for corner in CORNERS:
         subfolder = Path(folder) / corner
-        text = read_text(subfolder / "run.log")
-        figures[corner] = {}
-        for name in REFERENCE_NAMES:
-            found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-            if len(found) != 1:
-                raise DatasheetError(f"{len(found)} printed lines '{name} = <value>', not one", subfolder / "run.log")
-            figures[corner][name] = parse_number(found[0], subfolder / "run.log", name)
+        figures[corner] = read_run_log(subfolder / "run.log", REFERENCE_NAMES)
         for output, row in ((1, "ref_current_1"), (2, "ref_current_2")):
             if rows.get(row) is not None and not same_figure(figures[corner][f"iref{output}_ua"], rows[row][corner]):
                 raise DatasheetError(f"iref{output}_ua {figures[corner][f'iref{output}_ua']:g} differs from the"
