@@ -52,98 +52,59 @@ if rsh_ohm < 100
 end
 let target = 100u*(v(tsense)+273.15)/300.15*260/rsh_ohm
 
-* after the 1 ns ramp, against 100 uA ptat at the corner's sheet resistance
-let ramp_end = 2n
-let e1 = abs(i(vout11)/target - 1)
-let e2 = abs(i(vout21)/target - 1)
-let e = e1 + (e2 gt e1)*(e2 - e1)
+* each copy against 100 uA ptat at the corner's sheet resistance, from its ramp's end: 1 after the 1 ns
+* ramp, 2 after the 100 us ramp
+let ramp_end1 = 2n
+let ramp_end2 = 100.001u
 let t_stop = time[length(time) - 1]
-let e_end = e[length(e) - 1]
+foreach k 1 2
+  let ramp_end = ramp_end{$k}
+  let e1 = abs(i(vout1{$k})/target - 1)
+  let e2 = abs(i(vout2{$k})/target - 1)
+  let e = e1 + (e2 gt e1)*(e2 - e1)
+  let e_end = e[length(e) - 1]
 * a failed meas keeps its old value, so each one starts from a sentinel
-let t_last = -1
-let start_current = -1
+  let t_last = -1
+  let start_current = -1
 * an output still outside the window at the run's end reads 999 us, and the injector is read there
-if e_end >= 0.01
-  echo "note: an output is outside 1 % of its target at the run's end"
-  let t_start = 999e-6
-  let t_at = t_stop
-  let current = i(vstart1)
-  let start_current = current[length(current) - 1]
-else
-  meas tran t_last when e=0.01 cross=last
-  if t_last < 0
-    echo "error: no crossing of the 1 % window"
+  if e_end >= 0.01
+    echo "note: an output is outside 1 % of its target at the run's end"
+    let t_start = 999e-6
+    let t_at = t_stop
+    let current = i(vstart{$k})
+    let start_current = current[length(current) - 1]
+  else
+    meas tran t_last when e=0.01 cross=last
+    if t_last < 0
+      echo "error: no crossing of the 1 % window"
+      quit 1
+    end
+    let t_start = t_last - ramp_end
+    if t_start < 0
+      let t_start = 0
+    end
+    let t_at = ramp_end + t_start + 1u
+  end
+  if t_at > t_stop
+    echo "error: the run ends before 1 us after t_start"
     quit 1
   end
-  let t_start = t_last - ramp_end
-  if t_start < 0
-    let t_start = 0
+  if t_start < 999e-6
+    meas tran start_current find i(vstart{$k}) at=$&t_at
   end
-  let t_at = ramp_end + t_start + 1u
-end
-if t_at > t_stop
-  echo "error: the run ends before 1 us after t_start"
-  quit 1
-end
-if t_start < 999e-6
-  meas tran start_current find i(vstart1) at=$&t_at
-end
-if start_current eq -1
-  echo "error: the start-up current was not measured"
-  quit 1
-end
-let t_start_fast = t_start
-let startup_fast = abs(start_current)
-
-
-* after the 100 us ramp
-let ramp_end = 100.001u
-let e1 = abs(i(vout12)/target - 1)
-let e2 = abs(i(vout22)/target - 1)
-let e = e1 + (e2 gt e1)*(e2 - e1)
-let t_stop = time[length(time) - 1]
-let e_end = e[length(e) - 1]
-* a failed meas keeps its old value, so each one starts from a sentinel
-let t_last = -1
-let start_current = -1
-* an output still outside the window at the run's end reads 999 us, and the injector is read there
-if e_end >= 0.01
-  echo "note: an output is outside 1 % of its target at the run's end"
-  let t_start = 999e-6
-  let t_at = t_stop
-  let current = i(vstart2)
-  let start_current = current[length(current) - 1]
-else
-  meas tran t_last when e=0.01 cross=last
-  if t_last < 0
-    echo "error: no crossing of the 1 % window"
+  if start_current eq -1
+    echo "error: the start-up current was not measured"
     quit 1
   end
-  let t_start = t_last - ramp_end
-  if t_start < 0
-    let t_start = 0
-  end
-  let t_at = ramp_end + t_start + 1u
+  let t_start{$k} = t_start
+  let startup{$k} = abs(start_current)
 end
-if t_at > t_stop
-  echo "error: the run ends before 1 us after t_start"
-  quit 1
-end
-if t_start < 999e-6
-  meas tran start_current find i(vstart2) at=$&t_at
-end
-if start_current eq -1
-  echo "error: the start-up current was not measured"
-  quit 1
-end
-let t_start_slow = t_start
-let startup_slow = abs(start_current)
 
-let t_start_1ns_us = t_start_fast*1e6
-let t_start_100us_us = t_start_slow*1e6
+let t_start_1ns_us = t_start1*1e6
+let t_start_100us_us = t_start2*1e6
 let t_start_us = t_start_1ns_us + (t_start_100us_us gt t_start_1ns_us)*(t_start_100us_us - t_start_1ns_us)
-let startup_1ns_na = startup_fast*1e9
-let startup_100us_na = startup_slow*1e9
+let startup_1ns_na = startup1*1e9
+let startup_100us_na = startup2*1e9
 let startup_na = startup_1ns_na + (startup_100us_na gt startup_1ns_na)*(startup_100us_na - startup_1ns_na)
 print rsh_ohm t_start_1ns_us t_start_100us_us t_start_us startup_1ns_na startup_100us_na startup_na
 .endc
