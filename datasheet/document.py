@@ -162,7 +162,8 @@ def pins(data):
         ("rfout", "output", "RF output, 50 ohm, behind the series C_M of the output L-match."),
         ("en", "input", "Enable, 1.2 V CMOS level, high for on. Low grounds both mirrors' reference nodes."),
         ("vdd", "supply", "1.2 V rail (1.08 to 1.32 V)."),
-        ("gnd", "ground", "Ground of every emitter and the substrate."),
+        ("gnd", "ground", "Ground of every emitter and the substrate. Must be the same node as the RF "
+                   "ports' ground."),
         ("iref1", "input", reference(1, "iref1")),
         ("iref2", "input", reference(2, "iref2")),
     ]
@@ -899,7 +900,11 @@ def application_notes(data):
               "not an RF ground behind it at 8.7 GHz. The collector coils return to vc1 and vc2, which are decoupled "
               "inside the core and fed from vdd through R_C1 and R_C2, and the figures hold for this supply path. A different bond wire or package must be simulated with the LNA. Ground is "
               "taken as an ideal plane, because the extraction contains capacitance only, so emitter inductance "
-              "to ground is not included in any figure.",
+              "to ground is not included in any figure. Every figure holds only where gnd and the ground of both "
+              "RF ports, the supply and the references are one node. Even a short package ground path between them "
+              "lowers mu below 1 and raises S11 above its limit. ngspice takes a node named gnd as its global "
+              "ground, subcircuit pins included, so such a path placed at the LNA's gnd pin is shorted without "
+              "warning. To simulate it, the net must be renamed in the netlists.",
               "", "### Input power", ""]
     lines.append(input_power_note(data["p1db"], data["onset"], data["onset_limit"]))
     lines += ["", "### Bias against the reference current", ""] + reference_note(data["bias_curve"])

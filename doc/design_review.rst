@@ -236,7 +236,7 @@ The released core was reviewed before the noise retune and the on-chip reference
      - row startup at every point and its planted fault tests/cases/startup_stuck.patch (the sense transistor's gate on gnd_start in the schematic and the layout), caught at all 12 points with 66,207 to 289,436 nA through gnd_start in the clean-clone CI run of 38785b6; row ref_start at every point.
 
 Review of the on-chip reference, before it was drawn
----------------------------------------------------
+----------------------------------------------------
 
 The plan's section on the on-chip reference, with its ports, its first circuit and its CI budget, was reviewed by a reader who had only the specification and that plan, and who built the cell from the plan's device table in decks of its own with the kit's models. Each mirror's reference branch was a stand-in of one diode-connected npn13G2 with its base or emitter resistor. Its findings are numbered on from the last review. Unless another run is named, the figures in the last column come from the clean-clone CI run of 38785b6, on the extracted core with lna_ref drawn and extracted.
 
@@ -274,3 +274,21 @@ The plan's section on the on-chip reference, with its ports, its first circuit a
      - blocks the CI budget if so run
      - ref_start steps at up to 100 ns with gear integration and takes 13 s a point. A related fault was real: with lna_ref extracted, each of its 448 MOS fingers was a device, and ref_start and enable_sb ran past 5 minutes. The benches now take the extraction with each device's fingers merged (doc/notes/extracted-reference-fingers.md), p1db, onset, tone and powerup use KLU, and the off currents have a bench of their own so that the wrong-phase fault reruns no transient (doc/notes/ci-time-selfbiased.md).
      - the CI wall and CPU time in the README.
+
+Found after the release
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 34
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 41
+     - A package ground path between gnd and the ports' ground couples output to input; ngspice silently shorts a subcircuit pin named gnd.
+     - datasheet gap
+     - Supply and ground and the gnd pin row state both.
+     - test_datasheet.py's two ground tests.

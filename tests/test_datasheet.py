@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -671,3 +672,24 @@ def test_reference_run_log_from_another_run_is_refused(inputs, tmp_path):
     log.write_text(log.read_text().replace("iref1_ua = 9.08", "iref1_ua = 9.18"))
     with pytest.raises(DatasheetError, match="not from the same run"):
         build(inputs, tmp_path / "out")
+
+
+def test_ground_section_asks_for_one_ground_node(inputs, tmp_path):
+    text = build(inputs, tmp_path / "out").read_text()
+    section = text.split("### Supply and ground")[1].split("\n### ")[0]
+    assert ("Every figure holds only where gnd and the ground of both RF ports, the supply and the references "
+            "are one node.") in section
+    assert "ngspice takes a node named gnd as its global ground, subcircuit pins included" in section
+    assert ("| gnd | ground | Ground of every emitter and the substrate. Must be the same node as the RF ports' "
+            "ground. |") in text
+
+
+def test_ngspice_shorts_a_subcircuit_pin_named_gnd(tmp_path):
+    # the datasheet's ground section says so of the installed ngspice
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH; the gnd pin case cannot run"
+    shutil.copy(ROOT / "tests/cases/gnd_pin.sp", tmp_path)
+    result = subprocess.run([ngspice, "-b", "gnd_pin.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = [line for line in result.stdout.splitlines() if line.strip().startswith("-i(v1)")]
+    assert len(found) == 1, result.stdout + result.stderr
+    assert float(found[0].split("=")[1]) == pytest.approx(1e-3, rel=1e-6)

@@ -36,7 +36,7 @@ The drawn core (lna_core) contains both HBT stages, the PFSF and shunt parts, th
 | rfout | output | RF output, 50 ohm, behind the series C_M of the output L-match. |
 | en | input | Enable, 1.2 V CMOS level, high for on. Low grounds both mirrors' reference nodes. |
 | vdd | supply | 1.2 V rail (1.08 to 1.32 V). |
-| gnd | ground | Ground of every emitter and the substrate. |
+| gnd | ground | Ground of every emitter and the substrate. Must be the same node as the RF ports' ground. |
 | iref1 | input | Reference current of the stage-1 mirror, 100 uA PTAT, fed from a source tied to vdd. The pin sits at 0.67 to 0.84 V. |
 | iref2 | input | Reference current of the stage-2 mirror, 100 uA PTAT, fed from a source tied to vdd. The pin sits at 0.81 to 0.94 V. |
 
@@ -502,7 +502,7 @@ iref1 and iref2 each take 100 uA at 27 C, proportional to absolute temperature (
 
 ### Supply and ground
 
-Every testbench feeds vdd through a bond wire of 1 nH and 0.5 ohm. vdd is not an RF ground behind it at 8.7 GHz. The collector coils return to vc1 and vc2, which are decoupled inside the core and fed from vdd through R_C1 and R_C2, and the figures hold for this supply path. A different bond wire or package must be simulated with the LNA. Ground is taken as an ideal plane, because the extraction contains capacitance only, so emitter inductance to ground is not included in any figure.
+Every testbench feeds vdd through a bond wire of 1 nH and 0.5 ohm. vdd is not an RF ground behind it at 8.7 GHz. The collector coils return to vc1 and vc2, which are decoupled inside the core and fed from vdd through R_C1 and R_C2, and the figures hold for this supply path. A different bond wire or package must be simulated with the LNA. Ground is taken as an ideal plane, because the extraction contains capacitance only, so emitter inductance to ground is not included in any figure. Every figure holds only where gnd and the ground of both RF ports, the supply and the references are one node. Even a short package ground path between them lowers mu below 1 and raises S11 above its limit. ngspice takes a node named gnd as its global ground, subcircuit pins included, so such a path placed at the LNA's gnd pin is shorted without warning. To simulate it, the net must be renamed in the netlists.
 
 ### Input power
 
