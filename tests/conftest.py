@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +11,14 @@ CASES = ROOT / "tests" / "cases"
 
 # let a bare `pytest` import rfmeas from the work tree
 sys.path.insert(0, str(ROOT))
+
+
+def run_case(name, folder):
+    """Copy tests/cases/NAME into folder and run it there with ngspice -b; the finished process."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, f"ngspice is not on PATH; {name} cannot run"
+    shutil.copy(CASES / name, folder)
+    return subprocess.run([ngspice, "-b", name], cwd=folder, capture_output=True, text=True, timeout=60)
 
 
 def s2p_text(f, s):

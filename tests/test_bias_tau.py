@@ -1,15 +1,10 @@
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import run_case
 from rfmeas.files import MeasurementError
 from rfmeas.wrdata import column, read_wrdata, scale
 from sweeps.bias_tau import time_constant
-
-CASES = Path(__file__).parent / "cases"
 
 
 def one_pole(tau, frequency):
@@ -22,10 +17,7 @@ def test_single_pole_gives_its_time_constant():
 
 
 def test_rc_in_ngspice_gives_rc(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH; the RC case cannot run"
-    shutil.copy(CASES / "rc_tau.sp", tmp_path)
-    result = subprocess.run([ngspice, "-b", "rc_tau.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = run_case("rc_tau.sp", tmp_path)
     assert (tmp_path / "rc_tau.dat").is_file(), result.stdout + result.stderr
     table = read_wrdata(tmp_path / "rc_tau.dat")
     assert time_constant(scale(table, "frequency"), column(table, "ic1")) == pytest.approx(80e-9, rel=2e-3)

@@ -1,6 +1,5 @@
 import math
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from datasheet.__main__ import main
 from datasheet.inputs import (CORNERS, ENABLE_DIAGRAM, ENABLE_POINTS, ENDS, ONSET_NAMES, ONSET_POINTS, P1DB_NAMES,
                               POWERUP_NAMES, REFERENCE_POINTS, ROW_POINTS, TABLE_HEADER, TYPICAL, end_folder,
                               end_where)
-from conftest import wrdata_text
+from conftest import run_case, wrdata_text
 from datasheet.pfsf import design_c_fb, design_l_fb, parallel_resonance, pfsf_values, series_resonance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -686,10 +685,7 @@ def test_ground_section_asks_for_one_ground_node(inputs, tmp_path):
 
 def test_ngspice_shorts_a_subcircuit_pin_named_gnd(tmp_path):
     # the datasheet's ground section says so of the installed ngspice
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH; the gnd pin case cannot run"
-    shutil.copy(ROOT / "tests/cases/gnd_pin.sp", tmp_path)
-    result = subprocess.run([ngspice, "-b", "gnd_pin.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = run_case("gnd_pin.sp", tmp_path)
     found = [line for line in result.stdout.splitlines() if line.strip().startswith("-i(v1)")]
     assert len(found) == 1, result.stdout + result.stderr
     assert float(found[0].split("=")[1]) == pytest.approx(1e-3, rel=1e-6)

@@ -1,33 +1,23 @@
 import math
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.constants import k
 
+from conftest import run_case
 from rfmeas import MeasurementError
 from rfmeas.__main__ import main
 from rfmeas.noise import measure_nf, nf_db
 from rfmeas.sparam import db20, measure_sp
 from rfmeas.touchstone import read_s2p
 
-CASES = Path(__file__).parent / "cases"
-
 
 @pytest.fixture(scope="module")
 def pad_run(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH; the pad noise bench cannot run"
-
     folder = tmp_path_factory.mktemp("pad3db")
-    shutil.copy(CASES / "pad3db.sp", folder)
-
     # start from KLU, as a .spiceinit may, so the deck has to select Sparse itself
     (folder / ".spiceinit").write_text("option klu\n")
-    result = subprocess.run([ngspice, "-b", "pad3db.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=60)
+    result = run_case("pad3db.sp", folder)
     assert result.returncode == 0, result.stdout + result.stderr
     for name in ("pad3db_fwd.dat", "pad3db_rev.dat", "pad3db.s2p"):
         assert (folder / name).is_file(), f"ngspice wrote no {name}:\n{result.stdout}{result.stderr}"
