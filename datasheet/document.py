@@ -163,7 +163,7 @@ def pins(data):
         ("en", "input", "Enable, 1.2 V CMOS level, high for on. Low grounds both mirrors' reference nodes."),
         ("vdd", "supply", "1.2 V rail (1.08 to 1.32 V)."),
         ("gnd", "ground", "Ground of every emitter and the substrate. Must be the same node as the RF "
-                   "ports' ground."),
+                          "ports' ground."),
         ("iref1", "input", reference(1, "iref1")),
         ("iref2", "input", reference(2, "iref2")),
     ]
